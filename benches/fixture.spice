@@ -1,0 +1,17 @@
+* Nildar bench fixture: package, pad metal and the domain's decoupling around the macro.
+* Included by every bench. The stimulus drives vdd_pin against vss_pin (vss_pin is the bench
+* ground); the figures read the die: rail = v(vdd_die) - v(vss_die). The macro current is the
+* current of Vmacro, a 0 V source between the die rail and the macro's VDD port: it carries the
+* clamp, detector and driver currents, never the decoupling's.
+* Bond wires: 2 nH + 50 mohm on each of VDD and VSS (bench elements: the kit has no inductor).
+Lbond_vdd vdd_pin vdd_bw 2n
+Rbond_vdd vdd_bw vdd_pad 0.05
+Lbond_vss vss_pin vss_bw 2n
+Rbond_vss vss_bw vss_pad 0.05
+* Pad metal: one 50 x 50 um square of met5 on each pad (kit resistor, about 28 mohm).
+Rpad_vdd vdd_pad vdd_die sky130_fd_pr__res_generic_m5 W=50 L=50
+Rpad_vss vss_pad vss_die sky130_fd_pr__res_generic_m5 W=50 L=50
+* Domain decoupling: 100 pF of kit MIM on the die rail (56 plates of 30 x 30 um at 2 fF/um2).
+XCdec vdd_die vss_die sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=56 m=56
+* Macro current sense.
+Vmacro vdd_die vdd_mac 0

@@ -1,0 +1,25 @@
+* Nildar bench hbm: a 2 kV human-body-model discharge into the unpowered rail, observed for 1 us
+* Row: hbm_rail (rail_max_v). The HBM network: 100 pF and 1.5 kohm in series, its source stepping to 2 kV
+* with a 1 ns edge; an uncharged 100 pF behind a step is the charged 100 pF of the model, so the pin
+* current peaks at 2 kV / 1.5 kohm = 1.33 A and decays with 150 ns. The rail is unpowered before.
+* Prints: rail_max_v (V, the die rail's maximum over 0-1 us), i_peak_a (A, the pin current's peak),
+* i_1us_ma (mA, the pin current at 1 us: what is left of the discharge when the window ends).
+* Not covered here: the trimmed code (straps at code 4), tester parasitics beyond the 1 ns edge.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/rc_detector.spice
+.include ../build/netlist/driver.spice
+.include ../build/netlist/clamp.spice
+.include ../netlist/nildar.spice
+.param vdd=1.8
+.include fixture.spice
+Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
+Vgnd vss_pin 0 0
+Vhbm hbm_src 0 pwl(0 0 1n 0 2n 2000)
+Chbm hbm_src hbm_c 100p
+Rhbm hbm_c vdd_pin 1.5k
+.tran 0.2n 1.01u
+.meas tran rail_max_v max par('v(vdd_die)-v(vss_die)') from=0 to=1u
+.meas tran i_peak_a max i(vgnd) from=0 to=1u
+.meas tran i_end find i(vgnd) at=1u
+.meas tran i_1us_ma param='i_end*1000'
+.end

@@ -1,0 +1,1 @@
+"""Nildar: measurements, trim procedure and model of the Nildar ESD power clamp (SKY130)."""

@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Mf: source follower TRIG -> GATE (the Darlington drive of Park, Kim, Park, sec. III),
+in place of an inverter chain: no pfet, no inverting stage, no positive feedback,
+so no state can hold the clamp on. It only pulls GATE up.
+W = 80 in 8 fingers of 10 um: charges the clamp gate (about 12 pF on) by 1.5 V
+within about 1 ns on the HBM edge; its gate load (about 0.15 pF) stays under
+1/20 of the 3.6 pF detector capacitor. L = 0.15, the minimum, for speed.
+Body on VSS (p-substrate): about 0.4-0.6 V of body effect, paid in clamp width.
+ad/pd: 4 drain fingers, as/ps: 5 source fingers (ends are sources).} -420 -260 0 0 0.2 0.2 {}
+T {Rpd: GATE pull-down, about 120 kohm (tt).
+With the clamp's near-threshold gate capacitance
+(about 8 pF) it sets tau_g = R_pd x C_gate, about 1 us:
+HBM tail at ss, -40 C against powered recovery
+within 3 us at ff, 105 C. Holds GATE at VSS at rest.} 190 90 0 0 0.2 0.2 {}
+T {Cw_gate: estimated wire load of GATE
+(removed when the cell is drawn).} 400 -60 0 0 0.2 0.2 {}
+N 20 -30 80 -30 {lab=VDD}
+N 20 0 80 0 {lab=VSS}
+N 20 30 80 30 {lab=GATE}
+N -100 0 -20 0 {lab=TRIG}
+N 260 0 260 -30 {lab=GATE}
+N 260 60 260 80 {lab=VSS}
+N 380 0 380 -30 {lab=GATE}
+N 380 60 380 80 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mf
+W=80
+L=0.15
+nf=8
+mult=1
+ad=11.6
+as=14.5
+pd=82.32
+ps=102.9
+nrd=0.0036 nrs=0.0036
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 30 0 0 {name=Rpd
+L=120
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {capa.sym} 380 30 0 0 {name=Cw_gate
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 80 -30 0 1 {name=p1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 0 0 1 {name=p2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 30 0 1 {name=p3 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} -100 0 0 0 {name=p4 sig_type=std_logic lab=TRIG}
+C {lab_pin.sym} 260 -30 0 0 {name=p5 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 260 80 0 0 {name=p6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 30 0 0 {name=p7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -30 0 1 {name=p8 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 380 80 0 1 {name=p9 sig_type=std_logic lab=VSS}
+C {iopin.sym} -420 -20 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -420 10 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -420 40 0 0 {name=p12 lab=TRIG}
+C {iopin.sym} -420 70 0 0 {name=p13 lab=GATE}
