@@ -3,7 +3,8 @@
 * with a 1 ns edge; an uncharged 100 pF behind a step is the charged 100 pF of the model, so the pin
 * current peaks at 2 kV / 1.5 kohm = 1.33 A and decays with 150 ns. The rail is unpowered before.
 * Prints: rail_max_v (V, the die rail's maximum over 0-1 us), i_peak_a (A, the pin current's peak),
-* i_1us_ma (mA, the pin current at 1 us: what is left of the discharge when the window ends).
+* i_1us_ma (mA, the pin current at 1 us: what is left of the discharge when the window ends),
+* vgate_600ns_v, vgate_900ns_v (V, the clamp gate in the tail) and rail_900ns_v (V): the tau_g note reads them.
 * Not covered here: the trimmed code (straps at code 4), tester parasitics beyond the 1 ns edge.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
@@ -22,4 +23,7 @@ Rhbm hbm_c vdd_pin 1.5k
 .meas tran i_peak_a max i(vgnd) from=0 to=1u
 .meas tran i_end find i(vgnd) at=1u
 .meas tran i_1us_ma param='i_end*1000'
+.meas tran vgate_600ns_v find v(xdut.gate) at=600n
+.meas tran vgate_900ns_v find v(xdut.gate) at=900n
+.meas tran rail_900ns_v find par('v(vdd_die)-v(vss_die)') at=900n
 .end

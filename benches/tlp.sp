@@ -5,7 +5,8 @@
 * the plateau current is at least itlp. The rail is unpowered before the pulse, so {vdd} does not enter.
 * Prints: rail_peak_v (V, the die rail's maximum over the pulse and its fall), i_plateau_a (A, the
 * pin current averaged over 70-90 % of the pulse, as a TLP tester averages), i_macro_a (A, the macro's
-* share at the same window: the rest charges the decoupling).
+* share at the same window: the rest charges the decoupling), vgate_100ns_v and vtrig_100ns_v (V, the
+* clamp gate and the detector's TRIG at the pulse's end: the sizing note reads them).
 * Not covered here: the trimmed code (the straps are at the as-drawn code 4), self-heating and the
 * resistance of metal that is not drawn yet.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -25,4 +26,6 @@ Rtlp tlp_src vdd_pin 50
 .meas tran rail_peak_v max par('v(vdd_die)-v(vss_die)') from=0 to=250n
 .meas tran i_plateau_a avg i(vgnd) from=71n to=91n
 .meas tran i_macro_a avg i(vmacro) from=71n to=91n
+.meas tran vgate_100ns_v find v(xdut.gate) at=100n
+.meas tran vtrig_100ns_v find v(xdut.trig) at=100n
 .end
