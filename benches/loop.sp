@@ -14,7 +14,8 @@
 * `python3 -m nildar.measure margin` (the bench's post step) prints phase_margin_deg, the smallest of
 * 180 deg less |phase of T| over every crossing, with n_cross and f_cross_hi_mhz.
 * Prints: vinj_op_v (V, Vinj's DC value), i_op_a (A, the macro current at the operating point).
-* Not covered here: decoupling other than the fixture's 100 pF; large-signal ringing (tlp and hbm show it).
+* The decoupling is the fixture's {cdec_pf} (100 pF unless a row sets it: loop_stability_decoupling runs
+* 20 pF, 1 nF and 10 nF). Not covered here: large-signal ringing (tlp and hbm show it).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice

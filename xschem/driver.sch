@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Mf: source follower TRIG -> GATE (the Darlington drive of Park, Kim, Park, sec. III),
+T {Mf: source follower TRIG -> GATE (the Darlington drive of "Design of a Latchup-Free ESD Power Clamp
+for Smart Power ICs", section III),
 in place of an inverter chain: no pfet, no inverting stage, no positive feedback,
 so no state can hold the clamp on. It only pulls GATE up.
 W = 80 in 8 fingers of 10 um: charges the clamp gate (about 12 pF on) by 1.5 V
