@@ -2,7 +2,7 @@
 * Row: hbm_rail (rail_max_v). The HBM network: 100 pF and 1.5 kohm in series, its source stepping to 2 kV
 * with a 1 ns edge; an uncharged 100 pF behind a step is the charged 100 pF of the model, so the pin
 * current peaks at 2 kV / 1.5 kohm = 1.33 A and decays with 150 ns. The rail is unpowered before.
-* Prints: rail_max_v (V, the die rail's maximum over 0-1 us), i_peak_a (A, the pin current's peak),
+* Prints: rail_max_v (V, the die rail's maximum from 0 to {t_obs_us} us), i_peak_a (A, the pin current's peak),
 * i_end_ma (mA, the pin current when the window ends: what is left of the discharge),
 * vgate_600ns_v, vgate_900ns_v (V, the clamp gate in the tail) and rail_900ns_v (V): the tau_g note reads them.
 * {t_obs_us} (default 1, the specification's window) sets how long the rail is observed; the project's

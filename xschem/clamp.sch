@@ -9,8 +9,8 @@ T {Mc: main clamp, VDD to VSS, gate-driven: it conducts as a channel and never r
 kit's models bin on the finger's own width. Width from rail = (1 + T/tau)(V_GATE + Vth_f) at
 ss, -40 C with T = 100 ns, tau = 300 ns: 6000 um carries 1.33 A at V_GATE about 1.3-1.4 V, which
 keeps the rail under 3.0 V with the follower's Vth_f of about 0.6-0.7 V (notes/clamp-sizing.md).
-L = 0.18, not 0.15: with 5 um fingers the off leakage at ff, 105 C, 1.98 V is about 0.3 uA for the
-array against about 1.3 uA at 0.15, which widens the powered-recovery end of tau_g.
+L = 0.18, not 0.15: with 5 um fingers the off leakage at ff, 105 C, 1.98 V is about 0.24 uA for the
+array against about 1.2 uA at 0.15 (notes/clamp-sizing.md), which widens the recovery end of tau_g.
 ad/as, pd/ps per finger: half of each shared 0.29 um diffusion strip (W x 0.145, W + 0.29).
 The drain junction is part of the rail capacitance and of the reverse diode.
 Guard ring: added with the layout.} 140 -60 0 0 0.2 0.2 {}

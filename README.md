@@ -63,13 +63,17 @@ res/cap low). Rows with `at = { vdd = 1.98 }` run at 1.98 V at every corner.
 | tester_step (printed: pin current 200 ns after the step) | >= 0 | uA | 20.56 | 20.67 | 20.89 | 21.09 | 20.44 | printed |
 | rc_tau_code4 (printed: direct tau at code 4) | printed | ns | 298.3 | 364.5 | 239.3 | 403.5 | 216.2 | printed |
 | hbm_rail_4us (stretch: 4 us window) | <= 4.0 | V | 2.694 | 2.748 | 2.656 | 2.643 | 4.035 | missed at ss_cold_rlow: pending |
-| hbm_rail_min_decoupling (20 pF) | <= 4.0 | V | 2.759 | 2.818 | 2.732 | 2.711 | 3.573 | met |
-| tlp_peak_min_decoupling (20 pF) | <= 4.0 | V | 2.530 | 2.572 | 2.497 | 2.278 | 2.811 | met |
+| hbm_rail_decoupling, 20 pF | <= 4.0 | V | 2.759 | 2.818 | 2.732 | 2.711 | 3.573 | met |
+| hbm_rail_decoupling, 10 nF | <= 4.0 | V | 2.119 | 2.193 | 2.051 | 1.997 | 2.732 | met |
+| tlp_peak_decoupling, 20 pF | <= 4.0 | V | 2.530 | 2.572 | 2.497 | 2.278 | 2.811 | met |
+| tlp_peak_decoupling, 10 nF | <= 4.0 | V | 2.401 | 2.454 | 2.359 | 2.167 | 2.678 | met |
 | loop_stability_decoupling, 20 pF | >= 45 | deg | 105.3 | 105.4 | 104.2 | 103.4 | 106.0 | met |
 | loop_stability_decoupling, 1 nF | >= 45 | deg | 102.6 | 102.4 | 100.9 | 100.0 | 103.2 | met |
 | loop_stability_decoupling, 10 nF | >= 45 | deg | 80.8 | 80.5 | 77.5 | 76.3 | 81.5 | met |
 
-The rows hold for a domain decoupling of 20 pF to 10 nF (the fixture's default is 100 pF).
+Domain decoupling: the fixture's default is 100 pF. hbm and tlp were also run at 20 pF and 10 nF,
+and loop at 20 pF, 1 nF and 10 nF, the range the datasheet is to state; ramp, spike and standby
+were run at 100 pF only.
 What is not met or not built yet stands in `signoff/pending`, which CI prints; the review of
 the plan and what shows each finding handled is in `docs/review.md`; sizing and design failures
 are in `notes/`.

@@ -25,5 +25,5 @@ build/signoff/nildar/spec/). Nothing here is drawn or extracted yet.
 |---|---|---|---|
 | R1 | the locked corners pair ff with low resistance and ss with high, flattering the gate hold time, and the crossings ran only each block's shortest bench | the project's corners ff_hot_rhigh (ff, 1.98 V, 105 C, res/cap high) and ss_cold_rlow (ss, 1.62 V, -40 C, res/cap low) in signoff/nildar.toml, so every row runs there, spike and hbm included | fixed: spike_recovery 2.264 us at ff_hot_rhigh (1.726 us at ff_hot), hbm_rail 3.546 V at ss_cold_rlow (2.748 V at ss_cold); both within their limits. The case held: the crossings are the worst corners of both rows. Past the 1 us window hbm at ss_cold_rlow reaches 4.03 V (still open, listed as hbm_tail_after_window) |
 | R2 | trim is proved only on a clean supply step; a 1% settling tail of the tester's supply into 100 pF rides on the detector's current and can be fitted as the detector's decay | the tester bench (ideal edge, no tail or noise: its header says so) | not built yet: the rule is in the trim procedure's pending row (a stated worst-case settling tail and seeded current noise in the tester bench, the pin voltage recorded, C_dec dV/dt subtracted, a poor fit rejected) |
-| R3 | the ESD and stability rows hold only for the fixture's 100 pF of decoupling, which the integrator is never told | fixture parameter cdec_pf; project rows hbm_rail_min_decoupling and tlp_peak_min_decoupling at 20 pF, loop_stability_decoupling at 20 pF, 1 nF and 10 nF | fixed: hbm 3.573 V and tlp 2.811 V at 20 pF (both at ss_cold_rlow); loop's worst phase margin 76.3 deg at 10 nF (ff_hot_rhigh) against 103.4 deg at 100 pF. The case held for the loop (10 nF costs 27 deg) and only slightly for the HBM edge. The datasheet is to state 20 pF to 10 nF (pending: datasheet) |
+| R3 | the ESD and stability rows hold only for the fixture's 100 pF of decoupling, which the integrator is never told | fixture parameter cdec_pf; project rows hbm_rail_decoupling and tlp_peak_decoupling at 20 pF and 10 nF, loop_stability_decoupling at 20 pF, 1 nF and 10 nF | fixed: hbm 3.573 V and tlp 2.811 V at 20 pF, 2.732 V and 2.678 V at 10 nF (all at ss_cold_rlow); loop's worst phase margin 76.3 deg at 10 nF (ff_hot_rhigh) against 103.4 deg at 100 pF. The case held for the loop (10 nF costs 27 deg) and only slightly for the HBM edge. The datasheet is to state 20 pF to 10 nF (pending: datasheet); ramp, spike and standby run at 100 pF only |
 | R4 | error rows have only an upper limit, so a large negative signed error passes | none yet: tau_trim, tau_pretrim and model_agreement have no bench | not built yet: the rule is in the pending rows of the trim procedure and the model (tau_err_pct, tau_pretrim_err_pct and rail_err_pct printed as magnitudes, with a test of an error of each sign and the worst picked by magnitude) |

@@ -40,7 +40,8 @@ V_TRIG, since C_trig couples slightly less than the whole edge onto TRIG. Worst 
   The 0.03 um of length costs little drive: the TLP rows above meet with room.
 - 5 um fingers are what the layout will draw; each is one kit device of its own width, so the
   kit's model bins and junction figures are those of a drawn finger. ad/as/pd/ps are those of
-  one finger with its own source and drain (0.145 um diffusion extension on each side).
+  one finger's half of the 0.29 um source and drain strips it shares with its neighbours in the
+  drawn array (ad = as = 5 x 0.145 um2, pd = ps = 5 + 0.29 um), as clamp.sch states.
 - The fingers are one instance with mult = 1200: they share one mismatch draw, which
   overstates the array's mismatch (each finger would vary apart). The clamp's rows do not
   depend on finger-to-finger matching; the drawn array with its guard ring comes with layout.

@@ -20,8 +20,8 @@ decoupling.
 | ff_hot_rhigh (crossing) | 0.692 | 0.561 | 0.52 | 2.643 | 2.643 |
 
 At the locked corners the peak is the 1 ns edge itself. At ss with low resistance and
-capacitance, R_pd is 15% lower (tau_g about 0.77 us) and GATE at 900 ns is 38 mV lower than at
-ss_cold: the clamp has let go while 1.5 mA of the discharge is still flowing (i_end_ma at 1 us),
+capacitance, R_pd is about 25% lower than at ss_cold (the kit's low and high res_high_po sheet
+resistance, 277 against 370 ohm/sq) and GATE at 900 ns is 38 mV lower than at ss_cold: the clamp has let go while 1.5 mA of the discharge is still flowing (i_end_ma at 1 us),
 and the rail is still rising at the end of the specification's 1 us window (3.55 V, over the
 architecture's 3.5 V budget, 0.45 V under the 4.0 V limit). Observed for 4 us (the project's
 stretch row hbm_rail_4us) it settles at 4.03 V after about 1.5 us: over 4.0 V outside the
