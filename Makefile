@@ -1,8 +1,10 @@
 # Nildar: build and check.
 #   make            netlists, then the whole sign-off (signoff run on every configuration)
 #   make test       the project's own tests (pytest)
+#   make deps       the Python packages that the project imports (requirements.txt)
 #   make netlists   xschem leaf schematics -> build/netlist/CELL.spice
 #   make sim BENCH=tlp [CORNER=tt]   one bench at one corner, while designing
+#   make crossings, make trim-decoupling   longer hand runs outside CI; results in notes/
 # Generated files go to build/ and are never committed.
 
 PDK_ROOT ?= /opt/pdk
@@ -16,9 +18,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= tlp
 CORNER ?= tt
 
-.PHONY: all netlists signoff test sim clean
+.PHONY: all deps netlists signoff test sim crossings trim-decoupling clean
 
-all: netlists signoff
+all: deps netlists signoff
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -36,11 +41,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 signoff: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 sim: netlists
 	signoff sim signoff/nildar.toml $(BENCH) --corner $(CORNER)
+
+# The crossings that the sign-off's corners can't express, run once outside CI (notes/crossings.md).
+crossings: netlists
+	$(PYTHON) -m nildar.crossings
+
+# The production trim at 20 pF to 10 nF of decoupling, five corners, outside CI (notes/trim-procedure.md).
+trim-decoupling: netlists
+	$(PYTHON) -m nildar.trimsweep
 
 clean:
 	rm -rf build

@@ -1,21 +1,7 @@
-* Nildar bench loop: stability of the clamp's on-state loop at 1.33 A
-* Row: loop_stability (phase_margin_deg). The loop: rail -> C_rc -> TRIG -> follower -> GATE -> clamp
-* current -> rail, closed through the rail's impedance (50 ohm feed, 100 pF decoupling, bonds).
-* The leaves are instantiated here one by one (the same three as netlist/nildar.spice), so that a
-* Middlebrook voltage injection Vinj can sit between the detector's TRIG and the follower's gate:
-* TRIG is a high-impedance node (R_rc || C_rc) and the follower's gate higher still (its gate capacitance
-* is bootstrapped by its source), so no replica load is needed.
-* On-state: at DC C_rc is open and TRIG sits at 0 V, so Vinj's DC value stands in for the charge that
-* C_rc holds during a pulse. A .dc sweep of Vinj finds the value at which the macro carries 1.33 A from
-* the TLP level (50 ohm x 1.33 A + 4.0 V behind 50 ohm); the operating point must then show 1.33 A +-5 %,
-* or the deck reports an error and prints no margin.
-* Return ratio T = -v(trig)/v(trig_f) from a .ac run, written to loop_ac.txt (f, Re T, Im T).
-* |T| rises through 1 at low frequency (C_rc's high-pass) and falls through 1 at high frequency;
-* `python3 -m nildar.measure margin` (the bench's post step) prints phase_margin_deg, the smallest of
-* 180 deg less |phase of T| over every crossing, with n_cross and f_cross_hi_mhz.
-* Prints: vinj_op_v (V, Vinj's DC value), i_op_a (A, the macro current at the operating point).
-* The decoupling is the fixture's {cdec_pf} (100 pF unless a row sets it: loop_stability_decoupling runs
-* 20 pF, 1 nF and 10 nF). Not covered here: large-signal ringing (tlp and hbm show it).
+* Nildar bench loop: phase margin of the clamp's on-state loop at 1.33 A (Middlebrook injection TRIG -> follower gate)
+* Rows: loop_stability, loop_stability_decoupling (phase_margin_deg by nildar.measure from loop_ac.txt); straps at code 4.
+* Leaves out: large-signal ringing (tlp and hbm show it); the derivation of the on-state is in notes/loop-bench.md.
+* Hazard: at DC C_rc is open, so Vinj's DC value, found by a .dc sweep, holds the on-state; no margin unless it carries 1.33 A +-5 %.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice

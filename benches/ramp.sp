@@ -1,9 +1,7 @@
-* Nildar bench ramp: a legal fast power-up must not fire the clamp
-* Row: ramp_false_trigger (iclamp_peak_ma, at vdd = 1.98 V). The supply ramps 0 to {vdd} in 2 us,
-* linearly, through 1 ohm and the fixture's bonds, then holds. Prints iclamp_peak_ma (mA): the peak of
-* the macro current over the ramp and 1 us after it; it holds the clamp's current plus the detector's
-* displacement current (C_rc x dV/dt, about 4 uA), so it bounds the clamp's current from above.
-* Not covered here: the trimmed code (straps at code 4), slower ramps (which lift TRIG less).
+* Nildar bench ramp: a legal power-up, 0 to {vdd} in 2 us through 1 ohm, must not fire the clamp
+* Rows: ramp_false_trigger (iclamp_peak_ma at vdd 1.98); after trim, through nildar.trimrun.
+* Leaves out: slower ramps, which lift TRIG less.
+* Hazard: the figure is the macro current, clamp plus the detector's C dV/dt (about 4 uA): an upper bound of the clamp's.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice

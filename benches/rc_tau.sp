@@ -1,11 +1,6 @@
-* Nildar bench rc_tau: the detector's time constant, measured directly on rc_detector alone
-* Row: rc_tau_code4 (printed, gates nothing). It is the direct figure that the tester's fitted tau is to
-* be held against (F2), and the tau used in the clamp's sizing (notes/clamp-sizing.md).
-* Stimulus: an ideal supply at 1.62 V steps by +0.3 V at 1 us with a 1 ns edge (the production step's
-* levels, without the fixture, the follower or the clamp). Straps at the as-drawn code 4.
-* Prints: vpk_v (V, TRIG's peak just after the edge) and tau_ns (ns, from the edge's middle until TRIG
-* has fallen to 1/e of that peak).
-* Not covered here: the other codes, the fixture and the tester's edge (the tester bench has those).
+* Nildar bench rc_tau: the detector's time constant at code 4, on rc_detector alone, 0.3 V step with a 1 ns edge
+* Rows: rc_tau_code4 (printed); tau_ns from the edge's middle to 1/e of TRIG's peak.
+* Leaves out: the follower's gate load on TRIG (trim measures tau on the macro's TRIG) and the fixture.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 Vdd vdd 0 pwl(0 1.62 1u 1.62 1.001u 1.92)

@@ -1,10 +1,6 @@
-* Nildar bench standby: supply current of the powered, idle macro
-* Rows: standby (idd_ua at tt, 27 C, 1.8 V) and leak_hot (stretch, ff, 105 C). The supply {vdd} feeds
-* the pin through 1 ohm; the operating point is followed by a 20 us transient so that the figure comes
-* from a settled transient, not from an operating point alone.
-* Prints idd_ua (uA): the macro current averaged over 10-20 us (clamp, follower, detector and strap
-* switch leakage; the decoupling is outside the sense).
-* Not covered here: the integrating design's strap links (a direct tie has no current of its own).
+* Nildar bench standby: supply current of the powered, idle macro, averaged over 10-20 us of a transient
+* Rows: standby (idd_ua, tt, 27 C, 1.8 V), leak_hot (stretch, ff_hot); straps at code 4.
+* Leaves out: the strap links themselves (a direct tie carries no current).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice

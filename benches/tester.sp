@@ -1,35 +1,48 @@
-* Nildar bench tester: the production trim step, as a wafer tester applies it
-* Serves the trim procedure (its trace); no row judges this deck's figures directly.
-* Stimulus: the tester's supply forces 1.62 V, then steps to 1.92 V (+300 mV) at 2 us with a 30 ns linear
-* edge, through a 0.5 ohm force line and the fixture (bonds, pad metal, 100 pF decoupling). The powered
-* domain's idle load, 100 uA at 1.62 V (16.2 kohm), hangs on the die rail beside the macro.
-* The straps are at the as-drawn mid code 4. The trace of the pin current (what a tester can record) and
-* the pin voltage is written to tester_trace.txt in the run folder: time, i_pin, v_pin.
-* Prints: i_pre_ua (uA, settled pin current before the step), di_200ns_ua (uA, pin current 200 ns after
-* the edge's start, less i_pre), di_600ns_ua (same at 600 ns).
-* Not covered here: the tester's settling tail and current noise (an ideal edge), the trim procedure.
+* Nildar bench tester: the production trim step at code 4, recorded as a wafer tester records it
+* Rows: tester_step (di_200ns_ua); its trace tester_trace.txt (t, i_pin; t, v_pin) feeds nildar.trim.
+* The record is the mean of n_avg repeats of the step: the circuit repeats, each repeat has its own channel noise.
+* Hazard: the tail, noise and resolution below are stated worst cases; the trim's decoupling limit rests on them.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .include ../netlist/nildar.spice
-.param vdd=1.8
+.param vdd=1.8 v_lo=1.62 tail_mv=3 n_avg=256
+.csparam n_avg={n_avg}
 .include fixture.spice
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
+* the domain's idle load: 100 uA at 1.62 V
 Rload vdd_die vss_die 16.2k
 Vgnd vss_pin 0 0
-Vfrc frc 0 pwl(0 1.62 2u 1.62 2.03u 1.92)
+* force: {v_lo} (1.62 V), +300 mV at 2 us with a 30 ns edge, less the last {tail_mv} mV (1 %) that settle with 150 ns
+Vfrc frc frc_tail pwl(0 {v_lo} 2u {v_lo} 2.03u {v_lo+0.3-tail_mv*1m})
+Vtail frc_tail 0 exp(0 {tail_mv*1m} 2.03u 150n 1 1)
 Rfrc frc vdd_pin 0.5
+* channel noise of one repeat, seeded by the run's seed: 10 nA and 100 uV rms a 5 ns sample; the mean of n_avg
+Vinz inz 0 dc 0 trrandom(2 5n 1.3n {10n/sqrt(n_avg)} 0)
+Vvnz vnz 0 dc 0 trrandom(2 5n 1.3n {100u/sqrt(n_avg)} 0)
 .control
 set num_threads=1
-tran 1n 5u
+tran 5n 8u 0 0.25n
 meas tran ipre avg i(vgnd) from=1.5u to=1.95u
 meas tran i200 find i(vgnd) at=2.2u
-meas tran i600 find i(vgnd) at=2.6u
-let i_pre_ua = ipre*1e6
 let di_200ns_ua = (i200 - ipre)*1e6
-let di_600ns_ua = (i600 - ipre)*1e6
-print i_pre_ua di_200ns_ua di_600ns_ua
-wrdata tester_trace.txt i(vgnd) v(vdd_pin)
+* tau on the macro's TRIG (what the tester can't see): from 0.6 to 0.2 of its peak
+meas tran vtrig_pk max v(xdut.trig) from=2u to=2.2u
+let v06 = 0.6*vtrig_pk
+let v02 = 0.2*vtrig_pk
+meas tran t06 when v(xdut.trig)=v06 fall=1 from=2.03u
+meas tran t02 when v(xdut.trig)=v02 fall=1 from=2.03u
+let tau_trig_ns = (t02 - t06)/ln(3)*1e9
+print di_200ns_ua tau_trig_ns
+* the digitiser: 5 ns samples, 1 nA and 50 uV steps a repeat, dithered by the noise: 1/n_avg of that in the mean
+let i_meas = i(vgnd) + v(inz)
+let v_meas = v(vdd_pin) + v(vnz)
+linearize i_meas v_meas
+let i_lsb = 1n/n_avg
+let v_lsb = 50u/n_avg
+let i_pin = i_lsb*floor(i_meas/i_lsb + 0.5)
+let v_pin = v_lsb*floor(v_meas/v_lsb + 0.5)
+wrdata tester_trace.txt i_pin v_pin
 .endc
 .end

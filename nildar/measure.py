@@ -54,13 +54,15 @@ def time_average(t, y, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
-def recovery(t, i, start, pre=(None, None), band=1e-6, arm=0.5, hold=1e-6):
+def recovery(t, i, start, pre=(None, None), band=1e-6, arm=0.5, hold=1e-6, bound_after=None):
     """Time from `start` until i(t) is back within `band` of its pre-start value for good.
 
     i_pre is i's time average over the `pre` window (default: 0.5 to 0.95 of `start`, which keeps
     the spike's own edge out of it).
     The current must have passed `arm` (the clamp fired) and stay inside the band for at least
-    `hold` before the trace ends. Returns (t_rec, i_pre, i_peak)."""
+    `hold` before the trace ends. A current not back for good by then has no figure, unless the
+    trace runs on for `bound_after` or more past the start: then t_rec is the lower bound
+    t_end - start, a decided miss of any limit below bound_after. Returns (t_rec, i_pre, i_peak)."""
     t, i = np.asarray(t, float), np.asarray(i, float)
     pre_start = pre[0] if pre[0] is not None else start * 0.5
     pre_stop = pre[1] if pre[1] is not None else start * 0.95
@@ -78,11 +80,16 @@ def recovery(t, i, start, pre=(None, None), band=1e-6, arm=0.5, hold=1e-6):
     if not np.any(outside):
         raise MeasureError(f"the current never left the {band:g} A band after the start")
     k = int(np.nonzero(outside)[0][-1])
+    bounded = bound_after is not None and t[-1] - start >= bound_after
     if k == len(t) - 1:
+        if bounded:
+            return float(t[-1] - start), i_pre, i_peak
         raise MeasureError(f"the current is still {abs(i[-1] - i_pre):g} A from its pre-spike value at the trace's end")
     dev_k, dev_next = abs(i[k] - i_pre), abs(i[k + 1] - i_pre)
     t_back = t[k] + (dev_k - band) / (dev_k - dev_next) * (t[k + 1] - t[k])
     if t[-1] - t_back < hold:
+        if bounded:
+            return float(t[-1] - start), i_pre, i_peak
         raise MeasureError(f"the trace ends {t[-1] - t_back:g} s after the current came back; {hold:g} s are needed to show it stays")
     return float(t_back - start), i_pre, i_peak
 

@@ -68,6 +68,18 @@ def test_recovery_refuses_a_current_not_back_at_the_end():
         recovery(t, i, 2e-6)
 
 
+def test_recovery_bounds_a_current_never_back_on_a_long_trace():
+    """A clamp that never lets go gives the lower bound t_end - start (a decided miss), only where the
+    trace runs on for bound_after past the start; a shorter trace still has no figure."""
+    t, i = spike_trace(tau=2e-6)
+    t_rec, _, _ = recovery(t, i, 2e-6, bound_after=6e-6)
+    assert t_rec == pytest.approx(7e-6, rel=1e-9)
+    with pytest.raises(MeasureError, match="still"):
+        recovery(t, i, 2e-6, bound_after=8e-6)
+    t, i = spike_trace()
+    assert recovery(t, i, 2e-6, bound_after=6e-6)[0] == pytest.approx(expected_recovery(), rel=2e-3)
+
+
 def test_recovery_refuses_a_truncated_trace():
     t, i = spike_trace(stop=7.6e-6)  # back at 7.44 us, only 0.16 us held
     with pytest.raises(MeasureError, match="stays"):

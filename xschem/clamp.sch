@@ -4,18 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Mc: main clamp, VDD to VSS, gate-driven: it conducts as a channel and never relies on snapback.
-6000 um in all: 1200 fingers of W = 5 um, each drawn as one device (nf = 1, mult = 1200), so the
-kit's models bin on the finger's own width. Width from rail = (1 + T/tau)(V_GATE + Vth_f) at
-ss, -40 C with T = 100 ns, tau = 300 ns: 6000 um carries 1.33 A at V_GATE about 1.3-1.4 V, which
-keeps the rail under 3.0 V with the follower's Vth_f of about 0.6-0.7 V (notes/clamp-sizing.md).
-L = 0.18, not 0.15: with 5 um fingers the off leakage at ff, 105 C, 1.98 V is about 0.24 uA for the
-array against about 1.2 uA at 0.15 (notes/clamp-sizing.md), which widens the recovery end of tau_g.
-ad/as, pd/ps per finger: half of each shared 0.29 um diffusion strip (W x 0.145, W + 0.29).
-The drain junction is part of the rail capacitance and of the reverse diode.
-Guard ring: added with the layout.} 140 -60 0 0 0.2 0.2 {}
-T {Cw_gate: estimated wire load of the gate bus
-across the array (removed when the cell is drawn).} -330 100 0 0 0.2 0.2 {}
+T {mc: 1200 fingers of 5/0.18 um, 6000 um: 1.33 a at v_gate about 1.4 v keeps the rail under 3 v at ss, -40 c;
+l 0.18 for a fifth of the leakage at 0.15 (notes/clamp-sizing.md); ad/as/pd/ps: half of each shared strip} 140 -60 0 0 0.2 0.2 {}
+T {cw_gate: estimated wire load of the gate bus,
+kept while the cell is schematic} -330 100 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=VSS}

@@ -4,22 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Mf: source follower TRIG -> GATE (the Darlington drive of "Design of a Latchup-Free ESD Power Clamp
-for Smart Power ICs", section III),
-in place of an inverter chain: no pfet, no inverting stage, no positive feedback,
-so no state can hold the clamp on. It only pulls GATE up.
-W = 80 in 8 fingers of 10 um: charges the clamp gate (about 12 pF on) by 1.5 V
-within about 1 ns on the HBM edge; its gate load (about 0.15 pF) stays under
-1/20 of the 3.6 pF detector capacitor. L = 0.15, the minimum, for speed.
-Body on VSS (p-substrate): about 0.4-0.6 V of body effect, paid in clamp width.
-ad/pd: 4 drain fingers, as/ps: 5 source fingers (ends are sources).} -420 -260 0 0 0.2 0.2 {}
-T {Rpd: GATE pull-down, about 120 kohm (tt).
-With the clamp's near-threshold gate capacitance
-(about 8 pF) it sets tau_g = R_pd x C_gate, about 1 us:
-HBM tail at ss, -40 C against powered recovery
-within 3 us at ff, 105 C. Holds GATE at VSS at rest.} 190 90 0 0 0.2 0.2 {}
-T {Cw_gate: estimated wire load of GATE
-(removed when the cell is drawn).} 400 -60 0 0 0.2 0.2 {}
+T {mf: source follower ("darlington" drive, latchup-free power clamp paper, sec. iii): no pfet,
+no feedback, nothing latches; 80 um charges the clamp gate in about 1 ns (notes/clamp-sizing.md)} -420 -120 0 0 0.2 0.2 {}
+T {rpd: 140 kohm untrimmed, tau_g = rpd x c_gate about 1.2 us: holds the hbm tail at
+res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
+T {cw_gate: estimated wire load of gate,
+kept while the cell is schematic} 400 -60 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=GATE}
@@ -43,7 +33,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 30 0 0 {name=Rpd
-L=120
+L=140
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

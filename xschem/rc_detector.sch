@@ -11,18 +11,15 @@ C {iopin.sym} -700 -320 0 0 {name=p3 lab=TRIG}
 C {ipin.sym} -680 -260 0 0 {name=p4 lab=TRIM2}
 C {ipin.sym} -680 -220 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} -680 -180 0 0 {name=p6 lab=TRIM0}
-T {rc_detector: RC edge detector of the clamp, tau = R(code) x C} -760 -520 0 0 0.4 0.4 {}
-T {R(code) = (17 - code) x Ru, tau = 300 ns at code 4 (tt, 27 C)} -760 -480 0 0 0.3 0.3 {}
+T {rc_detector: tau = r(code) x c, r(code) = (17 - code) x ru, 300 ns at code 4} -760 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -370 0 0 {name=l10 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} -300 -430 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -180 -400 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -180 -370 0 0 {name=l13 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} -180 -430 0 0 {name=l14 sig_type=std_logic lab=VDD}
-T {C1, C2: 2 x 1.8 pF = 3.6 pF, two instances so each draws its own mismatch.
-c0 (top) on TRIG, c1 (met3 bottom plate) on VDD: its substrate capacitance
-loads the rail, not TRIG. C >= 20x the follower gate load (~0.15 pF),
-so TRIG takes > 90 % of a fast edge.} -340 -340 0 0 0.25 0.25 {}
+T {c1, c2: 2 x 1.8 pf, two instances for two mismatch draws; bottom plate on vdd,
+20x the follower's gate so trig takes 90 % of an edge} -340 -340 0 0 0.25 0.25 {}
 C {capa.sym} 200 -400 0 0 {name=Cw_trig
 m=1
 value=20f
@@ -30,8 +27,8 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 200 -430 0 0 {name=l17 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} 200 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {Cw_trig: estimated wire load of the TRIG route
-(kept while the cell is schematic)} 260 -360 0 0 0.25 0.25 {}
+T {cw_trig: estimated wire load of trig,
+kept while the cell is schematic} 260 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 0 2 0 {name=Rt1
 L=12.15
 model=res_high_po_0p69
@@ -112,12 +109,8 @@ N -300 670 -300 690 {lab=t9}
 C {lab_pin.sym} -300 690 2 0 {name=l57 sig_type=std_logic lab=t9}
 C {lab_pin.sym} -300 -30 2 0 {name=l58 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} -300 750 2 0 {name=l59 sig_type=std_logic lab=N3}
-T {Rt1..Rt10 (fixed), R4a..R4d, R2a..R2b, R1a (trim):
-17 identical units res_high_po_0p69 L=12.15 so ratios match.
-Ru = 6.25 kohm at tt, 27 C (325 ohm/sq body plus heads);
-R(4) = 13 Ru = 81 kohm gives 300 ns with 3.6 pF and the follower's gate.
-Step 1/13 = 7.7 % a code: codes 0..7 cover
-x1.31..x0.77 of R(4), for about +-25 % res/cap spread.} -1000 40 0 0 0.25 0.25 {}
+T {17 equal units of 6.25 kohm (res_high_po 0.69 x 12.15 um) so the ratios match;
+step 1/13 = 7.7 % of r(4), codes 0..7 cover x1.31..x0.77} -1000 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 2 0 {name=R4a
 L=12.15
 model=res_high_po_0p69
@@ -225,8 +218,5 @@ C {lab_pin.sym} 520 500 2 0 {name=l100 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 520 560 2 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 530 0 0 {name=l102 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 520 530 2 0 {name=l103 sig_type=std_logic lab=VSS}
-T {S2 (4 Ru), S1 (2 Ru), S0 (1 Ru): nfet_01v8 W=10 L=0.15 nf=2
-(two 5 um fingers, drain shared). Ron at Vgs 1.5 V about 0.12 kohm
-(W=6 gave 0.2 kohm in a tt run): under 2 % of Ru, so a code step stays
-within 2 % of 1/13; off leakage into a 6 kohm segment is negligible.
-TRIMn strapped to VDD shorts its segment.} 640 60 0 0 0.25 0.25 {}
+T {s2, s1, s0 across 4, 2, 1 ru: 10/0.15 um, ron about 0.12 kohm at vgs 1.5 v, under 2 % of ru
+(notes/trim-switch-ron.md); trimn strapped to vdd shorts its segment} 640 60 0 0 0.25 0.25 {}

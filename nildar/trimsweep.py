@@ -1,0 +1,75 @@
+"""The trim over the domain's decoupling: where the production trim still holds its 2% fit budget.
+
+For each process/res/cap corner at the tester's 27 C and each decoupling, the tester deck at code 4
+gives the trace that nildar.trim reads; the same deck with a clean step (no supply tail) gives tau(4)
+on the macro's TRIG, the truth. fit_err = |tau4_fit - tau4_true| / tau4_true. A refused trace is an
+outcome, recorded with its reason; a failed simulation exits 1. The figure: the largest decoupling at
+which every corner gives a code with fit_err <= 2% (nildar.trim.CDEC_LIMIT_PF is set from it).
+
+    python3 -m nildar.trimsweep      (after `make netlists`; or `make trim-decoupling`)
+"""
+import os
+import sys
+
+from nildar import crossings, measure, trim, trimrun
+
+OUT = crossings.ROOT / "build" / "trimsweep"
+CORNERS = {"tt": ("tt", "nom", "nom"), "ss_cold": ("ss", "high", "high"), "ff_hot": ("ff", "low", "low"),
+           "ff_hot_rhigh": ("ff", "high", "high"), "ss_cold_rlow": ("ss", "low", "low")}
+CDEC_PF = (20, 100, 300, 1000, 10000)
+BUDGET_PCT = 2.0
+
+
+def one(name, cdec_pf, folder, cells):
+    """fit_err (%) or the procedure's refusal for one corner and decoupling."""
+    process, res, cap = CORNERS[name]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(crossings.header_text(name, process, trimrun.TESTER_TEMP_C, 1.8, res, cap, crossings.kit_folder()))
+    params = {"vdd": 1.8, "cdec_pf": cdec_pf}
+    trimrun.simulate(folder / "tester", trimrun.BENCHES / "tester.sp", 4, params, header, cells, "sweep, 27 C")
+    true = trimrun.need(trimrun.simulate(folder / "true", trimrun.BENCHES / "tester.sp", 4, dict(params, tail_mv=0),
+                                         header, cells, "sweep, clean step, 27 C"), "tau_trig_ns", "clean step")
+    try:
+        result = trim.trim_file(folder / "tester" / "tester_trace.txt")
+    except (trim.TrimError, measure.MeasureError) as error:
+        return true, None, str(error)
+    return true, result, ""
+
+
+def main():
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(crossings.BENCHES))
+    OUT.mkdir(parents=True, exist_ok=True)
+    cells = OUT / "cells.spice"
+    lines = ["| corner | C_dec (pF) | tau4 true (ns) | tau4 fit (ns) | sigma (%) | fit_err (%) | code | outcome |",
+             "|---|---|---|---|---|---|---|---|"]
+    holds = {cdec: True for cdec in CDEC_PF}
+    try:
+        cells.write_text(crossings.cells_text())
+        for name in CORNERS:
+            for cdec in CDEC_PF:
+                true, result, refusal = one(name, cdec, OUT / f"{name}_{cdec}pF", cells)
+                if result is None:
+                    holds[cdec] = False
+                    lines.append(f"| {name} | {cdec} | {true:.2f} | - | - | - | - | refused: {refusal} |")
+                    continue
+                err = trim.err_pct(result.tau4_ns, true)
+                holds[cdec] &= err <= BUDGET_PCT
+                lines.append(f"| {name} | {cdec} | {true:.2f} | {result.tau4_ns:.2f} | {result.tau4_sigma_pct:.2f} | "
+                             f"{err:.2f} | {result.code} | {'within' if err <= BUDGET_PCT else 'over'} {BUDGET_PCT:g} % |")
+    except (trimrun.RunError, crossings.CrossingError, OSError) as error:
+        print(f"Error: trimsweep: {error}", file=sys.stderr)
+        return 1
+    held = [cdec for cdec in CDEC_PF if holds[cdec]]
+    limit = max((c for c in held if all(holds[d] for d in CDEC_PF if d <= c)), default=None)
+    lines.append("")
+    lines.append(f"largest decoupling at which every corner trims within {BUDGET_PCT:g} %: "
+                 + (f"{limit} pF" if limit else "none") + f" (nildar.trim.CDEC_LIMIT_PF = {trim.CDEC_LIMIT_PF:g} pF)")
+    text = "\n".join(lines) + "\n"
+    (OUT / "table.md").write_text(text)
+    print(text, end="")
+    return 0 if limit else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

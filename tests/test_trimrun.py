@@ -1,0 +1,81 @@
+"""Known answers for nildar.trimrun: straps, the deck it writes, the temperature, the worse of two runs."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nildar import trimrun
+from nildar.trimrun import RunError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_straps_follow_the_code_bits():
+    assert trimrun.straps(4) == ["vdd_mac", "vss_die", "vss_die"]   # TRIM2 = VDD: 4 Ru shorted
+    assert trimrun.straps(3) == ["vss_die", "vdd_mac", "vdd_mac"]
+    assert trimrun.straps(0) == ["vss_die"] * 3 and trimrun.straps(7) == ["vdd_mac"] * 3
+    for bad in (-1, 8, 4.0, "4"):
+        with pytest.raises(RunError):
+            trimrun.straps(bad)
+
+
+def test_body_sets_straps_and_params_and_drops_models():
+    lines = trimrun.body(CASES / "trimrun_deck.sp", 6, {"itlp": 2.0, "cdec_pf": 20})
+    text = "\n".join(lines)
+    assert "Xdut vdd_mac vss_die vdd_mac vdd_mac vss_die nildar" in lines
+    assert ".lib" not in text and "build/netlist" not in text and "netlist/nildar.spice" not in text
+    assert ".param vdd=1.8 itlp=2.0" in lines                # a row's value replaces the deck's
+    assert ".param vtlp={50*itlp+4.0}" in lines              # an expression of it is kept
+    assert ".param cdec_pf=20" in lines                      # the fixture is read in, and set too
+    assert not lines[0].startswith("* Nildar")               # the title is the caller's
+
+
+@pytest.mark.parametrize("case", ["trimrun_no_macro.sp", "trimrun_two_macros.sp"])
+def test_body_refuses_a_deck_without_one_macro_line(case):
+    with pytest.raises(RunError, match="macro line"):
+        trimrun.body(CASES / case, 4, {})
+
+
+def test_header_at_replaces_the_one_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=3\n.temp -40\n.param vdd=1.62\n")
+    assert trimrun.header_at(header, 27) == ".option seed=3\n.temp 27\n.param vdd=1.62\n"
+    for text in (".option seed=3\n", ".temp 27\n.temp 105\n"):
+        header.write_text(text)
+        with pytest.raises(RunError, match=".temp"):
+            trimrun.header_at(header, 27)
+
+
+def test_worse_picks_the_larger_in_both_orders():
+    low, high = {"rail_peak_v": 2.5, "code": 1}, {"rail_peak_v": 2.7, "code": 2}
+    assert trimrun.worse(low, high, "rail_peak_v") is high
+    assert trimrun.worse(high, low, "rail_peak_v") is high
+    with pytest.raises(RunError, match="no figure"):
+        trimrun.worse({}, high, "rail_peak_v")
+
+
+def test_params_from_the_environment(monkeypatch):
+    for key in list(__import__("os").environ):
+        if key.startswith("SIGNOFF_"):
+            monkeypatch.delenv(key)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    monkeypatch.setenv("SIGNOFF_CDEC_PF", "10000")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    assert trimrun.environment_params() == {"vdd": "1.98", "cdec_pf": "10000"}
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_a_failing_simulation_raises(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* no cells\n")
+    with pytest.raises(RunError, match="ngspice failed"):
+        trimrun.simulate(tmp_path / "run", CASES / "trimrun_deck.sp", 4, {}, header, netlist, "test")
+
+
+def test_main_without_signoff_variables_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trimrun.main(["tlp"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert trimrun.main([]) == 2

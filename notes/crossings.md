@@ -1,0 +1,54 @@
+# Crossings: corners that the sign-off can't express
+
+The sign-off's sky130 corners pair res and cap (both high or both low), and a corner's params
+can't move a kit parameter. `nildar/crossings.py` writes each crossing's models as the kit's own
+sections do (sky130.lib.spice, sections ll/hh/hl/lh): continuous/parameters_fet_P,
+parameters_res_R, parameters_cap_C, the continuous models, corners/P and its
+specialized_cells, rescap/res_R__cap_C (the kit has all four res/cap pairs, res_low__cap_high
+among them), then `.option seed=1`, `.temp T`, `.param vdd=V`, as the sign-off's header does.
+Every bench goes through nildar.trimrun: the tester at code 4 and 27 C, the trim procedure,
+then the bench at the crossing at the picked code (tlp and spike also at code 4, the worse
+counts).
+
+| crossing | process, T, supply | res, cap | why |
+|---|---|---|---|
+| ff_hot_lowvdd | ff, 105 C, 1.62 V | low, low | the locked fast corner at the low supply: leaky, hot clamp; least drive |
+| ss_cold_rlow_chigh | ss, -40 C, 1.62 V | low, high | slow and cold; short R_pd (tau_g) against a long C_rc: the HBM tail |
+| ff_hot_rhigh_clow | ff, 105 C, 1.98 V | high, low | fast and hot; long R_pd against a short C_rc: the powered recovery |
+
+Command: `make crossings` (`make netlists`, then `python3 -m nildar.crossings`; one crossing:
+`--only NAME`). About 40 s, one ngspice at a time; runs in build/crossings/NAME/, the table
+in build/crossings/table.md, every figure of every run in build/crossings/results.json.
+It exits 1 when a run fails or a figure misses its limit.
+
+## Figures
+From the schematic (every cell), R_pd of res_high_po 0.35 um at L = 140 um (xschem/driver.sch),
+run `make crossings`:
+
+| crossing | bench | figure | value | limit | budget | status | code | tau4_fit_ns | tau4_recheck_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lowvdd | trim | tau_err_pct | 6.044 % | <= 15 % | - | met | 0 | 233.9 | 235.5 |
+| ff_hot_lowvdd | tlp | rail_peak_v | 2.444 V | <= 4 V | - | met | 0 | 233.9 | 235.5 |
+| ff_hot_lowvdd | spike | recovery_us | 1.996 us | <= 3 us | 2.7 us | met | 0 | 233.9 | 235.5 |
+| ff_hot_lowvdd | standby | idd_ua | 0.1939 uA | printed | - | printed | 4 | - | - |
+| ss_cold_rlow_chigh | trim | tau_err_pct | 0.2742 % | <= 15 % | - | met | 3 | 284.4 | 287.5 |
+| ss_cold_rlow_chigh | hbm | rail_max_v | 3.286 V | <= 4 V | 3.5 V | met | 3 | 284.4 | 287.5 |
+| ff_hot_rhigh_clow | trim | tau_err_pct | 0.03933 % | <= 15 % | - | met | 5 | 311.2 | 313.1 |
+| ff_hot_rhigh_clow | spike | recovery_us | 2.638 us | <= 3 us | 2.7 us | met | 5 | 311.2 | 313.1 |
+
+hbm is observed for 4 us; spike runs at 1.98 V at every crossing (its row's supply); standby is the
+plain deck at the as-drawn code 4. Beside these (same run, results.json): tlp at
+ff_hot_lowvdd 2.377 V at code 0 and 2.444 V at code 4; spike 1.991 / 1.996 us there and
+2.638 / 2.632 us at ff_hot_rhigh_clow (trimmed / code 4); the strapped code 4 would miss its
+tau by 18.8 %, 7.5 % and 8.2 % (tau_pretrim_err_pct). tlp and spike at ff_hot_lowvdd read no
+corner supply, and equal the sign-off's ff_hot to the printed digits (`signoff sim
+signoff/nildar.toml tlp --corner ff_hot`, and spike: 2.4441 V, 1.9957 us): the composed ff
+header gives the sign-off's models. The low supply shows only in trim and standby.
+
+## Failures
+- First run of `make crossings`, with the tester recording a single step: the trim procedure
+  refused every crossing (tau4 uncertain by 3.4 % to 5.1 %, budget 2 %), so no trimmed figure.
+  Cause: one step's channel noise. Fix: the tester deck now records the mean of 256 steps
+  (n_avg in benches/tester.sp); the table above is the run after it.
+- None of the runs above missed a limit; the spike at ff_hot_rhigh_clow (2.638 us) is 0.06 us
+  inside the project's 2.7 us budget.

@@ -1,0 +1,18 @@
+# The loop bench: how the on-state is held and what the return ratio is
+
+The loop: rail -> C_rc -> TRIG -> follower -> GATE -> clamp current -> rail, closed through the
+rail's impedance (the 50 ohm feed, the fixture's decoupling and bonds). benches/loop.sp
+instantiates the three leaves one by one, as netlist/nildar.spice does, so that a Middlebrook
+voltage injection Vinj can sit between the detector's TRIG and the follower's gate. TRIG is a
+high-impedance node (R_rc || C_rc) and the follower's gate is higher still (its gate
+capacitance is bootstrapped by its source), so no replica load is needed.
+
+On-state: at DC C_rc is open and TRIG sits at 0 V, so Vinj's DC value stands in for the charge
+that C_rc holds during a pulse. A .dc sweep of Vinj finds the value at which the macro carries
+1.33 A from the TLP level (50 ohm x 1.33 A + 4.0 V behind 50 ohm); the operating point must
+then show 1.33 A +-5 %, or the deck reports an error and prints no margin (design review F5).
+
+Return ratio T = -v(trig)/v(trig_f) from a .ac run, written to loop_ac.txt (f, Re T, Im T).
+|T| rises through 1 at low frequency (C_rc's high-pass) and falls through 1 at high frequency;
+`python3 -m nildar.measure margin` prints phase_margin_deg, the smallest of 180 deg less |phase
+of T| over every crossing, with n_cross and f_cross_hi_mhz.
