@@ -45,3 +45,9 @@ V_TRIG, since C_trig couples slightly less than the whole edge onto TRIG. Worst 
 - The fingers are one instance with mult = 1200: they share one mismatch draw, which
   overstates the array's mismatch (each finger would vary apart). The clamp's rows do not
   depend on finger-to-finger matching; the drawn array with its guard ring comes with layout.
+
+## After trim (R_pd 140 kohm, straps per die, tlp 10 ns 10-90 % rise)
+`signoff run signoff/nildar.toml` of the trimmed tree (schematic; the worse of the picked code and
+code 4): rail_peak_v 2.486 V (tt), 2.585 V (ss_cold, V_GATE 1.411 V, V_TRIG 1.968 V at 100 ns),
+2.444 V (ff_hot), 2.302 V (ff_hot_rhigh), 2.743 V (ss_cold_rlow); at 2.0 A 3.000 V worst
+(ss_cold_rlow). The sizing holds; the drawn bus has still to be added (pending: layout).
