@@ -37,6 +37,12 @@ def one(name, cdec_pf, folder, cells):
     return true, result, ""
 
 
+def largest_holding(holds):
+    """The largest decoupling at which the trim holds, with every smaller one holding too; None if none."""
+    ordered = sorted(holds)
+    return max((c for c in ordered if all(holds[d] for d in ordered if d <= c)), default=None)
+
+
 def main():
     os.environ.setdefault("SPICE_USERINIT_DIR", str(crossings.BENCHES))
     OUT.mkdir(parents=True, exist_ok=True)
@@ -60,8 +66,7 @@ def main():
     except (trimrun.RunError, crossings.CrossingError, OSError) as error:
         print(f"Error: trimsweep: {error}", file=sys.stderr)
         return 1
-    held = [cdec for cdec in CDEC_PF if holds[cdec]]
-    limit = max((c for c in held if all(holds[d] for d in CDEC_PF if d <= c)), default=None)
+    limit = largest_holding(holds)
     lines.append("")
     lines.append(f"largest decoupling at which every corner trims within {BUDGET_PCT:g} %: "
                  + (f"{limit} pF" if limit else "none") + f" (nildar.trim.CDEC_LIMIT_PF = {trim.CDEC_LIMIT_PF:g} pF)")
