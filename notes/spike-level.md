@@ -24,5 +24,9 @@ What it means: the rows hold for spikes that drive the clamp up to about 1.2 A a
 res high; a powered-rail event that drives it harder keeps it on for more than 3 us there.
 Cause: one time constant tau_g = R_pd x C_gate serves both the HBM tail (which wants it long)
 and the recovery (which wants it short), and the gate's peak sets where the decay starts.
-Open (signoff/pending: spike_level): a limit on GATE's peak, or a recovery that does not start
-from the peak, would remove the dependence; not tried yet.
+Open (signoff/pending: spike_level); not tried yet. Directions, by hand: the 1 uA band is met
+once GATE is below n V_T ln(1 + 1 uA / I_leak), about 72 mV at ff, 105 C with the clamp's
+0.24 uA, so less clamp leakage lets GATE stop higher (0.05 uA: about 134 mV, tau_g x ln(134/72),
+about 0.9 us earlier at tau_g = 1.4 us) at the price of drive and gate capacitance (a longer L);
+a limit on GATE's peak shortens the decay's start (tau_g x ln(peak ratio)) at the price of drive
+at 2 A.
