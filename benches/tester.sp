@@ -1,5 +1,5 @@
 * Nildar bench tester: the production trim step at code 4, recorded as a wafer tester records it
-* Rows: tester_step (di_200ns_ua); its trace tester_trace.txt (t, i_pin; t, v_pin) feeds nildar.trim.
+* Rows: tester_step (di_200ns_ua); the trim rows through nildar.trimrun (tau_trig_ns; tester_trace.txt feeds nildar.trim).
 * The record is the mean of n_avg repeats of the step: the circuit repeats, each repeat has its own channel noise.
 * Hazard: the tail, noise and resolution below are stated worst cases; the trim's decoupling limit rests on them.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -6,6 +6,9 @@
              and the tester deck again at code 4, 27 C: tau on TRIG re-measured (tau4_recheck_ns)
              beside the first pass's (tau4_tester_ns) and the fit's (tau4_fit_ns), so that
              one sample visibly keeps one mismatch draw in both passes.
+    trim     pass 2 is the tester deck with a clean step (no supply tail): tau on TRIG at 27 C and
+             code 4 (the fit's truth, fit_err_pct), then at the corner's temperature and vdd at the
+             picked code (tau_err_pct) and at code 4 (tau_pretrim_err_pct), all magnitudes.
 
 A signoff command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in every deck it writes,
 works in $SIGNOFF_DIR, takes a row's `at` values from SIGNOFF_<PARAM>, prints `name = number` and
