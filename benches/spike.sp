@@ -1,5 +1,5 @@
 * Nildar bench spike: powered at {vdd}, fired by {vspk} V (130 V) behind 50 ohm for 5 ns, the clamp must let go within 3 us
-* Rows: spike_recovery (recovery_us at vdd 1.98, from spike_trace.txt by nildar.measure); worse of the picked code and code 4.
+* Rows: spike_recovery, spike_recovery_decoupling, spike_recovery_10nf (recovery_us by nildar.measure); worse of the picked code and code 4.
 * Leaves out: the supply's own impedance beyond 1 ohm and the bonds; the generator idles at {vdd} so it draws nothing.
 * Hazard: a 1 uA band on a 1 A event needs reltol 1e-6 (notes/spike-reltol-tail.md); no figure unless the current passed 0.5 A.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

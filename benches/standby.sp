@@ -1,5 +1,5 @@
 * Nildar bench standby: supply current of the powered, idle macro, averaged over 10-20 us of a transient
-* Rows: standby (idd_ua, tt, 27 C, 1.8 V), leak_hot (stretch, ff_hot); straps at code 4.
+* Rows: standby, standby_decoupling (idd_ua, tt, 27 C, 1.8 V), leak_hot (stretch, ff_hot); straps at code 4.
 * Leaves out: the strap links themselves (a direct tie carries no current).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice

@@ -6,8 +6,8 @@ S {}
 E {}
 T {mf: source follower ("darlington" drive, latchup-free power clamp paper, sec. iii): no pfet,
 no feedback, nothing latches; 80 um charges the clamp gate in about 1 ns (notes/clamp-sizing.md)} -420 -120 0 0 0.2 0.2 {}
-T {rpd: 140 kohm untrimmed, tau_g = rpd x c_gate about 1.2 us: holds the hbm tail at
-res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
+T {rpd: 140 kohm untrimmed, tau_g = rpd x c_gate about 1.1 us (c_gate about 8 pf, estimated): holds
+the hbm tail at res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
 T {cw_gate: estimated wire load of gate,
 kept while the cell is schematic} 400 -60 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}

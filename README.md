@@ -30,7 +30,7 @@ on a powered rail within 3 us.
  TRIM2..TRIM0: gate-only strap inputs, each tied to VDD or VSS by a link of the integrating
  design; as drawn, code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS).
  tau = R_rc x C_rc = 298 ns at code 4, tt (rc_tau bench, detector alone; 303 ns on the macro's TRIG);
- tau_g = R_pd x C_gate, about 1.2 us. Production trim: the tester steps the supply by 300 mV at
+ tau_g = R_pd x C_gate, about 1.1 us (C_gate about 8 pF, an estimate). Production trim: the tester steps the supply by 300 mV at
  code 4 and 27 C, the procedure (nildar/trim.py) fits the pin current and picks the code whose
  tau is nearest 297.4 ns, the temperature centre (notes/trim-centre.md).
 ```
