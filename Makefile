@@ -3,13 +3,16 @@
 #   make test       the project's own tests (pytest)
 #   make deps       the Python packages that the project imports (requirements.txt)
 #   make netlists   xschem leaf schematics -> build/netlist/CELL.spice
+#   make layout     the drawn core (driver, clamp) from layout/draw.tcl -> build/layout/CELL.gds
+#   make layout-png docs/core.png, the picture of the drawn core (layout/plot.py; committed)
 #   make sim BENCH=tlp [CORNER=tt]   one bench at one corner, while designing
-#   make crossings, make trim-decoupling   longer hand runs outside CI; results in notes/
+#   make crossings, make trim-decoupling   longer hand runs outside CI, driver and clamp extracted; results in notes/
 # Generated files go to build/ and are never committed.
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 CELLS := rc_detector driver clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -18,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= tlp
 CORNER ?= tt
 
-.PHONY: all deps netlists signoff test sim crossings trim-decoupling clean
+.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling clean
 
 all: deps netlists signoff
 
@@ -38,7 +41,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.spice > $@
 
-signoff: netlists
+# Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/draw.tcl > draw.log 2>&1
+	@for c in driver clamp; do test -s build/layout/$$c.gds || { echo "no layout of $$c (build/layout/draw.log)"; exit 1; }; done
+
+# The committed picture of the drawn core, in the kit's KLayout colours ($PYTHON_EXE has klayout).
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp docs/core.png
+
+signoff: netlists layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: deps netlists
@@ -48,12 +61,16 @@ sim: netlists
 	signoff sim signoff/nildar.toml $(BENCH) --corner $(CORNER)
 
 # The crossings that the sign-off's corners can't express, run once outside CI (notes/crossings.md).
-crossings: netlists
+crossings: netlists extracted
 	$(PYTHON) -m nildar.crossings
 
 # The production trim at 20 pF to 10 nF of decoupling, five corners, outside CI (notes/trim-procedure.md).
-trim-decoupling: netlists
+trim-decoupling: netlists extracted
 	$(PYTHON) -m nildar.trimsweep
+
+# The drawn cells' extracted netlists for the hand runs, as the sign-off extracts them (build/extracted/).
+extracted: layout netlists
+	signoff extract signoff/nildar_core.toml
 
 clean:
 	rm -rf build

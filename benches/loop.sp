@@ -20,8 +20,9 @@ Vfeed feed 0 {vfeed}
 Rfeed feed vdd_pin 50
 .control
 set num_threads=1
-dc vinj 0 4 0.005
-meas dc vinj_found when i(vmacro)=1.33 rise=1
+* swept down from the clamp's full on-state: near 0 V the rail would climb to the feed's 70 V and the op fail
+dc vinj 4 1 -0.005
+meas dc vinj_found when i(vmacro)=1.33 fall=1
 set vop = $&vinj_found
 alter vinj dc = $vop
 op

@@ -18,12 +18,11 @@ Vgnd vss_pin 0 0
 Vfrc frc frc_tail pwl(0 {v_lo} 2u {v_lo} 2.03u {v_lo+0.3-tail_mv*1m})
 Vtail frc_tail 0 exp(0 {tail_mv*1m} 2.03u 150n 1 1)
 Rfrc frc vdd_pin 0.5
-* channel noise of one repeat, seeded by the run's seed: 10 nA and 100 uV rms a 5 ns sample; the mean of n_avg
-Vinz inz 0 dc 0 trrandom(2 5n 1.3n {10n/sqrt(n_avg)} 0)
-Vvnz vnz 0 dc 0 trrandom(2 5n 1.3n {100u/sqrt(n_avg)} 0)
 .control
 set num_threads=1
-tran 5n 8u 0 0.25n
+* gear: damps the bonds' 251 mhz ring that trapezoidal steps keep alive (notes/tester-numerical-ringing.md)
+option method=gear
+tran 5n 8u 0 5n
 meas tran ipre avg i(vgnd) from=1.5u to=1.95u
 meas tran i200 find i(vgnd) at=2.2u
 let di_200ns_ua = (i200 - ipre)*1e6
@@ -35,10 +34,13 @@ meas tran t06 when v(xdut.trig)=v06 fall=1 from=2.03u
 meas tran t02 when v(xdut.trig)=v02 fall=1 from=2.03u
 let tau_trig_ns = (t02 - t06)/ln(3)*1e9
 print di_200ns_ua tau_trig_ns
-* the digitiser: 5 ns samples, 1 nA and 50 uV steps a repeat, dithered by the noise: 1/n_avg of that in the mean
-let i_meas = i(vgnd) + v(inz)
-let v_meas = v(vdd_pin) + v(vnz)
-linearize i_meas v_meas
+* the digitiser: 5 ns samples; channel noise 10 na and 100 uv rms a sample and repeat, seeded by the run's
+* seed (sgauss), 1/sqrt(n_avg) of that in the mean; 1 na and 50 uv steps a repeat, 1/n_avg in the mean
+let i_raw = i(vgnd)
+let v_raw = v(vdd_pin)
+linearize i_raw v_raw
+let i_meas = i_raw + 10n/sqrt(n_avg)*sgauss(i_raw)
+let v_meas = v_raw + 100u/sqrt(n_avg)*sgauss(v_raw)
 let i_lsb = 1n/n_avg
 let v_lsb = 50u/n_avg
 let i_pin = i_lsb*floor(i_meas/i_lsb + 0.5)

@@ -11,12 +11,16 @@ then `.option seed=1`, `.temp T` and `.param vdd=V`, the form of the sign-off's 
 runs through nildar.trimrun (tester at 27 C -> trim code -> the bench at the crossing) and its
 figure is held against its limit; any failed run or missed limit exits 1.
 
-    python3 -m nildar.crossings [--only NAME]      (after `make netlists`; or `make crossings`)
+The detector is its schematic (build/netlist/); the drawn driver and clamp are their extracted
+netlists (build/extracted/, from `signoff extract signoff/nildar_core.toml`), as in the sign-off.
+
+    python3 -m nildar.crossings [--only NAME]      (after `make netlists layout` and the extraction; or `make crossings`)
 """
 import argparse
 import json
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -24,6 +28,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = ("driver", "clamp")
 OUT = ROOT / "build" / "crossings"
 CELLS = ("rc_detector", "driver", "clamp")
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
@@ -88,15 +94,17 @@ def header_text(name, process, temp_c, vdd, res, cap, kit):
 
 
 def cells_text():
-    """The three leaf netlists from build/netlist/, one after another."""
-    parts = ["* The cells of the crossings (schematic)"]
+    """The three leaf netlists, one after another: the drawn ones extracted, the detector's schematic."""
+    parts = ["* The cells of the crossings (driver and clamp extracted, rc_detector schematic)"]
     for cell in CELLS:
-        path = NETLISTS / f"{cell}.spice"
+        drawn = cell in DRAWN
+        path = (EXTRACTED if drawn else NETLISTS) / f"{cell}.spice"
+        remedy = "`make layout` and `signoff extract signoff/nildar_core.toml`" if drawn else "`make netlists`"
         if not path.is_file():
-            raise CrossingError(f"{path}: missing; run `make netlists` first")
+            raise CrossingError(f"{path}: missing; run {remedy} first")
         text = path.read_text()
-        if f".subckt {cell} " not in text:
-            raise CrossingError(f"{path}: no .subckt {cell}; rerun `make netlists`")
+        if not re.search(rf"(?mi)^\.subckt {cell} ", text):
+            raise CrossingError(f"{path}: no .subckt {cell}; rerun {remedy}")
         parts += [f"* {cell}", text.rstrip()]
     return "\n".join(parts) + "\n"
 
@@ -195,7 +203,7 @@ def main(argv=None):
     if bad:
         print(f"crossings: {len(bad)} of {len(rows)} runs failed or missed their limits", file=sys.stderr)
         return 1
-    print(f"crossings: all {len(rows)} runs met their limits (schematic)")
+    print(f"crossings: all {len(rows)} runs met their limits (driver and clamp extracted, detector schematic)")
     return 0
 
 

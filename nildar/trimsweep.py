@@ -6,7 +6,7 @@ on the macro's TRIG, the truth. fit_err = |tau4_fit - tau4_true| / tau4_true. A 
 outcome, recorded with its reason; a failed simulation exits 1. The figure: the largest decoupling at
 which every corner gives a code with fit_err <= 2% (nildar.trim.CDEC_LIMIT_PF is set from it).
 
-    python3 -m nildar.trimsweep      (after `make netlists`; or `make trim-decoupling`)
+    python3 -m nildar.trimsweep      (after `make netlists extracted`; or `make trim-decoupling`)
 """
 import os
 import sys

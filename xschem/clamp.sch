@@ -4,38 +4,30 @@ K {}
 V {}
 S {}
 E {}
-T {mc: 1200 fingers of 5/0.18 um, 6000 um: 1.33 a at v_gate about 1.4 v keeps the rail under 3 v at ss, -40 c;
-l 0.18 for a fifth of the leakage at 0.15 (notes/clamp-sizing.md); ad/as/pd/ps: half of each shared strip} 140 -60 0 0 0.2 0.2 {}
-T {cw_gate: estimated wire load of the gate bus,
-kept while the cell is schematic} -330 100 0 0 0.2 0.2 {}
+T {mc: 300 fingers of 20/0.18 um, 6000 um: 1.33 a at v_gate about 1.4 v keeps the rail under 3 v at ss, -40 c; l 0.18 for a fifth
+of the leakage at 0.15 (notes/clamp-sizing.md); 20 um fingers: a quarter of the devices to simulate; ad/as/pd/ps: half of each 0.30 um strip} 140 -60 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=VSS}
 N -160 0 -20 0 {lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mc
-W=5
+W=20
 L=0.18
 nf=1
-mult=1200
-ad=0.725
-as=0.725
-pd=5.29
-ps=5.29
-nrd=0.058 nrs=0.058
+mult=300
+ad=3.0
+as=3.0
+pd=20.3
+ps=20.3
+nrd=0.015 nrs=0.015
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} -160 30 0 0 {name=Cw_gate
-m=1
-value=300f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 80 -30 0 1 {name=p1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 1 {name=p2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 30 0 1 {name=p3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 0 0 0 {name=p4 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} -160 60 0 0 {name=p5 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -120 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -90 0 0 {name=p7 lab=VSS}
 C {iopin.sym} -300 -60 0 0 {name=p8 lab=GATE}

@@ -8,26 +8,22 @@ T {mf: source follower ("darlington" drive, latchup-free power clamp paper, sec.
 no feedback, nothing latches; 80 um charges the clamp gate in about 1 ns (notes/clamp-sizing.md)} -420 -120 0 0 0.2 0.2 {}
 T {rpd: 140 kohm untrimmed, tau_g = rpd x c_gate about 1.1 us (c_gate about 8 pf, estimated): holds
 the hbm tail at res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
-T {cw_gate: estimated wire load of gate,
-kept while the cell is schematic} 400 -60 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=GATE}
 N -100 0 -20 0 {lab=TRIG}
 N 260 0 260 -30 {lab=GATE}
 N 260 60 260 80 {lab=VSS}
-N 380 0 380 -30 {lab=GATE}
-N 380 60 380 80 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mf
 W=80
 L=0.15
 nf=8
 mult=1
-ad=11.6
-as=14.5
-pd=82.32
-ps=102.9
-nrd=0.0036 nrs=0.0036
+ad=13.2
+as=16.1
+pd=82.64
+ps=103.22
+nrd=0.0041 nrs=0.0041
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -37,11 +33,6 @@ L=140
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {capa.sym} 380 30 0 0 {name=Cw_gate
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 80 -30 0 1 {name=p1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 1 {name=p2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 30 0 1 {name=p3 sig_type=std_logic lab=GATE}
@@ -49,8 +40,6 @@ C {lab_pin.sym} -100 0 0 0 {name=p4 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} 260 -30 0 0 {name=p5 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 260 80 0 0 {name=p6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 30 0 0 {name=p7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 -30 0 1 {name=p8 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 380 80 0 1 {name=p9 sig_type=std_logic lab=VSS}
 C {iopin.sym} -420 -20 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -420 10 0 0 {name=p11 lab=VSS}
 C {iopin.sym} -420 40 0 0 {name=p12 lab=TRIG}

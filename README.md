@@ -14,8 +14,8 @@ on a powered rail within 3 us.
  VDD ──┬──────────────────────────┬───────────────────────┬────────
        │                          │ drain                 │ drain
      C_rc 3.6 pF                 M_f follower            M_c clamp
-     (MIM, met3 plate on VDD)     │ nfet 80/0.15 um       │ 1200 fingers
-       │                          │                       │ of 5/0.18 um
+     (MIM, met3 plate on VDD)     │ nfet 80/0.15 um       │ 300 fingers
+       │                          │                       │ of 20/0.18 um
  TRIG ─┼──────────────── gate of M_f   source ── GATE ────┤ gate
        │                                         │        │
      R_fix = 10 Ru                             R_pd       │ source

@@ -51,3 +51,20 @@ V_TRIG, since C_trig couples slightly less than the whole edge onto TRIG. Worst 
 code 4): rail_peak_v 2.486 V (tt), 2.585 V (ss_cold, V_GATE 1.411 V, V_TRIG 1.968 V at 100 ns),
 2.444 V (ff_hot), 2.302 V (ff_hot_rhigh), 2.743 V (ss_cold_rlow); at 2.0 A 3.000 V worst
 (ss_cold_rlow). The sizing holds; the drawn bus has still to be added (pending: layout).
+
+## The drawn cut: 300 fingers of W = 20 um (6000 um)
+The drawn clamp (layout/draw.tcl) is one row of 300 fingers of 20/0.18 um, 0.30 um strips, so
+ad = as = 20 x 0.15 um2 and pd = ps = 20 + 0.30 um a finger, as clamp.sch now states and as the
+extraction gives. The width and length are unchanged. The sign-off simulates the extracted driver
+and clamp in every bench (C only), each finger its own device with its own mismatch draw; 300
+fingers against 1200 keep CI's time: one ngspice thread at tt, an HBM run over 4 us takes 28 s,
+over 1 us 8 s, a TLP run 4 s, the tester record 5 s (runs of `signoff sim signoff/nildar.toml
+hbm --corner tt` and `tlp`, and notes/tester-numerical-ringing.md). The drawn cells have no
+estimated wire loads; the extraction gives theirs.
+
+Peak rail at 1.33 A TLP on the extracted driver and clamp, the detector's schematic, after trim
+(worse of the picked code and code 4), CI's `signoff run signoff/nildar.toml`: 2.451 V (tt),
+2.541 V (ss_cold), 2.389 V (ff_hot), 2.256 V (ff_hot_rhigh), 2.693 V (ss_cold_rlow); at 2.0 A
+2.947 V worst (ss_cold_rlow). The drawn core alone at code 4 (nildar_core, core_tlp_peak): 2.451 V
+at tt, 2.497 V at ss_cold, 2.389 V at ff_hot. The drawn bus adds at most 24 mV at 1.33 A and
+36 mV at 2.0 A, VDD and VSS together (notes/bus-resistance.md), which no run carries.

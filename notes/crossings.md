@@ -16,39 +16,43 @@ counts).
 | ss_cold_rlow_chigh | ss, -40 C, 1.62 V | low, high | slow and cold; short R_pd (tau_g) against a long C_rc: the HBM tail |
 | ff_hot_rhigh_clow | ff, 105 C, 1.98 V | high, low | fast and hot; long R_pd against a short C_rc: the powered recovery |
 
-Command: `make crossings` (`make netlists`, then `python3 -m nildar.crossings`; one crossing:
-`--only NAME`). About 40 s, one ngspice at a time; runs in build/crossings/NAME/, the table
+Command: `make crossings` (`make netlists`, `make extracted`, then `python3 -m nildar.crossings`;
+one crossing: `--only NAME`). The drawn driver and clamp are their extracted netlists
+(build/extracted/, `signoff extract signoff/nildar_core.toml`), the detector its schematic, as in
+the sign-off. About 3 min, one ngspice at a time; runs in build/crossings/NAME/, the table
 in build/crossings/table.md, every figure of every run in build/crossings/results.json.
 It exits 1 when a run fails or a figure misses its limit.
 
 ## Figures
-From the schematic (every cell), R_pd of res_high_po 0.35 um at L = 140 um (xschem/driver.sch),
-run `make crossings`:
+Driver and clamp extracted (C only; clamp 300 fingers of 20/0.18 um), detector schematic, R_pd of
+res_high_po 0.35 um at L = 140 um, run `make crossings` (real 3 min 15 s):
 
 | crossing | bench | figure | value | limit | budget | status | code | tau4_fit_ns | tau4_recheck_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_lowvdd | trim | tau_err_pct | 6.044 % | <= 15 % | - | met | 0 | 233.9 | 235.5 |
-| ff_hot_lowvdd | tlp | rail_peak_v | 2.444 V | <= 4 V | - | met | 0 | 233.9 | 235.5 |
-| ff_hot_lowvdd | spike | recovery_us | 1.996 us | <= 3 us | 2.7 us | met | 0 | 233.9 | 235.5 |
-| ff_hot_lowvdd | standby | idd_ua | 0.1939 uA | printed | - | printed | 4 | - | - |
-| ss_cold_rlow_chigh | trim | tau_err_pct | 0.2742 % | <= 15 % | - | met | 3 | 284.4 | 287.5 |
-| ss_cold_rlow_chigh | hbm | rail_max_v | 3.286 V | <= 4 V | 3.5 V | met | 3 | 284.4 | 287.5 |
-| ff_hot_rhigh_clow | trim | tau_err_pct | 0.03933 % | <= 15 % | - | met | 5 | 311.2 | 313.1 |
-| ff_hot_rhigh_clow | spike | recovery_us | 2.638 us | <= 3 us | 2.7 us | met | 5 | 311.2 | 313.1 |
+| ff_hot_lowvdd | trim | tau_err_pct | 6.273 % | <= 15 % | - | met | 0 | 233.5 | 236 |
+| ff_hot_lowvdd | tlp | rail_peak_v | 2.389 V | <= 4 V | - | met | 0 | 233.5 | 236 |
+| ff_hot_lowvdd | spike | recovery_us | 1.938 us | <= 3 us | 2.7 us | met | 0 | 233.5 | 236 |
+| ff_hot_lowvdd | standby | idd_ua | 0.1782 uA | printed | - | printed | 4 | - | - |
+| ss_cold_rlow_chigh | trim | tau_err_pct | 0.1067 % | <= 15 % | - | met | 3 | 284.7 | 287.9 |
+| ss_cold_rlow_chigh | hbm | rail_max_v | 3.231 V | <= 4 V | 3.5 V | met | 3 | 284.7 | 287.9 |
+| ff_hot_rhigh_clow | trim | tau_err_pct | 0.1818 % | <= 15 % | - | met | 5 | 311.5 | 313.8 |
+| ff_hot_rhigh_clow | spike | recovery_us | 2.56 us | <= 3 us | 2.7 us | met | 5 | 311.5 | 313.8 |
 
 hbm is observed for 4 us; spike runs at 1.98 V at every crossing (its row's supply); standby is the
-plain deck at the as-drawn code 4. Beside these (same run, results.json): tlp at
-ff_hot_lowvdd 2.377 V at code 0 and 2.444 V at code 4; spike 1.991 / 1.996 us there and
-2.638 / 2.632 us at ff_hot_rhigh_clow (trimmed / code 4); the strapped code 4 would miss its
-tau by 18.8 %, 7.5 % and 8.2 % (tau_pretrim_err_pct). tlp and spike at ff_hot_lowvdd read no
-corner supply, and equal the sign-off's ff_hot to the printed digits (`signoff sim
-signoff/nildar.toml tlp --corner ff_hot`, and spike: 2.4441 V, 1.9957 us): the composed ff
-header gives the sign-off's models. The low supply shows only in trim and standby.
+plain deck at the as-drawn code 4. Beside these (same run, results.json): tlp at ff_hot_lowvdd
+2.331 V at code 0 and 2.389 V at code 4; spike 1.938 / 1.938 us there and 2.560 / 2.552 us at
+ff_hot_rhigh_clow (trimmed / code 4); the strapped code 4 would miss its tau by 18.6 %, 7.3 % and
+8.4 % (tau_pretrim_err_pct).
+
+The run before the layout, every cell schematic (clamp as 1200 fingers of 5 um with estimated
+gate wire loads): tau_err 6.044, 0.2742 and 0.03933 %; tlp 2.444 V; spike 1.996 and 2.638 us;
+hbm 3.286 V; standby 0.1939 uA, all met. The composed ff header gave the sign-off's ff_hot
+figures to the printed digits then (tlp 2.4441 V, spike 1.9957 us): it gives the sign-off's models.
 
 ## Failures
 - First run of `make crossings`, with the tester recording a single step: the trim procedure
   refused every crossing (tau4 uncertain by 3.4 % to 5.1 %, budget 2 %), so no trimmed figure.
   Cause: one step's channel noise. Fix: the tester deck now records the mean of 256 steps
   (n_avg in benches/tester.sp); the table above is the run after it.
-- None of the runs above missed a limit; the spike at ff_hot_rhigh_clow (2.638 us) is 0.06 us
-  inside the project's 2.7 us budget.
+- None of the runs above missed a limit; the spike at ff_hot_rhigh_clow (2.560 us extracted,
+  2.638 us on the earlier schematic) is inside the project's 2.7 us budget.

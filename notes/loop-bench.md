@@ -16,3 +16,12 @@ Return ratio T = -v(trig)/v(trig_f) from a .ac run, written to loop_ac.txt (f, R
 |T| rises through 1 at low frequency (C_rc's high-pass) and falls through 1 at high frequency;
 `python3 -m nildar.measure margin` prints phase_margin_deg, the smallest of 180 deg less |phase
 of T| over every crossing, with n_cross and f_cross_hi_mhz.
+
+## The on-state search fails at ff_hot once the clamp is extracted (loop, ff_hot and ff_hot_rhigh)
+Cause: the .dc sweep of Vinj started at 0 V, where the clamp is off and the 70.5 V feed behind
+50 ohm lifts the rail towards 70 V; with the extracted driver and clamp (300 fingers) ngspice found
+no operating point there at ff_hot and ff_hot_rhigh (gmin and source stepping failed), and the
+row had no figure (CI's `signoff run signoff/nildar.toml`: 2 of 5 corners, every decoupling).
+Fix: the sweep runs down from 4 V (the clamp fully on) to 1 V, and the crossing of 1.33 A is taken
+on the way down. Run: `signoff sim signoff/nildar.toml loop --corner ff_hot`: Vinj 1.662 V at
+10 nF, 1.33 A, phase margin 97.6 deg at 100 pF and 64.2 deg at 10 nF (extracted).

@@ -35,3 +35,20 @@ budget, 4.0 V limit), the recovery 2.629 us worst (2.7 us budget, 3.0 us limit).
 crossings (notes/crossings.md) read 3.286 V at ss, -40 C, res low with cap high and 2.638 us at
 ff, 105 C, res high with cap low. The window is narrow at the recovery end; the recovery also
 grows with the spike's size (notes/spike-level.md).
+
+## Drawn and extracted (driver and clamp), after trim
+CI's `signoff run signoff/nildar.toml`, driver and clamp extracted (C only, no estimated wire
+loads), the detector's schematic:
+
+| corner | code | GATE at 900 ns (V) | rail at 900 ns (V) | rail over 4 us (V) | spike recovery, worse of code and 4 (us) |
+|---|---|---|---|---|---|
+| tt | 4 | 0.606 | 1.39 | 2.644 | 1.057 |
+| ss_cold | 7 | 0.659 | 1.73 | 2.700 | 0.593 |
+| ff_hot | 0 | 0.541 | 1.02 | 2.583 | 1.938 |
+| ff_hot_rhigh | 7 | 0.569 | 0.35 | 2.578 | 2.565 |
+| ss_cold_rlow | 0 | 0.631 | 2.65 | 3.277 | 0.473 |
+
+The drawn core's gate capacitance did not close the window: both ends moved inward (3.277 V
+against 3.344 V, 2.565 us against 2.629 us), so the architecture's fallback (a MIM hold capacitor
+with R_pd tracking the trim) is not taken. The hand crossings on the extracted cells read 3.231 V
+and 2.560 us (notes/crossings.md).

@@ -66,17 +66,21 @@ noise, so the mean's noise is 1/16 of one repeat's (0.63 nA, 6.3 uV). About 2.6 
 time a die at 10 us a repeat. The fit's uncertainty then reads 0.2 to 0.5%.
 
 ## Over the decoupling (`make trim-decoupling`)
-Schematic, the tester deck at 27 C and code 4, each process with its res/cap corner; truth: the
-same deck with a clean step, tau on the macro's TRIG. Run `make trim-decoupling` (table in
-build/trimsweep/table.md):
+The tester deck at 27 C and code 4, each process with its res/cap corner, driver and clamp
+extracted (build/extracted/), the detector schematic; truth: the same deck with a clean step, tau
+on the macro's TRIG. Run `make trim-decoupling` (real 3 min 1 s; table in build/trimsweep/table.md):
 
 | corner | 20 pF | 100 pF | 300 pF | 1 nF | 10 nF |
 |---|---|---|---|---|---|
-| tt (303.10 ns) | 0.07 %, code 4 | 0.19 %, 4 | 0.11 %, 4 | dominated, 2.04x | dominated, 25.4x |
-| ss, res/cap high (379.82 ns) | 0.01 %, 7 | 0.13 %, 7 | 0.22 %, 7 | dominated, 1.89x | dominated, 21.5x |
-| ff, res/cap low (233.33 ns) | 0.30 %, 0 | 0.22 %, 0 | 0.10 %, 0 | dominated, 2.28x | dominated, 26.4x |
-| ff, res/cap high (392.12 ns) | 0.05 %, 7 | 0.06 %, 7 | 0.18 %, 7 | dominated, 1.87x | dominated, 19.9x |
-| ss, res/cap low (225.99 ns) | 0.34 %, 0 | 0.17 %, 0 | 0.01 %, 0 | dominated, 2.32x | dominated, 27.4x |
+| tt (303.68 ns) | 0.26 %, code 4 | 0.16 %, 4 | 0.07 %, 4 | dominated, 2.10x | dominated, 33.3x |
+| ss, res/cap high (380.48 ns) | 0.27 %, 7 | 0.14 %, 7 | 0.20 %, 7 | dominated, 1.92x | dominated, 17.4x |
+| ff, res/cap low (233.82 ns) | 0.24 %, 0 | 0.16 %, 0 | 0.01 %, 0 | dominated, 2.33x | dominated, 35.6x |
+| ff, res/cap high (392.80 ns) | 0.23 %, 7 | 0.05 %, 7 | 0.27 %, 7 | dominated, 1.89x | dominated, 17.3x |
+| ss, res/cap low (226.47 ns) | 0.45 %, 0 | 0.36 %, 0 | 0.20 %, 0 | dominated, 2.37x | dominated, 35.9x |
+
+The run before the layout (every cell schematic, the tester at a 0.25 ns trapezoidal step with
+trrandom noise) read 0.01 to 0.34 % up to 300 pF and refused 1 nF and 10 nF at every corner: the
+same limit.
 
 (|tau4 fit - tau4 true| / tau4 true and the code, or the refusal with the decoupling's charge
 against the detector's.) The trim holds its 2% up to 300 pF of domain decoupling with the
@@ -87,10 +91,13 @@ refuses the trace and gives no code. The sign-off's rows at 1 nF and 10 nF take 
 at 300 pF (nildar.trimrun: the code belongs to the die) and print tester_cdec_pf.
 
 ## In the sign-off
-`signoff run signoff/nildar.toml`, schematic, 8 fixed-seed mismatch samples at tt, ss_cold and
-ff_hot: trim_fit (fit against tau(4) on TRIG, same die) 0.19 to 0.86 % at tt, 0.03 to 0.53 % at
-ss_cold, 0.09 to 1.07 % at ff_hot; trim_same_draw 0 in every sample (the second pass's tau(4)
-equals the first's to the printed digits).
+CI's `signoff run signoff/nildar.toml` (driver and clamp extracted, detector schematic), 8
+fixed-seed mismatch samples at tt, ss_cold and ff_hot: trim_fit (fit against tau(4) on TRIG, same
+die) 0.02 to 1.04 % at tt, 0.06 to 0.81 % at ss_cold, 0.16 to 1.66 % at ff_hot; trim_same_draw 0 in
+every sample. Sample 6 is the worst at each corner. Its ff_hot die, rerun by hand with four other
+noise seeds (setseed before the digitiser), fits 234.1 to 236.7 ns against 233.9 ns: a bias of
+about +0.7 % on that die and the noise's +-0.4 % about it, so 1.66 % is a draw 2.5 sigma out, not
+a fault of the fit. The earlier schematic run (trrandom noise) read 0.03 to 1.07 %.
 
 ## Listed miss
 At 105 C the clamp's subthreshold leakage follows exp(V_GATE / n V_T) of the decaying gate, which
