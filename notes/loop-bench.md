@@ -25,3 +25,10 @@ row had no figure (CI's `signoff run signoff/nildar.toml`: 2 of 5 corners, every
 Fix: the sweep runs down from 4 V (the clamp fully on) to 1 V, and the crossing of 1.33 A is taken
 on the way down. Run: `signoff sim signoff/nildar.toml loop --corner ff_hot`: Vinj 1.662 V at
 10 nF, 1.33 A, phase margin 97.6 deg at 100 pF and 64.2 deg at 10 nF (extracted).
+
+## Margin at 10 nF after the layout (observation, met)
+CI's `signoff run signoff/nildar.toml` on commit 46d5587 (driver and clamp extracted): phase
+margin 97.0 to 102.7 deg at 100 pF and 63.5 to 77.7 deg at 10 nF (ff_hot_rhigh worst), against
+103.7 to 106.4 and 78.4 to 83.5 deg on the schematic with 1200 fingers of 5 um. The row's 45 deg
+holds with 18 deg to spare. The upper crossing sits near 10 MHz at 10 nF, where the bonds (4 nH
+in all) and the decoupling resonate at about 25 MHz; why the drawn core moves it was not analysed.
