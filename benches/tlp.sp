@@ -1,6 +1,6 @@
 * Nildar bench tlp: a 100 ns transmission-line pulse (10 ns 10-90 % rise, 50 ohm) into the unpowered rail
-* Rows: function_tt, tlp_peak (itlp 1.33 A), tlp_2a, tlp_peak_decoupling; worse of the picked code and code 4, through nildar.trimrun.
-* Leaves out: self-heating, and the resistance of metal not drawn yet.
+* Rows: function_tt, tlp_peak (itlp 1.33 A), tlp_2a, tlp_peak_decoupling (worse of the picked code and code 4, nildar.trimrun); core_tlp_peak (code 4).
+* Leaves out: self-heating, and the drawn metal's resistance (the extraction is C only: notes/bus-resistance.md).
 * Hazard: the line is charged to 50 ohm x itlp + 4.0 V, so itlp is reached only while the rail stays at or below 4.0 V.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice

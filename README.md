@@ -119,7 +119,7 @@ docs/core.png: the clamp and the driver as drawn, from build/layout/ by `make la
 signoff/nildar_core.toml (kind analog, the three locked corners) holds them to zero DRC errors
 (KLayout on one thread and Magic's full rules), an LVS match (Magic and Netgen), and one row on
 the drawn core alone: peak rail at 1.33 A TLP, detector's schematic at code 4
-(benches/core_tlp.sp): 2.451 V at tt, 2.497 V at ss_cold, 2.389 V at ff_hot, extracted (the CI
+(benches/tlp.sp as a plain deck): 2.451 V at tt, 2.497 V at ss_cold, 2.389 V at ff_hot, extracted (the CI
 run above; SIGNOFF PASS). Its planted fault, one clamp finger's source left off the VSS strap
 (tests/faults/finger_source_open.patch), fails lvs. Areas: clamp 5474 um2, driver 1772 um2.
 The bus resistance, which the C-only extraction leaves out, is counted by hand in
