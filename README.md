@@ -119,8 +119,9 @@ docs/core.png: the clamp and the driver as drawn, from build/layout/ by `make la
 signoff/nildar_core.toml (kind analog, the three locked corners) holds them to zero DRC errors
 (KLayout on one thread and Magic's full rules), an LVS match (Magic and Netgen), and one row on
 the drawn core alone: peak rail at 1.33 A TLP, detector's schematic at code 4
-(benches/tlp.sp as a plain deck): 2.451 V at tt, 2.497 V at ss_cold, 2.389 V at ff_hot, extracted (the CI
-run above; SIGNOFF PASS). Its planted fault, one clamp finger's source left off the VSS strap
+(benches/tlp.sp as a plain deck): 2.451 V at tt, 2.497 V at ss_cold, 2.389 V at ff_hot,
+extracted (`signoff run signoff/nildar_core.toml` on commit bdc3f87, SIGNOFF PASS; the CI run
+above read the same with the near-copy deck it had then). Its planted fault, one clamp finger's source left off the VSS strap
 (tests/faults/finger_source_open.patch), fails lvs. Areas: clamp 5474 um2, driver 1772 um2.
 The bus resistance, which the C-only extraction leaves out, is counted by hand in
 notes/bus-resistance.md: VDD 5.2 mohm and VSS 12.5 mohm from the pins (the bars' met4, 140 um
