@@ -20,6 +20,6 @@ Rtlp tlp_src vdd_pin 50
 .meas tran rail_peak_v max par('v(vdd_die)-v(vss_die)') from=0 to=250n
 .meas tran i_plateau_a avg i(vgnd) from=77n to=97n
 .meas tran i_macro_a avg i(vmacro) from=77n to=97n
-.meas tran vgate_100ns_v find v(xdut.gate) at=100n
-.meas tran vtrig_100ns_v find v(xdut.trig) at=100n
+.meas tran vgate_100ns_v find par('v(xdut.gate)-v(vss_die)') at=100n
+.meas tran vtrig_100ns_v find par('v(xdut.trig)-v(vss_die)') at=100n
 .end

@@ -1,0 +1,264 @@
+"""Block runs that give the Nildar model its parameters, one corner at a time.
+
+Each block is simulated alone through the sign-off's header and cell netlist ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST: the drawn driver and clamp are their extracted netlists there), in its own folder
+under the run's folder, and read back into one parameter set:
+
+    detector   R(code) for every code (eight detectors, each strapped, TRIG held at 0.3 V) and C on TRIG
+               (AC at 530 kHz, 1 / (2 pi 300 ns)), at -40, 27 and 105 C and at the corner's temperature,
+               with the corner's res and cap sections; again with the kit's nominal, low and high sections
+               (the trim view's centre and ends)
+    driver     V_GATE against V_TRIG at several drain voltages (the follower with R_pd as its only load),
+               R_pd, as GATE's DC conductance with TRIG at VSS, and the current that the driver puts into
+               GATE held at V_GATE (the follower's less R_pd's) for TRIG 0 to 0.6 V, at 1.98 V
+    gate       GATE's capacitance against its voltage (driver and clamp, TRIG at VSS, AC at 114 kHz),
+               the capacitance the clamp and driver put on VDD and couple from VDD into GATE (GATE held),
+               and the follower's on TRIG (TRIG at 0.3 V)
+    clamp      I(V_GATE, V_D) of the clamp array, DC, at the corner's temperature
+    leakage    the macro's supply current at code 4 against temperature, at the corner's vdd
+    spread     the kit's mismatch switched on (MC_MM_SWITCH = 1): 32 unit segments of the trim chain,
+               16 MIM plates and 16 trim switches, each its own device, for their relative spreads
+
+A run writes its deck (run.sp), log (run.log) and tables in its folder; any ngspice error, a missing
+number or a garbled table fails the whole set (BlockError). Nothing here is a cache: the model reads the
+folder of the same command run only.
+"""
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from nildar.measure import MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "netlist" / "nildar.spice"
+TEMPS_C = (-40, 27, 105)                 # the trim view's ends and the tester's temperature
+LEAK_TEMPS_C = (-40, 0, 27, 70, 105)     # -40, 27, 105 fit the leakage; 0 and 70 check it
+VTRIG_R = 0.3                            # TRIG's level when R(code) is read: the tester's step
+F_TRIG = 530e3                           # 1 / (2 pi x 300 ns)
+F_GATE = 114e3                           # 1 / (2 pi x 1.4 us), near tau_g
+DRIVER_VD = (1.62, 1.8, 1.98, 2.5, 3.0, 3.5)
+RAMP_VD = 1.98                           # the specification's ramp ends at 1.98 V
+RAMP_VTRIG = tuple(round(0.05 * k, 2) for k in range(13))    # TRIG 0 to 0.6 V: a ramp lifts it by about 0.3 V
+CLAMP_VD = (0.5, 1.0, 1.62, 1.8, 1.98, 2.2, 2.5, 2.8, 3.1, 3.5, 4.0)
+GATE_V = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
+N_SEG, N_MIM, N_SW = 32, 16, 16
+SEGMENT = "sky130_fd_pr__res_high_po_0p69 L=12.15"     # one unit segment of the trim chain (rc_detector.sch)
+MIM = "sky130_fd_pr__cap_mim_m3_1 W=30 L=30"            # one plate of C_rc
+SWITCH = "sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"     # a trim switch
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|failed!|no such vector", re.I | re.M)
+VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
+SECTIONS = {"nom": ("nom", "nom", "res_typical__cap_typical"),
+            "low": ("low", "low", "res_low__cap_low"),
+            "high": ("high", "high", "res_high__cap_high")}
+
+
+class BlockError(Exception):
+    """A block run failed or gave an unreadable figure."""
+
+
+def header_variant(text, rescap):
+    """The corner's header with the kit's res and cap sections at `rescap` (nom, low or high; corner:
+    as the corner has them)."""
+    if rescap == "corner":
+        return text
+    res, cap, pair = SECTIONS[rescap]
+    subs = [(r"parameters_res_(nom|low|high)\.spice", f"parameters_res_{res}.spice"),
+            (r"parameters_cap_(nom|low|high)\.spice", f"parameters_cap_{cap}.spice"),
+            (r"rescap/res_\w+?__cap_(typical|low|high)", f"rescap/{pair}")]
+    for pattern, repl in subs:
+        text, count = re.subn(pattern, repl, text)
+        if count == 0:
+            raise BlockError(f"the header has no line matching {pattern}: it is not a sky130 corner header")
+    return text
+
+
+def mismatch_on(text):
+    """The header with the kit's mismatch switched on, whatever the corner's sample."""
+    text, count = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise BlockError(f"the header sets MC_MM_SWITCH {count} times; once is needed")
+    return text
+
+
+def simulate(folder, name, header, netlist, lines, top=False):
+    """Write and run one block deck; return its printed numbers. Any ngspice error fails."""
+    folder = Path(folder).resolve() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    deck = [f"* Nildar model block run: {name}", f'.include "{header}"', f'.include "{netlist}"']
+    deck += [f'.include "{TOP}"'] if top else []
+    (folder / "run.sp").write_text("\n".join(deck + lines + [".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        bad = (ERROR.search(log) or [f"exit {done.returncode}"])[0]
+        raise BlockError(f"{name}: ngspice failed ({bad.strip()}); see {folder}/run.log")
+    return {k: float(v) for k, v in VALUE.findall(log)}, folder
+
+
+def need(values, name, block):
+    if name not in values or not np.isfinite(values[name]):
+        raise BlockError(f"{block}: no number {name} in its log")
+    return values[name]
+
+
+def strap_nets(code):
+    """TRIM2..0 of a code: 1 ties the pin to VDD (its segment shorted), 0 to VSS."""
+    return ["vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0)]
+
+
+def detector(folder, header_text, netlist, vdd, temps):
+    """R(code) and C on TRIG against temperature, for each res/cap section. Returns
+    {section: {"temps": [...], "r": [[R(code) for code] per temp], "c": [C per temp]}}."""
+    out = {}
+    for section in ("corner", "nom", "low", "high"):
+        header = Path(folder) / f"header_{section}.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(header_variant(header_text, section))
+        lines = [f"Vdd vdd 0 {vdd}"]
+        for code in range(8):
+            lines += [f"Xd{code} vdd 0 tr{code} {' '.join(strap_nets(code))} rc_detector", f"Vt{code} tr{code} 0 {VTRIG_R}"]
+        lines += ["Xdc vdd 0 trc vdd 0 0 rc_detector", f"Vtc trc 0 dc {VTRIG_R} ac 1", ".control", "set num_threads=1"]
+        for k, t in enumerate(temps):
+            lines += [f"option temp={t}", "op"]
+            lines += [f"let r_t{k}_c{code} = {VTRIG_R}/(-i(vt{code}))" for code in range(8)]
+            lines += [f"print r_t{k}_c{code}" for code in range(8)]
+            lines += [f"ac lin 1 {F_TRIG} {F_TRIG}", f"let c_t{k} = imag(-i(vtc))/(2*pi*{F_TRIG})", f"print c_t{k}"]
+        lines += [".endc"]
+        values, _ = simulate(folder, f"detector_{section}", header, netlist, lines)
+        out[section] = {"temps": list(temps),
+                        "r": [[need(values, f"r_t{k}_c{code}", "detector") for code in range(8)] for k in range(len(temps))],
+                        "c": [need(values, f"c_t{k}", "detector") for k in range(len(temps))]}
+    return out
+
+
+def driver(folder, header, netlist):
+    """The follower: V_GATE against V_TRIG at each drain voltage, and R_pd (GATE's DC conductance)."""
+    lines = ["Vd vd 0 1.8", "Xdrv vd 0 trig gate driver", "Vtr trig 0 0",
+             "Xoff vd 0 0 gset driver", "Vgs gset 0 0.5",
+             f"Vdr vdr 0 {RAMP_VD}", "Xnet vdr 0 tnet gnet driver", "Vtn tnet 0 0", "Vgn gnet 0 0",
+             ".control", "set num_threads=1"]
+    for k, vd in enumerate(DRIVER_VD):
+        lines += [f"alter vd dc = {vd}", "dc vtr 0 4.0 0.01", f"wrdata follower_{k}.txt v(gate)"]
+    lines += ["alter vd dc = 1.8"]
+    for k, vg in enumerate((0.5, 1.0)):
+        lines += [f"alter vgs dc = {vg}", "op", f"let rpd_{k} = {vg}/(-i(vgs))", f"print rpd_{k}"]
+    for k, vt in enumerate(RAMP_VTRIG):
+        lines += [f"alter vtn dc = {vt}", "dc vgn 0 1.0 0.005", f"wrdata net_{k}.txt i(vgn)"]
+    lines += [".endc"]
+    values, run = simulate(folder, "driver", header, netlist, lines)
+    net = []
+    for k, vt in enumerate(RAMP_VTRIG):
+        vg, (i,) = read_table(run / f"net_{k}.txt", 1)
+        net.append({"vtrig": vt, "vgate": vg.tolist(), "i": i.tolist()})
+    curves = []
+    for k, vd in enumerate(DRIVER_VD):
+        vt, (vg,) = read_table(run / f"follower_{k}.txt", 1)
+        curves.append({"vd": vd, "vtrig": vt.tolist(), "vgate": vg.tolist()})
+    return {"follower": curves, "rpd_ohm": [need(values, "rpd_0", "driver"), need(values, "rpd_1", "driver")],
+            "net": {"vd": RAMP_VD, "curves": net}}
+
+
+def gate(folder, header, netlist, vdd):
+    """GATE's capacitance and conductance against its voltage, and the array's capacitance on VDD."""
+    lines = [f"Vd vd 0 {vdd}", "Xdrv vd 0 0 g driver", "Xcl vd 0 g clamp", "Vg g 0 dc 0 ac 1",
+             f"Vd2 vd2 0 dc {vdd} ac 1", "Xdrv2 vd2 0 0 g2 driver", "Xcl2 vd2 0 g2 clamp", "Vg2 g2 0 0",
+             f"Vd3 vd3 0 {vdd}", "Xdrv3 vd3 0 t3 g3 driver", "Xcl3 vd3 0 g3 clamp", f"Vt3 t3 0 dc {VTRIG_R} ac 1",
+             ".control", "set num_threads=1"]
+    for k, vg in enumerate(GATE_V):
+        lines += [f"alter vg dc = {vg}", f"ac lin 1 {F_GATE} {F_GATE}",
+                  f"let cg_{k} = imag(-i(vg))/(2*pi*{F_GATE})", f"let gg_{k} = real(-i(vg))", f"print cg_{k}", f"print gg_{k}"]
+    lines += [f"let cvdd = imag(-i(vd2))/(2*pi*{F_GATE})", "print cvdd", f"let cgd = imag(i(vg2))/(2*pi*{F_GATE})", "print cgd",
+              f"ac lin 1 {F_TRIG} {F_TRIG}", f"let ctrig = imag(-i(vt3))/(2*pi*{F_TRIG})", "print ctrig", ".endc"]
+    values, _ = simulate(folder, "gate", header, netlist, lines)
+    return {"vg": list(GATE_V), "cg": [need(values, f"cg_{k}", "gate") for k in range(len(GATE_V))],
+            "gg": [need(values, f"gg_{k}", "gate") for k in range(len(GATE_V))], "c_vdd": need(values, "cvdd", "gate"),
+            "c_trig": need(values, "ctrig", "gate"), "c_gd": need(values, "cgd", "gate")}
+
+
+def clamp(folder, header, netlist):
+    """I(V_GATE, V_D) of the clamp array, one DC sweep of V_GATE for each drain voltage."""
+    lines = ["Vd d 0 1.8", "Vg g 0 0", "Xcl d 0 g clamp", ".control", "set num_threads=1"]
+    for k, vd in enumerate(CLAMP_VD):
+        lines += [f"alter vd dc = {vd}", "dc vg 0 3.0 0.01", f"wrdata clamp_{k}.txt -i(vd)"]
+    lines += [".endc"]
+    _, run = simulate(folder, "clamp", header, netlist, lines)
+    curves = []
+    for k, vd in enumerate(CLAMP_VD):
+        vg, (i,) = read_table(run / f"clamp_{k}.txt", 1)
+        curves.append({"vd": vd, "vg": vg.tolist(), "i": i.tolist()})
+    return {"iv": curves}
+
+
+def leakage(folder, header, netlist, vdd):
+    """The macro's supply current at code 4 (as drawn), powered at the corner's vdd, against temperature."""
+    lines = [f"Vdd vdd 0 {vdd}", "Xdut vdd 0 vdd 0 0 nildar", ".control", "set num_threads=1"]
+    for k, t in enumerate(LEAK_TEMPS_C):
+        lines += [f"option temp={t}", "op", f"let i_t{k} = -i(vdd)", f"print i_t{k}"]
+    lines += [".endc"]
+    values, _ = simulate(folder, "leakage", header, netlist, lines, top=True)
+    return {"temps": list(LEAK_TEMPS_C), "i": [need(values, f"i_t{k}", "leakage") for k in range(len(LEAK_TEMPS_C))]}
+
+
+def spread(folder, header_text, netlist, vdd):
+    """Relative spreads (sigma / mean) of the trim chain's unit segment, a MIM plate and a trim switch's
+    Ron, from one run with the kit's mismatch on: each copy is its own device with its own draw."""
+    header = Path(folder) / "header_mismatch.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(mismatch_on(header_variant(header_text, "nom")))
+    lines = [f"Vdd vdd 0 {vdd}"]
+    lines += [f"XR{k} r{k} 0 0 {SEGMENT}\nVr{k} r{k} 0 {VTRIG_R / 13:.6g}" for k in range(N_SEG)]
+    lines += [f"XC{k} c{k} 0 {MIM}\nVc{k} c{k} 0 dc 0 ac 1" for k in range(N_MIM)]
+    lines += [f"XS{k} s{k} vdd 0 0 {SWITCH}\nVs{k} s{k} 0 0.01" for k in range(N_SW)]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let seg_{k} = {VTRIG_R / 13:.6g}/(-i(vr{k}))\nprint seg_{k}" for k in range(N_SEG)]
+    lines += [f"let ron_{k} = 0.01/(-i(vs{k}))\nprint ron_{k}" for k in range(N_SW)]
+    lines += [f"ac lin 1 {F_TRIG} {F_TRIG}"]
+    lines += [f"let mim_{k} = imag(-i(vc{k}))/(2*pi*{F_TRIG})\nprint mim_{k}" for k in range(N_MIM)]
+    lines += [".endc"]
+    values, _ = simulate(folder, "spread", header, netlist, lines)
+    out = {}
+    for name, n in (("seg", N_SEG), ("mim", N_MIM), ("ron", N_SW)):
+        x = np.array([need(values, f"{name}_{k}", "spread") for k in range(n)])
+        out[name] = {"mean": float(x.mean()), "sigma_rel": float(x.std(ddof=1) / x.mean()), "n": n}
+    return out
+
+
+def read_table(path, columns):
+    try:
+        return read_wrdata(path, columns)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+
+
+def run_all(folder, header, netlist, vdd, temp_c):
+    """Every block at this corner; returns the parameter record and writes it as blocks.json."""
+    folder = Path(folder)
+    header_text = Path(header).read_text()
+    temps = sorted(set(TEMPS_C) | {float(temp_c)})
+    record = {"vdd": float(vdd), "temp_c": float(temp_c),
+              "detector": detector(folder, header_text, netlist, vdd, temps),
+              "driver": driver(folder, header, netlist),
+              "gate": gate(folder, header, netlist, vdd),
+              "clamp": clamp(folder, header, netlist),
+              "leakage": leakage(folder, header, netlist, vdd),
+              "spread": spread(folder, header_text, netlist, vdd)}
+    (folder / "blocks.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def load(path):
+    """A block record as run_all wrote it; a missing or garbled file fails."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BlockError(f"{path}: no block record ({error})") from None
+    for key in ("vdd", "temp_c", "detector", "driver", "gate", "clamp", "leakage", "spread"):
+        if key not in record:
+            raise BlockError(f"{path}: the block record has no {key}")
+    return record

@@ -1,0 +1,438 @@
+"""The Nildar model: the macro's figures from its blocks' own curves, one corner at a time.
+
+Parameters come from the block runs of nildar.blocks at the same corner (R(code) and C of the
+detector, the follower's curve, R_pd and GATE's capacitance, the clamp's I(V_GATE, V_D), the
+macro's leakage, the kit's mismatch spreads). The equations:
+
+    tau(code, T)  = R(code, T) x C_trig(T),   C_trig = C_rc + the follower's input
+    t_gate(v0, v1) = R_pd x integral from v1 to v0 of C_G(v) / v dv        (GATE's fall through R_pd)
+    tau_g          = R_pd x C_G(0.5 V)
+    on-time        = max(tau ln(V_R / V_TRIG,off), t_gate(V_GATE(V_R), V_off))   rail held at V_R, clamp at
+                     1 mA at V_off; the follower lets GATE fall no faster than TRIG, R_pd no faster than tau_g
+    ramp           I = I_clamp(V_G, V_DD) + V_T / R(code) + C_VDD S,  V_T = tau S (1 - exp(-t_r / tau)),
+                     S = V_DD / t_r, at the ramp's end (TRIG and the rail both at their highest); GATE sits
+                     where the follower's current and what the rising drain couples through C_GD meet R_pd:
+                     I_f(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = V_G / R_pd
+    TLP rail       V = (1 + T / tau) (V_GATE(I, V) + Vth_f(V_GATE, V)),  I = (V_line - V) / R_line:
+                     TRIG held at V_GATE + Vth_f for T charges C_trig through R by T / tau of it (F8);
+                     the die's rail adds the drawn bus, I x (R_VDD + R_VSS)
+    leakage        I(T) = I_0 + I_1 exp(-E_a / (k T)),  fitted at -40, 27 and 105 C, checked at 0 and 70 C
+
+The trim view (design review G2, G5): the production trim (nildar.trim.pick_code) on tau(4) read at
+27 C with the fit's error, then tau at -40, 27 and 105 C, with res x cap swept between the kit's low
+and high sections across every code boundary; the worst case is a bound that adds the fit's 2% and
+three sigma of the trim chain's segment mismatch, and a seeded Monte Carlo of many dies gives the
+3-sigma figure.
+
+    python3 -m nildar.model          a signoff command bench: block runs, the extracted tlp, the figures
+"""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nildar import blocks, trim, trimrun
+
+K_B = 8.617333e-5                 # eV/K
+T_TLP_S = 100e-9 - 12.5e-9 / 2    # the tlp deck: 100 ns between 50 % points, 12.5 ns linear rise
+TLP_LINE_V = 50 * 1.33 + 4.0      # the tlp deck's line at itlp = 1.33 A
+R_LINE = 50.0 + 2 * (0.05 + 0.0285)   # 50 ohm, and the fixture's bond wires and pad squares
+R_BUS = 5.2e-3 + 12.5e-3          # drawn VDD and VSS bars and straps (notes/bus-resistance.md)
+I_OFF = 1e-3                      # the clamp is off below 1 mA
+V_HELD = 2.5                      # a rail held at 2.5 V for the on-time (the HBM's rail, roughly)
+RAMP_V, RAMP_S = 1.98, 2e-6       # the specification's ramp: 0 to 1.98 V in 2 us
+FIT_PCT = 2.0                     # the trim fit's budget (nildar.trim.SIGMA_MAX_PCT, trim_fit row)
+MC_DIES, MC_SEED = 20000, 1
+TRIM_TEMPS = (-40.0, 27.0, 105.0)
+SEGMENTS = np.array([10, 4, 2, 1])   # units of Ru: fixed, then the segments TRIM2, TRIM1, TRIM0 short
+
+
+class ModelError(Exception):
+    """The block record cannot give a model figure."""
+
+
+def err_pct(value, reference):
+    """|value - reference| / reference x 100: a magnitude, an error of either sign alike."""
+    if not (np.isfinite(value) and np.isfinite(reference) and reference > 0):
+        raise ModelError(f"error of {value!r} against {reference!r}: both must be finite, the reference positive")
+    return abs(value - reference) / reference * 100.0
+
+
+class Model:
+    def __init__(self, record):
+        try:
+            det = record["detector"]
+            self.temps = np.array(det["nom"]["temps"], float)
+            sections = ("corner", "nom", "low", "high")
+            self.r = {s: np.array(det[s]["r"], float) for s in sections}    # [temp][code]
+            self.c_rc = {s: np.array(det[s]["c"], float) for s in sections}
+            self.c_in = float(record["gate"]["c_trig"])
+            self.temp_c = float(record["temp_c"])
+            self.r_pd = float(np.mean(record["driver"]["rpd_ohm"]))
+            self.gate_v = np.array(record["gate"]["vg"], float)
+            self.c_gate = np.array(record["gate"]["cg"], float)
+            self.c_vdd = float(record["gate"]["c_vdd"])
+            self.c_gd = float(record["gate"]["c_gd"])
+            net = record["driver"]["net"]
+            self.net_vd = float(net["vd"])
+            self.net_vt = np.array([c["vtrig"] for c in net["curves"]], float)
+            self.net_vg = np.array(net["curves"][0]["vgate"], float)
+            self.net_i = np.array([np.interp(self.net_vg, c["vgate"], c["i"]) for c in net["curves"]], float)
+            self.follower = [(c["vd"], np.array(c["vtrig"], float), np.array(c["vgate"], float))
+                             for c in record["driver"]["follower"]]
+            self.iv = [(c["vd"], np.array(c["vg"], float), np.array(c["i"], float)) for c in record["clamp"]["iv"]]
+            self.leak_t = np.array(record["leakage"]["temps"], float)
+            self.leak_i = np.array(record["leakage"]["i"], float)
+            self.sigma_seg = float(record["spread"]["seg"]["sigma_rel"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"the block record is incomplete: {error!r}") from None
+        if any(r.shape != (len(self.temps), 8) or np.any(r <= 0) for r in self.r.values()):
+            raise ModelError("the detector's R(code) table is not 8 positive values at each temperature")
+        if np.any(self.c_gate <= 0) or self.r_pd <= 0 or np.any(self.c_rc["nom"] <= 0):
+            raise ModelError("a capacitance or R_pd is not positive")
+
+    # ---- the detector -----------------------------------------------------------------------
+    def r_code(self, code, temp_c, section="corner"):
+        """R(code) at temp_c, linear in temperature between the block run's temperatures; section: the
+        kit's res and cap sections of the run (the corner's own, or nom, low, high for the trim view)."""
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= 7):
+            raise ModelError(f"code {code!r} is not 0..7")
+        return float(np.interp(temp_c, self.temps, self.r[section][:, code]))
+
+    def c_trig(self, temp_c, section="corner"):
+        return float(np.interp(temp_c, self.temps, self.c_rc[section])) + self.c_in
+
+    def tau(self, code, temp_c=None):
+        """tau(code, T) = R(code, T) x C_trig(T), in seconds (T: the corner's, unless given)."""
+        temp_c = self.temp_c if temp_c is None else temp_c
+        return self.r_code(code, temp_c) * self.c_trig(temp_c)
+
+    # ---- the follower and the gate ------------------------------------------------------------
+    def _curve(self, vd):
+        """The follower's (V_TRIG, V_GATE) curve at drain voltage vd, linear between the measured ones."""
+        vds = np.array([c[0] for c in self.follower])
+        if not vds[0] <= vd <= vds[-1]:
+            raise ModelError(f"drain {vd:.3f} V is outside the follower's runs ({vds[0]}-{vds[-1]} V)")
+        k = int(np.clip(np.searchsorted(vds, vd) - 1, 0, len(vds) - 2))
+        w = (vd - vds[k]) / (vds[k + 1] - vds[k])
+        vt = self.follower[k][1]
+        return vt, (1 - w) * self.follower[k][2] + w * np.interp(vt, self.follower[k + 1][1], self.follower[k + 1][2])
+
+    def v_gate(self, v_trig, vd):
+        """GATE that the follower holds for TRIG at v_trig, its drain at vd (R_pd its only load)."""
+        vt, vg = self._curve(vd)
+        return float(np.interp(v_trig, vt, vg))
+
+    def v_trig_for(self, v_gate, vd):
+        """TRIG needed to hold GATE at v_gate: v_gate + Vth_f(v_gate), body effect included."""
+        vt, vg = self._curve(vd)
+        if not vg[0] <= v_gate <= vg[-1]:
+            raise ModelError(f"GATE {v_gate:.3f} V is outside the follower's curve at {vd:.2f} V")
+        keep = np.concatenate(([True], np.diff(vg) > 0))
+        return float(np.interp(v_gate, vg[keep], vt[keep]))
+
+    def vth_f(self, v_gate, vd):
+        return self.v_trig_for(v_gate, vd) - v_gate
+
+    def c_g(self, v):
+        return np.interp(v, self.gate_v, self.c_gate)
+
+    def tau_g(self, v=0.5):
+        """R_pd x C_G at v (GATE near the clamp's threshold)."""
+        return self.r_pd * float(self.c_g(v))
+
+    def t_gate(self, v0, v1, steps=400):
+        """Time for R_pd to take GATE from v0 down to v1: R_pd x integral of C_G(v) / v dv."""
+        if not 0 < v1 < v0:
+            raise ModelError(f"GATE's fall from {v0!r} to {v1!r} V is not a fall between positive levels")
+        v = np.geomspace(v1, v0, steps)
+        f = self.c_g(v) / v
+        return self.r_pd * float(np.sum((f[1:] + f[:-1]) / 2 * np.diff(v)))
+
+    # ---- the clamp ---------------------------------------------------------------------------
+    def _iv_at(self, vd):
+        vds = np.array([c[0] for c in self.iv])
+        if not vds[0] <= vd <= vds[-1]:
+            raise ModelError(f"drain {vd:.3f} V is outside the clamp's runs ({vds[0]}-{vds[-1]} V)")
+        k = int(np.clip(np.searchsorted(vds, vd) - 1, 0, len(vds) - 2))
+        w = (vd - vds[k]) / (vds[k + 1] - vds[k])
+        vg = self.iv[k][1]
+        logi = (1 - w) * np.log(np.maximum(self.iv[k][2], 1e-18)) + w * np.log(
+            np.maximum(np.interp(vg, self.iv[k + 1][1], self.iv[k + 1][2]), 1e-18))
+        return vg, logi
+
+    def i_clamp(self, v_gate, vd):
+        """The array's current at v_gate and drain vd (log-interpolated, so sub-threshold reads right)."""
+        vg, logi = self._iv_at(vd)
+        return float(np.exp(np.interp(v_gate, vg, logi)))
+
+    def v_gate_for(self, current, vd):
+        """GATE at which the array carries `current` with its drain at vd."""
+        vg, logi = self._iv_at(vd)
+        if not (current > 0 and logi[0] < math.log(current) < logi[-1]):
+            raise ModelError(f"{current!r} A is outside the clamp's curve at {vd:.2f} V")
+        keep = np.concatenate(([True], np.diff(logi) > 0))
+        return float(np.interp(math.log(current), logi[keep], vg[keep]))
+
+    # ---- the figures -------------------------------------------------------------------------
+    def rail_tlp(self, code, line_v=TLP_LINE_V, r_line=R_LINE, t_pulse=T_TLP_S, temp_c=None):
+        """Peak rail of a TLP pulse at the macro's ports: (1 + T / tau)(V_GATE + Vth_f) on the line's
+        load line, solved by fixed point. Returns (rail V, current A, V_GATE V, TRIG V)."""
+        tau = self.tau(code, temp_c)
+        rail = 2.5
+        for _ in range(200):
+            current = (line_v - rail) / r_line
+            vg = self.v_gate_for(current, rail)
+            v_trig = self.v_trig_for(vg, rail)
+            new = (1 + t_pulse / tau) * v_trig
+            if abs(new - rail) < 1e-7:
+                return new, current, vg, v_trig
+            rail = 0.5 * rail + 0.5 * new
+        raise ModelError("the TLP rail did not settle")
+
+    def on_time(self, code, v_held=V_HELD):
+        """How long the clamp stays above I_OFF after an unpowered edge that holds the rail at v_held."""
+        v_off = self.v_gate_for(I_OFF, v_held)
+        v_trig_off = self.v_trig_for(v_off, v_held)
+        follower = self.tau(code) * math.log(v_held / v_trig_off)
+        gate = self.t_gate(self.v_gate(v_held, v_held), v_off)
+        return max(follower, gate)
+
+    def ramp_current(self, code, vdd=RAMP_V, t_ramp=RAMP_S):
+        """Macro current at the end of a 0-to-vdd ramp of t_ramp: clamp, detector and junction terms."""
+        tau, slope = self.tau(code), vdd / t_ramp
+        v_t = tau * slope * (1 - math.exp(-t_ramp / tau))
+        v_g = self.v_gate_ramp(v_t, self.c_gd * slope * (1 - math.exp(-t_ramp / self.tau_g())), vdd)
+        clamp = self.i_clamp(v_g, vdd)
+        return clamp + v_t / self.r_code(code, self.temp_c) + self.c_vdd * slope
+
+    def i_follower(self, v_trig, v_gate):
+        """The follower's current into GATE at (v_trig, v_gate), its drain at the ramp's end: the driver's
+        net current plus R_pd's, log-interpolated between the measured TRIG levels."""
+        if not self.net_vt[0] <= v_trig <= self.net_vt[-1]:
+            raise ModelError(f"TRIG {v_trig:.3f} V is outside the driver's net-current runs")
+        i_f = self.net_i + self.net_vg[None, :] / self.r_pd
+        at_vg = np.array([np.interp(v_gate, self.net_vg, row) for row in i_f])
+        return float(np.exp(np.interp(v_trig, self.net_vt, np.log(np.maximum(at_vg, 1e-18)))))
+
+    def v_gate_ramp(self, v_trig, i_coupled, vdd):
+        """GATE during a ramp: the follower's current and the coupled current balance R_pd's."""
+        if abs(vdd - self.net_vd) > 1e-9:
+            raise ModelError(f"the driver's net-current runs are at {self.net_vd} V, not {vdd} V")
+        balance = lambda vg: self.i_follower(v_trig, vg) + i_coupled - vg / self.r_pd
+        lo, hi = 0.0, float(self.net_vg[-1])
+        if balance(lo) < 0 or balance(hi) > 0:
+            raise ModelError("GATE's balance during the ramp has no root inside the driver's runs")
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if balance(mid) > 0 else (lo, mid)
+        return (lo + hi) / 2
+
+    def leakage_fit(self, fit_temps=(-40.0, 27.0, 105.0)):
+        """(I_0, I_1, E_a) of I(T) = I_0 + I_1 exp(-E_a / kT) through the leakage at fit_temps."""
+        pts = [(t, float(np.interp(t, self.leak_t, self.leak_i))) for t in fit_temps]
+        if any(t not in self.leak_t for t, _ in pts) or any(i <= 0 for _, i in pts):
+            raise ModelError(f"the leakage run lacks a positive current at {fit_temps}")
+        x = [1 / (K_B * (t + 273.15)) for t, _ in pts]
+        (x0, i0), (x1, i1), (x2, i2) = sorted(zip(x, [i for _, i in pts]))   # hottest first
+
+        def floor_and_scale(ea):
+            e0, e2 = math.exp(-ea * x0), math.exp(-ea * x2)
+            i_1 = (i0 - i2) / (e0 - e2)
+            return i2 - i_1 * e2, i_1
+
+        def residual(ea):
+            floor, scale = floor_and_scale(ea)
+            return floor + scale * math.exp(-ea * x1) - i1
+        lo, hi = 0.05, 2.0
+        if residual(lo) * residual(hi) > 0:
+            raise ModelError("no activation energy in 0.05-2 eV fits the leakage")
+        for _ in range(100):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if residual(lo) * residual(mid) > 0 else (lo, mid)
+        ea = (lo + hi) / 2
+        floor, scale = floor_and_scale(ea)
+        return floor, scale, ea
+
+    def leakage(self, temp_c, fit=None):
+        i_0, i_1, e_a = fit or self.leakage_fit()
+        return i_0 + i_1 * math.exp(-e_a / (K_B * (temp_c + 273.15)))
+
+    # ---- the trim view -----------------------------------------------------------------------
+    def kit_range(self):
+        """The res and cap factors of the kit's low and high sections against nominal (code 4, 27 C)."""
+        r = {s: self.r_code(4, 27.0, s) for s in ("low", "nom", "high")}
+        c = {s: float(np.interp(27.0, self.temps, self.c_rc[s])) for s in ("low", "nom", "high")}
+        return (r["low"] / r["nom"], r["high"] / r["nom"]), (c["low"] / c["nom"], c["high"] / c["nom"])
+
+    def tau_die(self, code, temp_c, k_res, k_cap, ratio=None):
+        """tau of a die whose resistors are k_res and MIM k_cap of nominal; ratio: its chain's mismatch."""
+        r = k_res * np.array([self.r_code(c, temp_c, "nom") for c in range(8)])[code]
+        if ratio is not None:
+            r = r * ratio
+        c_rc = float(np.interp(temp_c, self.temps, self.c_rc["nom"]))
+        return r * (k_cap * c_rc + self.c_in)
+
+    def trim_sweep(self, n=161, fit_pct=FIT_PCT, temps=TRIM_TEMPS):
+        """Worst |tau - 300| / 300 after the production trim over res x cap (every code boundary), the
+        fit's error of either sign, and three sigma of the chain's mismatch. Returns (worst %, case)."""
+        (r_lo, r_hi), (c_lo, c_hi) = self.kit_range()
+        k_res, k_cap = (g.ravel() for g in np.meshgrid(np.linspace(r_lo, r_hi, n), np.linspace(c_lo, c_hi, n)))
+        # and the dies whose read tau(4) sits just either side of each code boundary, along res at each cap
+        bounds = [26 * trim.TARGET_NS / (33 - 2 * c) for c in range(7)]
+        extra = [(b * f / (1 + e / 100) / (self.tau_die(4, 27.0, 1.0, kc) * 1e9), kc)
+                 for kc in np.linspace(c_lo, c_hi, n) for b in bounds for f in (1 - 1e-6, 1 + 1e-6)
+                 for e in (-fit_pct, 0.0, fit_pct)]
+        extra = np.array([(kr, kc) for kr, kc in extra if r_lo <= kr <= r_hi])
+        k_res, k_cap = np.concatenate((k_res, extra[:, 0])), np.concatenate((k_cap, extra[:, 1]))
+        tau4_27 = self.tau_die(4, 27.0, k_res, k_cap) * 1e9
+        ratio3 = 3 * self.ratio_sigma()
+        worst = (-1.0, None)
+        for e in (-fit_pct, 0.0, fit_pct):
+            codes = pick_codes(tau4_27 * (1 + e / 100))
+            for temp in temps:
+                c_rc = float(np.interp(temp, self.temps, self.c_rc["nom"]))
+                r_code = np.array([self.r_code(c, temp, "nom") for c in range(8)])
+                tau = k_res * r_code[codes] * (k_cap * c_rc + self.c_in) * 1e9
+                for sign in (-1, 1):
+                    err = np.abs(tau * (1 + sign * ratio3[codes]) - 300.0) / 300.0 * 100
+                    k = int(np.argmax(err))
+                    if err[k] > worst[0]:
+                        worst = (float(err[k]), dict(k_res=float(k_res[k]), k_cap=float(k_cap[k]),
+                                                     rc=float(k_res[k] * k_cap[k]), temp_c=temp, code=int(codes[k]),
+                                                     fit_pct=e, mismatch_sigma=3 * sign,
+                                                     tau4_27_ns=float(tau4_27[k]), tau_ns=float(tau[k])))
+        return worst
+
+    def ratio_sigma(self):
+        """Relative sigma of R(code) / R(4) from the unit segments' mismatch, each code (0 at code 4)."""
+        units = self._units()
+        sig = []
+        for c in range(8):
+            a, b = units[c], units[4]
+            both = np.minimum(a, b)
+            only_a, only_b = a - both, b - both
+            # R(c)/R(4) - 1 ~ sum(d_a)/n_a - sum(d_b)/n_b; shared units partly cancel
+            na, nb = a.sum(), b.sum()
+            var = (both.sum() * (1 / na - 1 / nb) ** 2 + only_a.sum() / na ** 2 + only_b.sum() / nb ** 2)
+            sig.append(self.sigma_seg * math.sqrt(var))
+        return np.array(sig)
+
+    @staticmethod
+    def _units():
+        """Unit segments in the chain at each code, by group (fixed, TRIM2's, TRIM1's, TRIM0's), as drawn."""
+        return np.array([[10, 0 if c >> 2 & 1 else 4, 0 if c >> 1 & 1 else 2, 0 if c & 1 else 1]
+                         for c in range(8)], float)
+
+    def trim_monte_carlo(self, dies=MC_DIES, seed=MC_SEED, fit_pct=FIT_PCT):
+        """|error| of many dies after trim, each at the worse of -40 and 105 C: res and cap uniform over the
+        kit's sections, the fit's error uniform within its budget, every unit segment its own draw."""
+        rng = np.random.default_rng(seed)
+        (r_lo, r_hi), (c_lo, c_hi) = self.kit_range()
+        k_res, k_cap = rng.uniform(r_lo, r_hi, dies), rng.uniform(c_lo, c_hi, dies)
+        fit = rng.uniform(-fit_pct, fit_pct, dies) / 100
+        units = self._units()
+        delta = rng.normal(0.0, self.sigma_seg, (dies, 17))        # 17 unit segments: 10, 4, 2, 1
+        groups = [slice(0, 10), slice(10, 14), slice(14, 16), slice(16, 17)]
+        group_sum = np.stack([(1 + delta[:, g]).sum(axis=1) for g in groups], axis=1)   # dies x 4
+        chain = lambda c: (group_sum * (units[c] > 0)).sum(axis=1) / units[c].sum()      # R(c) / nominal R(c)
+        tau4 = self.tau_die(4, 27.0, k_res, k_cap) * chain(4) * 1e9
+        codes = pick_codes(tau4 * (1 + fit))
+        worst = np.zeros(dies)
+        for temp in (-40.0, 105.0):
+            c_rc = float(np.interp(temp, self.temps, self.c_rc["nom"]))
+            r_code = np.array([self.r_code(c, temp, "nom") for c in range(8)])
+            mism = np.stack([chain(c) for c in range(8)], axis=1)[np.arange(dies), codes]
+            tau = k_res * r_code[codes] * mism * (k_cap * c_rc + self.c_in) * 1e9
+            worst = np.maximum(worst, np.abs(tau - 300.0) / 300.0 * 100)
+        return float(worst.mean()), float(worst.std(ddof=1)), float(worst.max())
+
+    def pretrim_range(self):
+        """tau at code 4 over the kit's res x cap range and -40 to 105 C: the spread before trim, in %."""
+        (r_lo, r_hi), (c_lo, c_hi) = self.kit_range()
+        taus = [self.tau_die(4, t, kr, kc) * 1e9 for t in TRIM_TEMPS for kr in (r_lo, r_hi) for kc in (c_lo, c_hi)]
+        return max(err_pct(t, 300.0) for t in taus)
+
+
+def pick_codes(tau4_ns):
+    """nildar.trim.pick_code for many dies at once: the nearest tau(code) to the target, ties to the
+    lower code (argmin keeps the first)."""
+    tau4_ns = np.asarray(tau4_ns, float)
+    if not np.all(np.isfinite(tau4_ns) & (tau4_ns > 0)):
+        raise ModelError("a die's tau(4) is not a positive number")
+    miss = np.round(np.abs(trim.tau_of_code(tau4_ns[:, None], np.arange(8)[None, :]) - trim.TARGET_NS), 6)
+    return np.argmin(miss, axis=1)
+
+
+def figures(model, extracted=None, tlp_code=None):
+    """Every figure that the model bench prints; `extracted`: the extracted tlp run's figures."""
+    out = {}
+    for c in range(8):
+        out[f"tau_code{c}_ns"] = model.tau(c) * 1e9
+        out[f"on_time_code{c}_us"] = model.on_time(c) * 1e6
+    out["tau4_27c_ns"] = model.tau(4, 27.0) * 1e9
+    out["tau_g_ns"] = model.tau_g() * 1e9
+    out["r_pd_kohm"] = model.r_pd / 1e3
+    out["ru_kohm"] = (model.r_code(0, model.temp_c) - model.r_code(7, model.temp_c)) / 7 / 1e3
+    out["c_trig_pf"] = model.c_trig(model.temp_c) * 1e12
+    codes = sorted({4, tlp_code if tlp_code is not None else 4})
+    rails = {c: model.rail_tlp(c) for c in codes}
+    worst = max(codes, key=lambda c: (rails[c][0], c))
+    rail, current, vg, vt = rails[worst]
+    out |= {"rail_model_v": rail, "rail_model_die_v": rail + current * R_BUS, "bus_mv": current * R_BUS * 1e3,
+            "i_tlp_model_a": current, "vgate_model_v": vg, "vtrig_model_v": vt, "rail_model_code": worst}
+    out["ramp_model_ma"] = model.ramp_current(tlp_code if tlp_code is not None else 4) * 1e3   # the picked code
+    fit = model.leakage_fit()
+    out["leak_ea_ev"] = fit[2]
+    for t in (-40, 27, 105):
+        out[f"leak_{'m40' if t < 0 else t}c_ua"] = model.leakage(t, fit) * 1e6
+    out["leak_check_err_pct"] = max(err_pct(model.leakage(t, fit), float(np.interp(t, model.leak_t, model.leak_i)))
+                                    for t in (0.0, 70.0))
+    worst_pct, case = model.trim_sweep()
+    out |= {"trim_worst_pct": worst_pct, "trim_worst_rc": case["rc"], "trim_worst_res": case["k_res"],
+            "trim_worst_cap": case["k_cap"], "trim_worst_temp_c": case["temp_c"], "trim_worst_code": case["code"],
+            "trim_worst_fit_pct": case["fit_pct"], "trim_worst_mismatch_sigma": case["mismatch_sigma"]}
+    mean, sigma, top = model.trim_monte_carlo()
+    out |= {"trim_mc_mean_pct": mean, "trim_mc_sigma_pct": sigma, "trim_3sigma_pct": mean + 3 * sigma,
+            "trim_mc_max_pct": top, "pretrim_worst_pct": model.pretrim_range(), "seg_sigma_pct": model.sigma_seg * 100}
+    if extracted is not None:
+        out["rail_extracted_v"] = extracted["rail_peak_v"]
+        out["rail_err_pct"] = err_pct(rail, extracted["rail_peak_v"])
+        out["tau4_tester_ns"] = extracted["tau4_tester_ns"]
+        out["tau4_err_pct"] = err_pct(out["tau4_27c_ns"], extracted["tau4_tester_ns"])
+    return out, case
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m nildar.model   (a signoff command bench; SIGNOFF_DIR, _HEADER, _NETLIST set)",
+              file=sys.stderr)
+        return 2
+    try:
+        env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
+        missing = [name for name, value in env.items() if not value]
+        if missing:
+            raise ModelError("SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set: run under signoff, or set them")
+        folder = Path(env["DIR"])
+        record = blocks.run_all(folder / "blocks", env["HEADER"], env["NETLIST"], float(env["VDD"]), float(env["TEMP"]))
+        params = dict(trimrun.environment_params(), itlp=1.33)
+        extracted = trimrun.run("tlp", folder / "tlp", env["HEADER"], env["NETLIST"], params)
+        out, case = figures(Model(record), extracted, int(extracted["code"]))
+        out["code"] = extracted["code"]
+        (folder / "model.json").write_text(json.dumps(out, indent=1))
+    except (ModelError, blocks.BlockError, trimrun.RunError, trim.TrimError, OSError) as error:
+        print(f"Error: model: {error}", file=sys.stderr)
+        return 2
+    print(f"# trim view's worst die: res x{case['k_res']:.3f}, cap x{case['k_cap']:.3f}, {case['temp_c']:g} C, "
+          f"code {case['code']}, fit {case['fit_pct']:+g} %, mismatch {case['mismatch_sigma']:+d} sigma", file=sys.stderr)
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
