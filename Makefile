@@ -7,6 +7,7 @@
 #   make layout-png docs/core.png, the picture of the drawn core (layout/plot.py; committed)
 #   make sim BENCH=tlp [CORNER=tt]   one bench at one corner, while designing
 #   make crossings, make trim-decoupling   longer hand runs outside CI, driver and clamp extracted; results in notes/
+#   make datasheet  docs/datasheet.md and its plots from the last whole sign-off run in build/signoff/ (generated)
 # Generated files go to build/ and are never committed.
 
 PDK_ROOT ?= /opt/pdk
@@ -21,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= tlp
 CORNER ?= tt
 
-.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling clean
+.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling datasheet clean
 
 all: deps netlists signoff
 
@@ -67,6 +68,22 @@ crossings: netlists extracted
 # The production trim at 20 pF to 10 nF of decoupling, five corners, outside CI (notes/trim-procedure.md).
 trim-decoupling: netlists extracted
 	$(PYTHON) -m nildar.trimsweep
+
+# The datasheet and its plots, generated from the last whole sign-off run (`make signoff`, or CI's in its
+# clone) and a few more TLP points at tt and ss_cold_rlow; RUN names that run in every figure.
+SPEC := build/signoff/nildar/spec
+RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
+datasheet: deps
+	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv; do \
+	  test -s $$f || { echo "make datasheet reads a whole sign-off run: no $$f (make signoff)"; exit 1; }; done
+	signoff sim signoff/nildar.toml tlp --corner tt,ss_cold_rlow --at itlp=0.5,1.0,1.5 -j 3 --out build/datasheet/tlp_iv
+	$(PYTHON) -m nildar.plots tlp_iv $(SPEC) --more build/datasheet/tlp_iv/spec --run "$(RUN)" --out docs
+	$(PYTHON) -m nildar.plots hbm $(SPEC)/hbm/ss_cold_rlow_t_obs_us_4 --run "$(RUN)" --out docs
+	$(PYTHON) -m nildar.plots ramp $(SPEC)/ramp/ff_hot_rhigh_vdd_1.98 --run "$(RUN)" --out docs
+	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out docs
+	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out docs
+	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec --template docs/datasheet.in.md \
+	  --out docs/datasheet.md --run "$(RUN)"
 
 # The drawn cells' extracted netlists for the hand runs, as the sign-off extracts them (build/extracted/).
 extracted: layout netlists

@@ -1,5 +1,5 @@
 * Nildar bench hbm: a 2 kV human-body-model discharge (100 pF, 1.5 kohm, 1 ns edge) into the unpowered rail
-* Rows: hbm_rail (rail_max_v over 1 us), hbm_rail_4us (t_obs_us = 4), hbm_rail_decoupling; after trim, through nildar.trimrun.
+* Rows: hbm_rail (rail_max_v over 1 us), hbm_rail_4us (t_obs_us = 4), hbm_rail_decoupling; after trim, through nildar.trimrun; hbm_trace.txt feeds nildar.plots.
 * Leaves out: the tester's parasitics beyond the 1 ns edge; the uncharged 100 pF behind a 2 kV step stands for the charged one.
 * Hazard: the tail of a few mA after 0.5 us needs reltol 1e-5 (notes/hbm-reltol-tail.md).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -23,4 +23,10 @@ Rhbm hbm_c vdd_pin 1.5k
 .meas tran vgate_600ns_v find v(xdut.gate) at=600n
 .meas tran vgate_900ns_v find v(xdut.gate) at=900n
 .meas tran rail_900ns_v find par('v(vdd_die)-v(vss_die)') at=900n
+.control
+set num_threads=1
+run
+wrdata hbm_trace.txt v(vdd_die)-v(vss_die) v(xdut.gate)-v(vss_die) i(vgnd)
+quit
+.endc
 .end

@@ -1,5 +1,5 @@
 * Nildar bench ramp: a legal power-up, 0 to {vdd} in 2 us through 1 ohm, must not fire the clamp
-* Rows: ramp_false_trigger, ramp_false_trigger_decoupling (iclamp_peak_ma at vdd 1.98); after trim, through nildar.trimrun.
+* Rows: ramp_false_trigger, ramp_false_trigger_decoupling (iclamp_peak_ma at vdd 1.98); after trim, through nildar.trimrun; ramp_trace.txt feeds nildar.plots.
 * Leaves out: slower ramps, which lift TRIG less.
 * Hazard: the figure is the macro current, clamp plus the detector's C dV/dt (about 4 uA): an upper bound of the clamp's.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -16,4 +16,10 @@ Rsup sup vdd_pin 1
 .tran 2n 4u
 .meas tran imax max i(vmacro) from=1u to=4u
 .meas tran iclamp_peak_ma param='imax*1000'
+.control
+set num_threads=1
+run
+wrdata ramp_trace.txt v(vdd_die)-v(vss_die) i(vmacro)
+quit
+.endc
 .end

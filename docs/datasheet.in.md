@@ -1,0 +1,189 @@
+# Nildar: trimmed ESD power clamp for a 1.8 V rail, SKY130 (datasheet)
+
+<!-- run -->
+
+## Description
+
+Nildar is a gate-driven ESD power clamp for the 1.8 V rail of a power-gated SerDes domain, in
+SKY130 (sky130A, 1.8 V nfet_01v8 devices, no drawn I/O cells). It sits between the domain's VDD
+and VSS and carries the current of an ESD event on that rail (2 kV HBM, 1.33 A peak; 2.0 A TLP as
+a stretch) at a rail of at most 4.0 V, while drawing nanoamps when powered and idle.
+
+- An RC edge detector (C_rc 3.6 pF of MIM to VDD, a res_high_po chain to VSS, tau 300 ns) sees a
+  fast edge on the rail; a legal power-up (0 to 1.98 V in 2 us or slower) lifts its output by a
+  few tenths of a volt only.
+- A source follower (nfet 80/0.15 um) copies the detector's output onto the clamp's gate. There
+  is no pfet, no inverting stage and no positive feedback, so no state can hold the clamp on: the
+  clamp is latch-up free by construction (the "Darlington" drive of *Design of a Latchup-Free ESD
+  Power Clamp for Smart Power ICs*, section III).
+- R_pd (140 kohm) holds the clamp's gate through the tail of an HBM discharge (tau_g about 1 us)
+  and lets it go on a powered rail within 3 us.
+- The clamp is 300 fingers of nfet_01v8 20/0.18 um (6000 um) in one row, driven by its gate and
+  never in snapback.
+- The detector's time constant is trimmed per die by three straps, TRIM2..TRIM0, which the
+  integrating design ties to VDD or VSS after the wafer tester's step (Straps and trim).
+
+## Block diagram
+
+```
+ VDD ──┬──────────────────────────┬───────────────────────┬────────
+       │                          │ drain                 │ drain
+     C_rc 3.6 pF                 M_f follower            M_c clamp
+     (MIM, met3 plate on VDD)     │ nfet 80/0.15 um       │ 300 fingers
+       │                          │                       │ of 20/0.18 um
+ TRIG ─┼──────────────── gate of M_f   source ── GATE ────┤ gate
+       │                                         │        │
+     R_fix = 10 Ru                             R_pd       │ source
+       │                                       140 kohm   │
+     4 Ru ── shorted by S2 when TRIM2 = VDD      │        │
+     2 Ru ── shorted by S1 when TRIM1 = VDD      │        │
+     1 Ru ── shorted by S0 when TRIM0 = VDD      │        │
+       │                                         │        │
+ VSS ──┴─────────────────────────────────────────┴────────┴────────
+```
+
+R_rc = (17 - code) x Ru, Ru about 6.2 kohm of res_high_po 0.69 um; the switches S2..S0 are
+nfet_01v8 10/0.15 um. The clamp and the follower are drawn (layout/draw.tcl); the detector is
+delivered as a schematic (xschem/rc_detector.sch).
+
+## Pins
+
+| pin | type | connects to | notes |
+|---|---|---|---|
+| VDD | supply | the domain's 1.8 V rail | met4 bar, 140 um, labelled along its length; join it to the rail metal along the whole length |
+| VSS | ground | the domain's ground | met4 bar, 140 um, labelled along its length; join it along the whole length |
+| TRIM2 | strap input | VDD or VSS, by a link | gate-only: no DC current; weight 4 Ru |
+| TRIM1 | strap input | VDD or VSS, by a link | gate-only: no DC current; weight 2 Ru |
+| TRIM0 | strap input | VDD or VSS, by a link | gate-only: no DC current; weight 1 Ru |
+
+## Straps and trim
+
+A bit of 1 ties the pin to VDD and shorts its segment; 0 ties it to VSS. As drawn, the macro's
+own straps sit at code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS) until the integrating design programs
+them.
+
+<!-- strap table -->
+
+**Production trim.** The wafer tester steps the supply from 1.62 to 1.92 V at code 4 and 27 C,
+records the pin current (the mean of 256 repeated steps) and the pin voltage, and the procedure
+(nildar/trim.py) fits the detector's decay, subtracts what the pin voltage explains (the
+decoupling's C dV/dt and the idle conductance), and picks the code whose tau is nearest 297.4 ns,
+the temperature centre (tau at 27 C whose excursions at -40 and 105 C are equal about 300 ns).
+It refuses a trace that it cannot fit within its 2% budget and gives no code then.
+
+**Link duty.** Each TRIM pin must be a direct tie to VDD or VSS: a link of the integrating design
+(a metal option or a programmed link), not a driven signal and not a keeper. The pins are gates
+only, so a link carries no current, and a tie is valid from the first nanosecond of an unpowered
+event, when no logic is alive. A floating TRIM pin leaves the code undefined during ESD.
+
+## Operating conditions
+
+| parameter | range | notes |
+|---|---|---|
+| supply VDD | 1.62 to 1.98 V | |
+| temperature | -40 to 105 C | |
+| domain decoupling on the rail | 20 pF to 10 nF | every row that the decoupling moves runs at both ends (Electrical characteristics) |
+| decoupling during the tester's step | at most 300 pF | the production trim holds its 2% up to 300 pF and refuses above it |
+
+The trim reads the detector's 1 pC against the decoupling's charge; with the tester's stated
+supply tail (the last 1%, 3 mV, settling with 150 ns) it holds its 2% up to 300 pF of decoupling
+on the rail and refuses the trace at 1 nF and 10 nF, at five corners (`make trim-decoupling`,
+driver and clamp extracted: notes/trim-procedure.md). A domain with more decoupling is trimmed
+with at most 300 pF on the rail during the step (for instance at wafer sort, before the domain's
+decoupling is connected); the code belongs to the die.
+
+## Placement, guard rings and the bus
+
+- The clamp (158 x 35 um) and the driver are drawn with their own rings: a p+ ring on VSS inside
+  an n-well ring on VDD around the clamp, and a p+ ring on VSS around the driver. Place the macro
+  under the domain's rail, so that the rail metal can join the VDD and VSS bars along their length.
+- The bus resistance from the pins to every finger is 5.2 mohm on VDD and 12.5 mohm on VSS
+  (budget 50 mohm each; notes/bus-resistance.md, by hand from the drawn squares) only if each bar
+  is joined to the rail along its 140 um. Fed at one point, VDD reads up to 52 mohm, over its
+  budget: the bars must be strapped along their length.
+- Keep other circuits' n-wells and p+ diffusions outside the clamp's guard rings; the clamp is
+  never in snapback, but its fingers carry up to 2 A.
+- The detector is a schematic: its MIM (two 30 x 30 um plates) and its resistor chain are the
+  integrator's to draw next to the driver, with the chain's segments matched (each a 0.69 x 12.15
+  um res_high_po unit).
+
+<!-- electrical characteristics -->
+
+## The model
+
+nildar/model.py predicts the macro from its own block runs, which the sign-off's model bench makes
+at every corner (nildar/blocks.py: the detector's R(code) and C, the follower's curve and R_pd,
+GATE's capacitance, the clamp's I(V_GATE, V_D), the leakage against temperature, the kit's
+mismatch spreads; driver and clamp extracted):
+
+- tau(code, T) = R(code, T) x C_trig(T); tau_g = R_pd x C_G; on-time after an unpowered edge
+  that holds the rail at V_R: max(tau ln(V_R / V_TRIG,off), R_pd x integral of C_G(v)/v dv from
+  V_off to V_GATE(V_R));
+- false-trigger current on a 0 to V_DD ramp of t_r: the clamp's current at GATE = the follower's
+  output plus what the rising drain couples through C_GD into R_pd, and the displacement currents;
+- rail against current for a 100 ns pulse: rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)),
+  plus the drawn bus's I x 17.7 mohm;
+- leakage I(T) = I_0 + I_1 exp(-E_a / kT) through the block runs at -40, 27 and 105 C.
+
+Model against transistors, from the same run (model_agreement compares the model's rail at its
+ports with the extracted figure, both without the bus; the die's rail adds the bus):
+
+<!-- model table -->
+
+The model reads the rail high at every corner: on the transistors the pulse's edge charges GATE
+above what the current needs, and the follower is then off, so TRIG stays below V_GATE + Vth_f
+for the rest of the pulse (notes/model.md). The model's view of the trim (rows model_trim and
+model_trim_3sigma) sweeps res x cap between the kit's low and high sections across every code
+boundary at -40, 27 and 105 C, which the sign-off's corners (res and cap tied) cannot.
+
+## Curves
+
+Each plot names, under it, the run and the folder it was drawn from.
+
+![TLP rail against current](tlp_iv.png)
+
+TLP I-V: the peak rail of a 100 ns pulse against the line's set current, extracted (dots; 1.33 and
+2.0 A at every corner from the sign-off's rows, 0.5, 1.0 and 1.5 A at tt and ss_cold_rlow from
+`make datasheet`'s own runs) and the model's curve of each corner.
+
+![HBM rail and gate over 4 us](hbm.png)
+
+The 2 kV HBM discharge at the hardest corner for its tail (ss_cold_rlow, code 0), observed for 4
+us: the rail and the clamp's gate, both against the die's VSS.
+
+![Ramp current](ramp.png)
+
+A legal power-up, 0 to 1.98 V in 2 us, at the corner with the most false-trigger current
+(ff_hot_rhigh, code 7): the macro's current and the rail.
+
+![tau and code against corner](tau_code.png)
+
+The detector's time constant before trim (code 4) and after trim, and the code that the production
+trim picks, against corner.
+
+![Leakage against temperature](leakage.png)
+
+The idle supply current against temperature: the model and its block runs at each corner, and the
+transistor rows standby and leak_hot.
+
+![Drawn core](core.png)
+
+The drawn core: the clamp (left, 158 x 35 um) and the driver (right), from layout/draw.tcl
+(`make layout-png`).
+
+## What is not covered
+
+- The detector is not drawn: every figure uses its schematic, and its wire loads are estimated
+  (20 fF on TRIG). The drawn driver and clamp are extracted with capacitance only; their metal
+  resistance is a hand figure (Placement, guard rings and the bus).
+- Self-heating of the clamp during a pulse is not modelled by the kit's devices and was not run;
+  nor was the 2.0 A TLP beyond its stretch row, or any pulse longer than 100 ns.
+- The powered recovery grows with the spike's size: at ff, 105 C, res high, a powered spike that
+  drives the clamp above about 1.2 A keeps it on past 3 us (notes/spike-level.md; open).
+- The crossings of res against MIM (res low with cap high, res high with cap low) and ff, 105 C at
+  1.62 V are hand runs outside the sign-off (`make crossings`, notes/crossings.md), not rows.
+- Mismatch runs are 8 fixed-seed samples at tt, ss_cold and ff_hot; the model's trim view adds
+  20000 drawn dies, but only for the chain's segments, the fit and res x cap.
+- CDM, latch-up and system-level (IEC 61000-4-2) events were not run. ESD robustness of the
+  drawn metal and vias against current density was not checked beyond the bus resistance.
+- The 3.3 V I/O variant on g5v0d10v5 devices is not part of this macro.

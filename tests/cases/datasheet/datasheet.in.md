@@ -1,0 +1,13 @@
+# Test datasheet
+
+<!-- run -->
+
+Text before the table.
+
+<!-- electrical characteristics -->
+
+Text after the table.
+
+<!-- strap table -->
+
+<!-- model table -->
