@@ -127,6 +127,28 @@ r m2 -2.0 -9.76 -0.9 -6.0
 r via1 -2.0 [expr {$yr + 0.285}] -0.9 [expr {$yr + 0.545}]
 r m1 -2.0 -12.0 -0.9 [expr {$yr - 0.29}]
 tapring p [expr {$h - 0.505}] -1.5 [expr {$h + 3.495}] 10.5
+# m_d, 2 x 10/0.15 um lvt right of m_f: middle strip drain and both gates on the gate bar, outer
+# strips (source) joined on met2 above and taken to the trig lead on met3 over m_f
+set xd 6.0
+place sky130_fd_pr__nfet_01v8_lvt 0 $xd 0 w 10 l 0.15 nf 2 guard 0
+r m1 [expr {$xd - 0.2}] -5.39 [expr {$xd + 0.13}] -5.0
+r m1 [expr {$xd - 0.13}] 5.0 [expr {$xd + 0.2}] 5.39
+foreach k {-1 0 1} {
+    set x [expr {$xd + $k * 0.48}]
+    r m1 [expr {$x - 0.13}] -5.0 [expr {$x + 0.13}] 5.0
+    r via1 [expr {$x - 0.13}] -4.95 [expr {$x + 0.13}] 4.95
+    if {$k == 0} {
+        r m2 [expr {$x - 0.17}] -7.0 [expr {$x + 0.17}] 5.1
+    } else {
+        r m2 [expr {$x - 0.17}] -5.1 [expr {$x + 0.17}] 6.45
+    }
+}
+r m2 2.0 -8.0 [expr {$xd + 0.3}] -6.0
+r m2 [expr {$xd - 0.65}] 5.55 [expr {$xd + 0.65}] 6.45
+r via2 [expr {$xd - 0.3}] 5.7 [expr {$xd + 0.3}] 6.3
+r m3 -5.5 5.6 [expr {$xd + 0.45}] 6.4
+r m3 -5.5 -0.4 -4.9 6.4
+r via2 -5.45 -0.25 -4.95 0.25
 pin VDD m2 -2.5 6.0 2.5 8.0
 pin GATE m2 -2.5 -8.0 2.5 -6.0
 pin TRIG m2 -6.5 -0.3 -6.0 0.3

@@ -44,3 +44,23 @@ C {iopin.sym} -420 -20 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -420 10 0 0 {name=p11 lab=VSS}
 C {iopin.sym} -420 40 0 0 {name=p12 lab=TRIG}
 C {iopin.sym} -420 70 0 0 {name=p13 lab=GATE}
+T {md: 2 x 10/0.15 um lvt diode from gate back to trig: off while trig leads gate; after a powered spike
+gate follows trig down; in the hbm tail the rising rail holds trig up, so md stays off (notes/spike-level.md)} 420 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=Md
+W=20
+L=0.15
+nf=2
+mult=1
+ad=3.1
+as=3.3
+pd=20.62
+ps=20.66
+nrd=0.015 nrs=0.015
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -30 0 1 {name=p14 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 480 0 0 0 {name=p15 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 520 30 0 1 {name=p16 sig_type=std_logic lab=TRIG}
+C {lab_pin.sym} 520 0 0 1 {name=p17 sig_type=std_logic lab=VSS}
