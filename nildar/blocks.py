@@ -9,9 +9,11 @@ under the run's folder, and read back into one parameter set:
                with the corner's res and cap sections; again with the kit's nominal, low and high sections
                (the trim view's centre and ends)
     driver     V_GATE against V_TRIG at several drain voltages (the follower with R_pd as its only load),
-               R_pd, as GATE's DC conductance with TRIG at VSS, and the current that the driver puts into
-               GATE held at V_GATE (the follower's less R_pd's) for TRIG 0 to 0.6 V, at 1.98 V
-    gate       GATE's capacitance against its voltage (driver and clamp, TRIG at VSS, AC at 114 kHz),
+               R_pd, as GATE's DC conductance with TRIG tied to GATE (M_f and M_d off), and the net current
+               that the driver puts into GATE held at V_GATE (M_f's, less R_pd's and M_d's) against TRIG:
+               0 to 0.6 V at 1.98 V (a ramp), 0 to 3 V at 2.5 V (a rail held after an edge)
+    gate       GATE's capacitance against its voltage (driver and clamp, TRIG held at GATE's DC level so
+               that M_f and M_d are off and TRIG is an AC ground, AC at 114 kHz),
                the capacitance the clamp and driver put on VDD and couple from VDD into GATE (GATE held),
                and the follower's on TRIG (TRIG at 0.3 V)
     clamp      I(V_GATE, V_D) of the clamp array, DC, at the corner's temperature
@@ -40,8 +42,9 @@ VTRIG_R = 0.3                            # TRIG's level when R(code) is read: th
 F_TRIG = 530e3                           # 1 / (2 pi x 300 ns)
 F_GATE = 114e3                           # 1 / (2 pi x 1.4 us), near tau_g
 DRIVER_VD = (1.62, 1.8, 1.98, 2.5, 3.0, 3.5)
-RAMP_VD = 1.98                           # the specification's ramp ends at 1.98 V
-RAMP_VTRIG = tuple(round(0.05 * k, 2) for k in range(13))    # TRIG 0 to 0.6 V: a ramp lifts it by about 0.3 V
+# The driver's net current into GATE held at V_GATE, against TRIG: (drain V, TRIG levels, GATE's sweep top, step)
+NET = {"ramp": (1.98, tuple(round(0.01 * k, 2) for k in range(61)), 1.0, 0.005),   # a 0-1.98 V ramp: TRIG to 0.6 V
+       "held": (2.5, tuple(round(0.02 * k, 2) for k in range(151)), 3.0, 0.01)}   # a rail held at 2.5 V: TRIG to 3 V
 CLAMP_VD = (0.5, 1.0, 1.62, 1.8, 1.98, 2.2, 2.5, 2.8, 3.1, 3.5, 4.0)
 GATE_V = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
 N_SEG, N_MIM, N_SW = 32, 16, 16
@@ -140,38 +143,43 @@ def detector(folder, header_text, netlist, vdd, temps):
 def driver(folder, header, netlist):
     """The follower: V_GATE against V_TRIG at each drain voltage, and R_pd (GATE's DC conductance)."""
     lines = ["Vd vd 0 1.8", "Xdrv vd 0 trig gate driver", "Vtr trig 0 0",
-             "Xoff vd 0 0 gset driver", "Vgs gset 0 0.5",
-             f"Vdr vdr 0 {RAMP_VD}", "Xnet vdr 0 tnet gnet driver", "Vtn tnet 0 0", "Vgn gnet 0 0",
+             "Xoff vd 0 gset gset driver", "Vgs gset 0 0.5",                 # TRIG = GATE: M_f and M_d off
+             "Vdr vdr 0 1.98", "Xnet vdr 0 tnet gnet driver", "Vtn tnet 0 0", "Vgn gnet 0 0",
              ".control", "set num_threads=1"]
     for k, vd in enumerate(DRIVER_VD):
         lines += [f"alter vd dc = {vd}", "dc vtr 0 4.0 0.01", f"wrdata follower_{k}.txt v(gate)"]
     lines += ["alter vd dc = 1.8"]
     for k, vg in enumerate((0.5, 1.0)):
         lines += [f"alter vgs dc = {vg}", "op", f"let rpd_{k} = {vg}/(-i(vgs))", f"print rpd_{k}"]
-    for k, vt in enumerate(RAMP_VTRIG):
-        lines += [f"alter vtn dc = {vt}", "dc vgn 0 1.0 0.005", f"wrdata net_{k}.txt i(vgn)"]
+    for name, (vd, levels, top, step) in NET.items():
+        lines += [f"alter vdr dc = {vd}"]
+        for k, vt in enumerate(levels):
+            lines += [f"alter vtn dc = {vt}", f"dc vgn 0 {top} {step}", f"wrdata net_{name}_{k}.txt i(vgn)"]
     lines += [".endc"]
     values, run = simulate(folder, "driver", header, netlist, lines)
-    net = []
-    for k, vt in enumerate(RAMP_VTRIG):
-        vg, (i,) = read_table(run / f"net_{k}.txt", 1)
-        net.append({"vtrig": vt, "vgate": vg.tolist(), "i": i.tolist()})
+    net = {}
+    for name, (vd, levels, _, _) in NET.items():
+        curves = []
+        for k, vt in enumerate(levels):
+            vg, (i,) = read_table(run / f"net_{name}_{k}.txt", 1)
+            curves.append({"vtrig": vt, "vgate": vg.tolist(), "i": i.tolist()})
+        net[name] = {"vd": vd, "curves": curves}
     curves = []
     for k, vd in enumerate(DRIVER_VD):
         vt, (vg,) = read_table(run / f"follower_{k}.txt", 1)
         curves.append({"vd": vd, "vtrig": vt.tolist(), "vgate": vg.tolist()})
     return {"follower": curves, "rpd_ohm": [need(values, "rpd_0", "driver"), need(values, "rpd_1", "driver")],
-            "net": {"vd": RAMP_VD, "curves": net}}
+            "net": net}
 
 
 def gate(folder, header, netlist, vdd):
     """GATE's capacitance and conductance against its voltage, and the array's capacitance on VDD."""
-    lines = [f"Vd vd 0 {vdd}", "Xdrv vd 0 0 g driver", "Xcl vd 0 g clamp", "Vg g 0 dc 0 ac 1",
+    lines = [f"Vd vd 0 {vdd}", "Xdrv vd 0 tg g driver", "Xcl vd 0 g clamp", "Vg g 0 dc 0 ac 1", "Vtg tg 0 0",
              f"Vd2 vd2 0 dc {vdd} ac 1", "Xdrv2 vd2 0 0 g2 driver", "Xcl2 vd2 0 g2 clamp", "Vg2 g2 0 0",
              f"Vd3 vd3 0 {vdd}", "Xdrv3 vd3 0 t3 g3 driver", "Xcl3 vd3 0 g3 clamp", f"Vt3 t3 0 dc {VTRIG_R} ac 1",
              ".control", "set num_threads=1"]
     for k, vg in enumerate(GATE_V):
-        lines += [f"alter vg dc = {vg}", f"ac lin 1 {F_GATE} {F_GATE}",
+        lines += [f"alter vg dc = {vg}", f"alter vtg dc = {vg}", f"ac lin 1 {F_GATE} {F_GATE}",
                   f"let cg_{k} = imag(-i(vg))/(2*pi*{F_GATE})", f"let gg_{k} = real(-i(vg))", f"print cg_{k}", f"print gg_{k}"]
     lines += [f"let cvdd = imag(-i(vd2))/(2*pi*{F_GATE})", "print cvdd", f"let cgd = imag(i(vg2))/(2*pi*{F_GATE})", "print cgd",
               f"ac lin 1 {F_TRIG} {F_TRIG}", f"let ctrig = imag(-i(vt3))/(2*pi*{F_TRIG})", "print ctrig", ".endc"]

@@ -5,14 +5,15 @@ detector, the follower's curve, R_pd and GATE's capacitance, the clamp's I(V_GAT
 macro's leakage, the kit's mismatch spreads). The equations:
 
     tau(code, T)  = R(code, T) x C_trig(T),   C_trig = C_rc + the follower's input
-    t_gate(v0, v1) = R_pd x integral from v1 to v0 of C_G(v) / v dv        (GATE's fall through R_pd)
     tau_g          = R_pd x C_G(0.5 V)
-    on-time        = max(tau ln(V_R / V_TRIG,off), t_gate(V_GATE(V_R), V_off))   rail held at V_R, clamp at
-                     1 mA at V_off; the follower lets GATE fall no faster than TRIG, R_pd no faster than tau_g
+    on-time        C_G(V) dV/dt = I_net(TRIG(t), V),  TRIG(t) = V_R exp(-t / tau),  V(0) = V_GATE(V_R):
+                     GATE's node after an edge that holds the rail at V_R, until the clamp is below 1 mA
+                     (V_off); I_net is the driver's measured net current into GATE: M_f's, less R_pd's and
+                     M_d's (M_d drains GATE into TRIG once GATE stands above TRIG by its threshold)
     ramp           I = I_clamp(V_G, V_DD) + V_T / R(code) + C_VDD S,  V_T = tau S (1 - exp(-t_r / tau)),
                      S = V_DD / t_r, at the ramp's end (TRIG and the rail both at their highest); GATE sits
-                     where the follower's current and what the rising drain couples through C_GD meet R_pd:
-                     I_f(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = V_G / R_pd
+                     where the driver's net current and what the rising drain couples through C_GD balance:
+                     I_net(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = 0
     TLP rail       V = (1 + T / tau) (V_GATE(I, V) + Vth_f(V_GATE, V)),  I = (V_line - V) / R_line:
                      TRIG held at V_GATE + Vth_f for T charges C_trig through R by T / tau of it (F8);
                      the die's rail adds the drawn bus, I x (R_VDD + R_VSS)
@@ -76,11 +77,12 @@ class Model:
             self.c_gate = np.array(record["gate"]["cg"], float)
             self.c_vdd = float(record["gate"]["c_vdd"])
             self.c_gd = float(record["gate"]["c_gd"])
-            net = record["driver"]["net"]
-            self.net_vd = float(net["vd"])
-            self.net_vt = np.array([c["vtrig"] for c in net["curves"]], float)
-            self.net_vg = np.array(net["curves"][0]["vgate"], float)
-            self.net_i = np.array([np.interp(self.net_vg, c["vgate"], c["i"]) for c in net["curves"]], float)
+            self.net = {}
+            for name in ("ramp", "held"):
+                net = record["driver"]["net"][name]
+                vg = np.array(net["curves"][0]["vgate"], float)
+                self.net[name] = (float(net["vd"]), np.array([c["vtrig"] for c in net["curves"]], float), vg,
+                                  np.array([np.interp(vg, c["vgate"], c["i"]) for c in net["curves"]], float))
             self.follower = [(c["vd"], np.array(c["vtrig"], float), np.array(c["vgate"], float))
                              for c in record["driver"]["follower"]]
             self.iv = [(c["vd"], np.array(c["vg"], float), np.array(c["i"], float)) for c in record["clamp"]["iv"]]
@@ -144,14 +146,6 @@ class Model:
         """R_pd x C_G at v (GATE near the clamp's threshold)."""
         return self.r_pd * float(self.c_g(v))
 
-    def t_gate(self, v0, v1, steps=400):
-        """Time for R_pd to take GATE from v0 down to v1: R_pd x integral of C_G(v) / v dv."""
-        if not 0 < v1 < v0:
-            raise ModelError(f"GATE's fall from {v0!r} to {v1!r} V is not a fall between positive levels")
-        v = np.geomspace(v1, v0, steps)
-        f = self.c_g(v) / v
-        return self.r_pd * float(np.sum((f[1:] + f[:-1]) / 2 * np.diff(v)))
-
     # ---- the clamp ---------------------------------------------------------------------------
     def _iv_at(self, vd):
         vds = np.array([c[0] for c in self.iv])
@@ -193,13 +187,24 @@ class Model:
             rail = 0.5 * rail + 0.5 * new
         raise ModelError("the TLP rail did not settle")
 
-    def on_time(self, code, v_held=V_HELD):
-        """How long the clamp stays above I_OFF after an unpowered edge that holds the rail at v_held."""
-        v_off = self.v_gate_for(I_OFF, v_held)
-        v_trig_off = self.v_trig_for(v_off, v_held)
-        follower = self.tau(code) * math.log(v_held / v_trig_off)
-        gate = self.t_gate(self.v_gate(v_held, v_held), v_off)
-        return max(follower, gate)
+    def on_time(self, code, v_held=V_HELD, t_max=50e-6):
+        """How long the clamp stays above I_OFF after an unpowered edge that holds the rail at v_held:
+        GATE's node equation integrated with steps a tenth of its own time constant."""
+        tau, v_off = self.tau(code), self.v_gate_for(I_OFF, v_held)
+        v, t = self.v_gate(v_held, v_held), 0.0
+        while v > v_off:
+            trig = v_held * math.exp(-t / tau)
+            i = self.i_net("held", trig, v, v_held)
+            g = abs(self.i_net("held", trig, v + 1e-3, v_held) - i) / 1e-3
+            c = float(self.c_g(v))
+            dt = min(0.1 * c / max(g, 1e-12), 0.02 * tau, 20e-9)
+            if t > t_max:
+                raise ModelError(f"GATE is still above {v_off:.3f} V after {t_max * 1e6:g} us")
+            step = dt * i / c
+            if v + step <= v_off:
+                return t + dt * (v - v_off) / (v - (v + step))
+            v, t = v + step, t + dt
+        return t
 
     def ramp_current(self, code, vdd=RAMP_V, t_ramp=RAMP_S):
         """Macro current at the end of a 0-to-vdd ramp of t_ramp: clamp, detector and junction terms."""
@@ -209,21 +214,22 @@ class Model:
         clamp = self.i_clamp(v_g, vdd)
         return clamp + v_t / self.r_code(code, self.temp_c) + self.c_vdd * slope
 
-    def i_follower(self, v_trig, v_gate):
-        """The follower's current into GATE at (v_trig, v_gate), its drain at the ramp's end: the driver's
-        net current plus R_pd's, log-interpolated between the measured TRIG levels."""
-        if not self.net_vt[0] <= v_trig <= self.net_vt[-1]:
-            raise ModelError(f"TRIG {v_trig:.3f} V is outside the driver's net-current runs")
-        i_f = self.net_i + self.net_vg[None, :] / self.r_pd
-        at_vg = np.array([np.interp(v_gate, self.net_vg, row) for row in i_f])
-        return float(np.exp(np.interp(v_trig, self.net_vt, np.log(np.maximum(at_vg, 1e-18)))))
+    def i_net(self, table, v_trig, v_gate, vd):
+        """The driver's net current into GATE held at v_gate with TRIG at v_trig (M_f's less R_pd's and
+        M_d's), bilinear in the measured table ("ramp" at 1.98 V, "held" at 2.5 V)."""
+        table_vd, vts, vgs, cur = self.net[table]
+        if abs(vd - table_vd) > 1e-9:
+            raise ModelError(f"the driver's {table} runs are at {table_vd} V, not {vd} V")
+        if not (vts[0] <= v_trig <= vts[-1] and vgs[0] <= v_gate <= vgs[-1]):
+            raise ModelError(f"TRIG {v_trig:.3f} V, GATE {v_gate:.3f} V are outside the driver's {table} runs")
+        k = int(np.clip(np.searchsorted(vts, v_trig) - 1, 0, len(vts) - 2))
+        w = (v_trig - vts[k]) / (vts[k + 1] - vts[k])
+        return float((1 - w) * np.interp(v_gate, vgs, cur[k]) + w * np.interp(v_gate, vgs, cur[k + 1]))
 
     def v_gate_ramp(self, v_trig, i_coupled, vdd):
-        """GATE during a ramp: the follower's current and the coupled current balance R_pd's."""
-        if abs(vdd - self.net_vd) > 1e-9:
-            raise ModelError(f"the driver's net-current runs are at {self.net_vd} V, not {vdd} V")
-        balance = lambda vg: self.i_follower(v_trig, vg) + i_coupled - vg / self.r_pd
-        lo, hi = 0.0, float(self.net_vg[-1])
+        """GATE during a ramp: the driver's net current and the coupled current balance."""
+        balance = lambda vg: self.i_net("ramp", v_trig, vg, vdd) + i_coupled
+        lo, hi = 0.0, float(self.net["ramp"][2][-1])
         if balance(lo) < 0 or balance(hi) > 0:
             raise ModelError("GATE's balance during the ramp has no root inside the driver's runs")
         for _ in range(60):

@@ -19,7 +19,12 @@ def i_follower(v_trig, v_gate):
     return 1e-9 * np.exp((v_trig - v_gate - 0.3) / 0.04)
 
 
-def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3, 0.5)):
+def i_diode(v_gate, v_trig):
+    """The synthetic M_d: GATE drains into TRIG above a 0.4 V threshold."""
+    return 1e-6 * np.exp(np.minimum(v_gate - v_trig - 0.4, 0.3) / 0.04)
+
+
+def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3, 0.5), diode=False):
     """A block record with closed forms: R(code) = (17 - code) Ru (1 + tempco (T - 27)), a constant GATE
     capacitance, a square-law clamp independent of its drain, a follower with a constant Vth_f, and
     leakage I0 + I1 exp(-Ea / kT)."""
@@ -32,10 +37,11 @@ def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3
     vt = np.round(np.arange(0, 4.0001, 0.01), 4)
     follower = [{"vd": vd, "vtrig": list(vt), "vgate": list(np.maximum(vt - VTH_F, 0) + 1e-6 * vt)}
                 for vd in blocks.DRIVER_VD]
-    net_vg = np.round(np.arange(0, 1.0001, 0.005), 4)
-    net = {"vd": blocks.RAMP_VD, "curves": [{"vtrig": vt_, "vgate": list(net_vg),
-                                             "i": list(i_follower(vt_, net_vg) - net_vg / rpd)}
-                                            for vt_ in blocks.RAMP_VTRIG]}
+    net = {}
+    for name, (vd, levels, top, step) in blocks.NET.items():
+        net_vg = np.round(np.arange(0, top + step / 2, step), 4)
+        net[name] = {"vd": vd, "curves": [{"vtrig": vt_, "vgate": list(net_vg), "i": list(
+            i_follower(vt_, net_vg) - net_vg / rpd - (i_diode(net_vg, vt_) if diode else 0))} for vt_ in levels]}
     i0, i1, ea = leak
     lt = [-40.0, 0.0, 27.0, 70.0, 105.0]
     return {"vdd": 1.8, "temp_c": 27.0,
@@ -67,12 +73,15 @@ def test_tau_is_r_of_code_times_c_on_trig():
         m.tau(8)
 
 
-def test_gate_fall_with_constant_capacitance_is_an_exponential():
+def test_on_time_through_r_pd_is_an_exponential_and_m_d_shortens_it_with_tau():
     m = model.Model(record(rpd=100e3, c_gate=10e-12))
     assert m.tau_g() == pytest.approx(1e-6)
-    assert m.t_gate(2.0, 0.5) == pytest.approx(1e-6 * math.log(4.0), rel=1e-4)
-    with pytest.raises(model.ModelError):
-        m.t_gate(0.5, 2.0)                                           # a rise, not a fall
+    v0, v_off = 2.5 - VTH_F, VT_CLAMP + math.sqrt(model.I_OFF / K_CLAMP)
+    # no M_d: GATE falls from 2.0 V through R_pd alone (the follower lets go as TRIG falls)
+    assert m.on_time(4) == pytest.approx(1e-6 * math.log(v0 / v_off), rel=0.01)
+    with_d = model.Model(record(rpd=100e3, c_gate=10e-12, diode=True))
+    # M_d takes GATE down with TRIG: shorter, and longer at the longer tau (code 0) than at code 7
+    assert with_d.on_time(7) < with_d.on_time(0) < m.on_time(4)
 
 
 def test_tlp_rail_solves_the_equation_on_the_load_line():
