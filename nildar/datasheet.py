@@ -466,8 +466,8 @@ def strap_table(models):
                    f"{fmt(need(tt, f'on_time_code{code}_us', 'tt'))} |")
     out += ["", f"On the transistors at tt, the tester's tau(4) on the macro's TRIG is "
                 f"{fmt(need(tt, 'tau4_tester_ns', 'tt'))} ns against the model's {fmt(need(tt, 'tau4_27c_ns', 'tt'))} ns; "
-                f"tau_g = R_pd x C_G(0.5 V) = {fmt(need(tt, 'tau_g_ns', 'tt'))} ns (model, tt). The on-time does not "
-                "depend on the code: R_pd holds GATE longer than the detector holds TRIG at every code."]
+                f"tau_g = R_pd x C_G(0.5 V) = {fmt(need(tt, 'tau_g_ns', 'tt'))} ns (model, tt). The on-time follows the "
+                "code: once GATE stands above TRIG by M_d's threshold, M_d takes it down with TRIG."]
     return out
 
 

@@ -17,7 +17,7 @@ a stretch) at a rail of at most 4.0 V, while drawing nanoamps when powered and i
   clamp is latch-up free by construction (the "Darlington" drive of *Design of a Latchup-Free ESD
   Power Clamp for Smart Power ICs*, section III).
 - R_pd (140 kohm) holds the clamp's gate through the tail of an HBM discharge (tau_g about 1 us)
-  and lets it go on a powered rail within 3 us.
+  and, with M_d (a diode from GATE back to TRIG), lets it go on a powered rail within 3 us.
 - The clamp is 300 fingers of nfet_01v8 20/0.18 um (6000 um) in one row, driven by its gate and
   never in snapback.
 - The detector's time constant is trimmed per die by three straps, TRIM2..TRIM0, which the
@@ -32,6 +32,7 @@ a stretch) at a rail of at most 4.0 V, while drawing nanoamps when powered and i
      (MIM, met3 plate on VDD)     │ nfet 80/0.15 um       │ 300 fingers
        │                          │                       │ of 20/0.18 um
  TRIG ─┼──────────────── gate of M_f   source ── GATE ────┤ gate
+       │◄── M_d, lvt diode 2 x 10/0.15 um ───────┤        │
        │                                         │        │
      R_fix = 10 Ru                             R_pd       │ source
        │                                       140 kohm   │
@@ -43,7 +44,9 @@ a stretch) at a rail of at most 4.0 V, while drawing nanoamps when powered and i
 ```
 
 R_rc = (17 - code) x Ru, Ru about 6.2 kohm of res_high_po 0.69 um; the switches S2..S0 are
-nfet_01v8 10/0.15 um. The clamp and the follower are drawn (layout/draw.tcl); the detector is
+nfet_01v8 10/0.15 um. M_d, a diode-connected lvt nfet from GATE back to TRIG, conducts only while
+GATE stands above TRIG by its threshold: after a powered spike it drains the gate's charge into
+the detector, and in the HBM tail, where the rising rail holds TRIG up, it stays off. The clamp and the follower are drawn (layout/draw.tcl); the detector is
 delivered as a schematic (xschem/rc_detector.sch).
 
 ## Pins
@@ -117,10 +120,12 @@ GATE's capacitance, the clamp's I(V_GATE, V_D), the leakage against temperature,
 mismatch spreads; driver and clamp extracted):
 
 - tau(code, T) = R(code, T) x C_trig(T); tau_g = R_pd x C_G; on-time after an unpowered edge
-  that holds the rail at V_R: max(tau ln(V_R / V_TRIG,off), R_pd x integral of C_G(v)/v dv from
-  V_off to V_GATE(V_R));
-- false-trigger current on a 0 to V_DD ramp of t_r: the clamp's current at GATE = the follower's
-  output plus what the rising drain couples through C_GD into R_pd, and the displacement currents;
+  that holds the rail at V_R: GATE's node equation, C_G(V) dV/dt = I_net(TRIG, V) with TRIG =
+  V_R exp(-t / tau), from the follower's V_GATE(V_R) until the clamp is below 1 mA, where I_net
+  is the driver's measured current into GATE (M_f's, less R_pd's and M_d's);
+- false-trigger current on a 0 to V_DD ramp of t_r: the clamp's current where GATE balances the
+  follower's current and what the rising drain couples through C_GD against R_pd, plus the
+  detector's current and the displacement current of the macro's capacitance on VDD;
 - rail against current for a 100 ns pulse: rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)),
   plus the drawn bus's I x 17.7 mohm;
 - leakage I(T) = I_0 + I_1 exp(-E_a / kT) through the block runs at -40, 27 and 105 C.
@@ -179,7 +184,8 @@ The drawn core: the clamp (left, 158 x 35 um) and the driver (right), from layou
 - Self-heating of the clamp during a pulse is not modelled by the kit's devices and was not run;
   nor was the 2.0 A TLP beyond its stretch row, or any pulse longer than 100 ns.
 - The powered recovery grows with the spike's size: at ff, 105 C, res high, a powered spike that
-  drives the clamp above about 1.2 A keeps it on past 3 us (notes/spike-level.md; open).
+  drives the clamp above about 3.7 A (425 V behind 50 ohm) keeps it on past 3 us (hand runs,
+  notes/spike-level.md; open after three recorded attempts).
 - The crossings of res against MIM (res low with cap high, res high with cap low) and ff, 105 C at
   1.62 V are hand runs outside the sign-off (`make crossings`, notes/crossings.md), not rows.
 - Mismatch runs are 8 fixed-seed samples at tt, ss_cold and ff_hot; the model's trim view adds

@@ -49,6 +49,13 @@ gate wire loads): tau_err 6.044, 0.2742 and 0.03933 %; tlp 2.444 V; spike 1.996 
 hbm 3.286 V; standby 0.1939 uA, all met. The composed ff header gave the sign-off's ff_hot
 figures to the printed digits then (tlp 2.4441 V, spike 1.9957 us): it gives the sign-off's models.
 
+## With M_d
+`make crossings` on the design with M_d (commit dccf24f's cells: driver with M_d and clamp
+extracted, detector schematic; the spike bench integrating with Gear), all 8 runs met:
+ff_hot_lowvdd tau_err 0.7265 % (code 1), tlp 2.396 V, spike 1.625 us, standby 0.1782 uA;
+ss_cold_rlow_chigh tau_err 6.746 % (code 4), hbm over 4 us 3.24 V; ff_hot_rhigh_clow tau_err
+0.8148 % (code 5), spike 2.061 us (2.560 us without M_d).
+
 ## Failures
 - First run of `make crossings`, with the tester recording a single step: the trim procedure
   refused every crossing (tau4 uncertain by 3.4 % to 5.1 %, budget 2 %), so no trimmed figure.

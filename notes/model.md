@@ -3,8 +3,7 @@
 nildar/model.py predicts the macro from block runs that nildar/blocks.py makes at the sign-off's
 corner (bench `model` in signoff/nildar.toml; driver and clamp extracted, detector schematic).
 The figures below come from `signoff sim signoff/nildar.toml model` at the five corners of the
-configuration while the model was built (build/work-model/sim_all), and are the same as CI's
-run named in the README.
+configuration while the model was built; CI's run of af11b0b (README) gave the same figures.
 
 ## Rail at 1.33 A: the gate is overdriven by the pulse's edge
 First cut: rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)) with T = 93.75 ns (the tlp deck's
@@ -58,3 +57,19 @@ drawn with the 0.84 % that the spread run measures) gives mean + 3 sigma of 9.85
 Before trim, tau at code 4 spreads 32.6 to 36.7 % from 300 ns over the same range. What the trim
 view leaves out: the switches' Ron mismatch (0.46 % of an 80 ohm Ron, against Ru of 6.2 kohm),
 a tempco that differs from die to die, and MIM mismatch (the trim absorbs C_rc's value).
+
+## With M_d: R_pd read through the diode
+With M_d in the driver (notes/spike-level.md), the first model run gave tau_g = 188 ns at tt and
+a ramp current of 0.063 mA at ff_hot_rhigh, twice the transistors'. Cause: the block run read R_pd
+as GATE's DC conductance with TRIG at VSS and GATE at 0.5 V, and read GATE's capacitance the same
+way; M_d then conducts from GATE into TRIG, so "R_pd" read 26 kohm. Fix: both runs hold TRIG at
+GATE's DC level, so that M_f and M_d are off (R_pd 140.2 kohm, tau_g 1.01 us at tt). The on-time
+now integrates GATE's node equation with the driver's measured net current into GATE (M_f's, less
+R_pd's and M_d's), tabled against TRIG at a held 2.5 V rail: with M_d it follows the code (1.21 us
+at code 0, 0.99 us at code 4, 0.80 us at code 7, tt), where R_pd alone gave 1.53 us at every code.
+The ramp's balance uses the same kind of table at 1.98 V.
+
+CI's run of dccf24f (README): model_agreement 2.84 to 5.62 % (the model high at every corner, as
+before M_d); ramp, model against transistors, 0.0090 / 0.0105 mA at tt, 0.0162 / 0.0176 at ff_hot,
+0.0254 / 0.0312 at ff_hot_rhigh; tau(4) at 27 C within 1 % of the tester's at every corner;
+model_trim 11.17 to 11.20 %, model_trim_3sigma 9.87 to 10.03 %.

@@ -52,3 +52,11 @@ The drawn core's gate capacitance did not close the window: both ends moved inwa
 against 3.344 V, 2.565 us against 2.629 us), so the architecture's fallback (a MIM hold capacitor
 with R_pd tracking the trim) is not taken. The hand crossings on the extracted cells read 3.231 V
 and 2.560 us (notes/crossings.md).
+
+## With M_d (notes/spike-level.md)
+M_d, a diode from GATE back to TRIG, drains a powered spike's gate charge into the detector and
+stays off in the HBM tail, where the rising rail holds TRIG up. CI's `signoff run
+signoff/nildar.toml` of commit dccf24f (driver with M_d and clamp extracted, detector schematic;
+the spike bench integrating with Gear): rail over 4 us 3.287 V at ss_cold_rlow (3.277 V
+without M_d), spike recovery 2.076 us at ff_hot_rhigh (2.565 us). The HBM end of the window
+stays where it was; the recovery end moves 0.49 us inward.
