@@ -27,11 +27,11 @@ folder of the same command run only.
 """
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from nildar import trimrun
 from nildar.measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,9 +51,6 @@ N_SEG, N_MIM, N_SW = 32, 16, 16
 SEGMENT = "sky130_fd_pr__res_high_po_0p69 L=12.15"     # one unit segment of the trim chain (rc_detector.sch)
 MIM = "sky130_fd_pr__cap_mim_m3_1 W=30 L=30"            # one plate of C_rc
 SWITCH = "sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"     # a trim switch
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|undefined parameter|too (few|many) parameters|failed!|no such vector", re.I | re.M)
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
 SECTIONS = {"nom": ("nom", "nom", "res_typical__cap_typical"),
             "low": ("low", "low", "res_low__cap_low"),
             "high": ("high", "high", "res_high__cap_high")}
@@ -90,18 +87,13 @@ def mismatch_on(text):
 def simulate(folder, name, header, netlist, lines, top=False):
     """Write and run one block deck; return its printed numbers. Any ngspice error fails."""
     folder = Path(folder).resolve() / name
-    folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     deck = [f"* Nildar model block run: {name}", f'.include "{header}"', f'.include "{netlist}"']
     deck += [f'.include "{TOP}"'] if top else []
-    (folder / "run.sp").write_text("\n".join(deck + lines + [".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        bad = (ERROR.search(log) or [f"exit {done.returncode}"])[0]
-        raise BlockError(f"{name}: ngspice failed ({bad.strip()}); see {folder}/run.log")
-    return {k: float(v) for k, v in VALUE.findall(log)}, folder
+    try:
+        return trimrun.run_deck(folder, deck + lines), folder
+    except trimrun.RunError as error:
+        raise BlockError(str(error)) from None
 
 
 def need(values, name, block):

@@ -113,13 +113,19 @@ class Model:
         return self.r_code(code, temp_c) * self.c_trig(temp_c)
 
     # ---- the follower and the gate ------------------------------------------------------------
+    @staticmethod
+    def _between(curves, vd, what):
+        """(k, w): vd lies between the k-th and (k+1)-th of curves measured at rising drain voltages,
+        a fraction w of the way."""
+        vds = np.array([c[0] for c in curves])
+        if not vds[0] <= vd <= vds[-1]:
+            raise ModelError(f"drain {vd:.3f} V is outside the {what}'s runs ({vds[0]}-{vds[-1]} V)")
+        k = int(np.clip(np.searchsorted(vds, vd) - 1, 0, len(vds) - 2))
+        return k, (vd - vds[k]) / (vds[k + 1] - vds[k])
+
     def _curve(self, vd):
         """The follower's (V_TRIG, V_GATE) curve at drain voltage vd, linear between the measured ones."""
-        vds = np.array([c[0] for c in self.follower])
-        if not vds[0] <= vd <= vds[-1]:
-            raise ModelError(f"drain {vd:.3f} V is outside the follower's runs ({vds[0]}-{vds[-1]} V)")
-        k = int(np.clip(np.searchsorted(vds, vd) - 1, 0, len(vds) - 2))
-        w = (vd - vds[k]) / (vds[k + 1] - vds[k])
+        k, w = self._between(self.follower, vd, "follower")
         vt = self.follower[k][1]
         return vt, (1 - w) * self.follower[k][2] + w * np.interp(vt, self.follower[k + 1][1], self.follower[k + 1][2])
 
@@ -148,11 +154,8 @@ class Model:
 
     # ---- the clamp ---------------------------------------------------------------------------
     def _iv_at(self, vd):
-        vds = np.array([c[0] for c in self.iv])
-        if not vds[0] <= vd <= vds[-1]:
-            raise ModelError(f"drain {vd:.3f} V is outside the clamp's runs ({vds[0]}-{vds[-1]} V)")
-        k = int(np.clip(np.searchsorted(vds, vd) - 1, 0, len(vds) - 2))
-        w = (vd - vds[k]) / (vds[k + 1] - vds[k])
+        """The clamp's (V_GATE, log I) curve at drain voltage vd, log-linear between the measured ones."""
+        k, w = self._between(self.iv, vd, "clamp")
         vg = self.iv[k][1]
         logi = (1 - w) * np.log(np.maximum(self.iv[k][2], 1e-18)) + w * np.log(
             np.maximum(np.interp(vg, self.iv[k + 1][1], self.iv[k + 1][2]), 1e-18))

@@ -34,7 +34,7 @@ TESTER_TEMP_C = 27
 TRIM_CDEC_LIMIT_PF = trim.CDEC_LIMIT_PF
 SPIKE = dict(start=2e-6, pre=(1.5e-6, 1.95e-6), band=1e-6, arm=0.5, bound_after=6e-6)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|undefined parameter|too (few|many) parameters|failed!", re.I | re.M)
+                   r"unable to open|undefined parameter|too (few|many) parameters|failed!|no such vector", re.I | re.M)
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 
 
@@ -97,8 +97,16 @@ def simulate(folder, deck_path, code, params, header, netlist, note):
     """Write and run one deck; return its printed figures. Any ngspice error fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {deck_path.stem}: {note}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{TOP}"', *body(deck_path, code, params), ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+             f'.include "{TOP}"', *body(deck_path, code, params)]
+    return run_deck(folder, lines)
+
+
+def run_deck(folder, lines):
+    """Write lines (and .end) as folder/run.sp, run ngspice there, keep its log as run.log, and return
+    the `name = number` figures it printed. A non-zero exit or any error line fails (RunError)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(list(lines) + [".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
