@@ -1,14 +1,4 @@
-# Nildar: build and check.
-#   make            netlists, then the whole sign-off (signoff run on every configuration)
-#   make test       the project's own tests (pytest)
-#   make deps       the Python packages that the project imports (requirements.txt)
-#   make netlists   xschem leaf schematics -> build/netlist/CELL.spice
-#   make layout     the drawn core (driver, clamp) from layout/draw.tcl -> build/layout/CELL.gds
-#   make layout-png docs/core.png, the picture of the drawn core (layout/plot.py; committed)
-#   make sim BENCH=tlp [CORNER=tt]   one bench at one corner, while designing
-#   make crossings, make trim-decoupling   longer hand runs outside CI, driver and clamp extracted; results in notes/
-#   make datasheet  docs/datasheet.md and its plots from the last whole sign-off run in build/signoff/ (generated)
-# Generated files go to build/ and are never committed.
+# nildar: netlists, layout, tests and sign-off; generated files go to build/
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -29,7 +19,11 @@ all: deps netlists signoff
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/nildar.spice
+
+# The macro's schematic for its own sign-off: the leaves and the hand-written top in one file.
+build/netlist/nildar.spice: $(NETLISTS) netlist/nildar.spice
+	cat $^ > $@
 
 # xschem writes the top cell's .subckt and .ends as comments; restore them, and drop its .end, so
 # that a deck can .include the file by hand. The HOME folder must hold .xschem for xschem to start.
@@ -43,19 +37,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  build/xschem/$*.spice > $@
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
+# The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
+LAYOUTS := rc_detector driver clamp nildar
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/draw.tcl > draw.log 2>&1
-	@for c in driver clamp; do test -s build/layout/$$c.gds || { echo "no layout of $$c (build/layout/draw.log)"; exit 1; }; done
+	@for c in $(LAYOUTS); do \
+	  echo "magic: layout/draw.tcl, CELL=$$c"; \
+	  (cd build/layout && CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/draw.tcl > $$c.log 2>&1) & \
+	done; wait
+	@for c in $(LAYOUTS); do test -s build/layout/$$c.gds || { echo "no layout of $$c (build/layout/$$c.log)"; exit 1; }; done
+	@test -s build/layout/nildar.lef || { echo "no lef of nildar (build/layout/nildar.log)"; exit 1; }
 
-# The committed picture of the drawn core, in the kit's KLayout colours ($PYTHON_EXE has klayout).
+# The committed picture of the drawn macro, in the kit's KLayout colours ($PYTHON_EXE has klayout).
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp docs/core.png
+	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/macro.png
 
 signoff: netlists layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 
 sim: netlists
@@ -74,16 +74,16 @@ trim-decoupling: netlists extracted
 SPEC := build/signoff/nildar/spec
 RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
 datasheet: deps
-	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv; do \
+	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv build/signoff/nildar_macro/spec/values.csv build/layout/nildar.lef; do \
 	  test -s $$f || { echo "make datasheet reads a whole sign-off run: no $$f (make signoff)"; exit 1; }; done
 	signoff sim signoff/nildar.toml tlp --corner tt,ss_cold_rlow --at itlp=0.5,1.0,1.5 -j 3 --out build/datasheet/tlp_iv
-	$(PYTHON) -m nildar.plots tlp_iv $(SPEC) --more build/datasheet/tlp_iv/spec --run "$(RUN)" --out docs
-	$(PYTHON) -m nildar.plots hbm $(SPEC)/hbm/ss_cold_rlow_t_obs_us_4 --run "$(RUN)" --out docs
-	$(PYTHON) -m nildar.plots ramp $(SPEC)/ramp/ff_hot_rhigh_vdd_1.98 --run "$(RUN)" --out docs
-	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out docs
-	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out docs
-	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec --template docs/datasheet.in.md \
-	  --out docs/datasheet.md --run "$(RUN)"
+	$(PYTHON) -m nildar.plots tlp_iv $(SPEC) --more build/datasheet/tlp_iv/spec --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots hbm $(SPEC)/hbm/ss_cold_rlow_t_obs_us_4 --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots ramp $(SPEC)/ramp/ff_hot_rhigh_vdd_1.98 --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec build/signoff/nildar_macro/spec \
+	  --lef build/layout/nildar.lef --template doc/datasheet.in.md --out doc/datasheet.md --run "$(RUN)"
 
 # The drawn cells' extracted netlists for the hand runs, as the sign-off extracts them (build/extracted/).
 extracted: layout netlists

@@ -1,27 +1,30 @@
-* Nildar bench hbm: a 2 kV human-body-model discharge (100 pF, 1.5 kohm, 1 ns edge) into the unpowered rail
-* Rows: hbm_rail (rail_max_v over 1 us), hbm_rail_4us (t_obs_us = 4), hbm_rail_decoupling; after trim, through nildar.trimrun; hbm_trace.txt feeds nildar.plots.
-* Leaves out: the tester's parasitics beyond the 1 ns edge; the uncharged 100 pF behind a 2 kV step stands for the charged one.
-* Hazard: the tail of a few mA after 0.5 us needs reltol 1e-5 (notes/hbm-reltol-tail.md).
+Nildar hbm
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .include ../netlist/nildar.spice
 .param vdd=1.8 t_obs_us=1
+* the tail of a few mA after 0.5 us is lost at the default reltol (notes/hbm-reltol-tail.md)
 .option reltol=1e-5
 .include fixture.spice
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
 Vgnd vss_pin 0 0
+
+* stimulus
+* an uncharged 100 pF behind a 2 kV step stands for the charged capacitor
 Vhbm hbm_src 0 pwl(0 0 1n 0 2n 2000)
 Chbm hbm_src hbm_c 100p
 Rhbm hbm_c vdd_pin 1.5k
 .tran 0.2n {t_obs_us*1u + 10n}
+
+* measures
 .meas tran rail_max_v max par('v(vdd_die)-v(vss_die)') from=0 to={t_obs_us*1u}
 .meas tran i_peak_a max i(vgnd) from=0 to={t_obs_us*1u}
 .meas tran i_end find i(vgnd) at={t_obs_us*1u}
 .meas tran i_end_ma param='i_end*1000'
-.meas tran vgate_600ns_v find v(xdut.gate) at=600n
-.meas tran vgate_900ns_v find v(xdut.gate) at=900n
+.meas tran vgate_600ns_v find par('v(xdut.gate)-v(vss_die)') at=600n
+.meas tran vgate_900ns_v find par('v(xdut.gate)-v(vss_die)') at=900n
 .meas tran rail_900ns_v find par('v(vdd_die)-v(vss_die)') at=900n
 .control
 set num_threads=1

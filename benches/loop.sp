@@ -1,25 +1,26 @@
-* Nildar bench loop: phase margin of the clamp's on-state loop at 1.33 A (Middlebrook injection TRIG -> follower gate)
-* Rows: loop_stability, loop_stability_decoupling (phase_margin_deg by nildar.measure from loop_ac.txt); straps at code 4.
-* Leaves out: large-signal ringing (tlp and hbm show it); the derivation of the on-state is in notes/loop-bench.md.
-* Hazard: at DC C_rc is open, so Vinj's DC value, found by a .dc sweep, holds the on-state; no margin unless it carries 1.33 A +-5 %.
+Nildar loop
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .param vdd=1.8
-* the TLP level at 1.33 A, the figure that the control block below seeks (1.33 there too)
+* the tlp level at 1.33 A, which the control block seeks (1.33 there too)
 .param vfeed={50*1.33+4.0}
 .include fixture.spice
-* the macro's three leaves, straps at code 4, with the injection between TRIG and the follower's gate
+
+* macro, as leaves, with the injection between trig and the follower gate
 Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die rc_detector
 Vinj trig_f trig dc 0 ac 1
 Xdrv vdd_mac vss_die trig_f gate driver
 Xcl vdd_mac vss_die gate clamp
 Vgnd vss_pin 0 0
+
+* feed
 Vfeed feed 0 {vfeed}
 Rfeed feed vdd_pin 50
 .control
 set num_threads=1
+* C_rc is open at dc, so Vinj's dc value holds the on-state, and no margin is printed unless it carries 1.33 A
 * swept down from the clamp's full on-state: near 0 V the rail would climb to the feed's 70 V and the op fail
 dc vinj 4 1 -0.005
 meas dc vinj_found when i(vmacro)=1.33 fall=1

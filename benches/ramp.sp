@@ -1,7 +1,4 @@
-* Nildar bench ramp: a legal power-up, 0 to {vdd} in 2 us through 1 ohm, must not fire the clamp
-* Rows: ramp_false_trigger, ramp_false_trigger_decoupling (iclamp_peak_ma at vdd 1.98); after trim, through nildar.trimrun; ramp_trace.txt feeds nildar.plots.
-* Leaves out: slower ramps, which lift TRIG less.
-* Hazard: the figure is the macro current, clamp plus the detector's C dV/dt (about 4 uA): an upper bound of the clamp's.
+Nildar ramp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
@@ -11,9 +8,14 @@
 .include fixture.spice
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
 Vgnd vss_pin 0 0
+
+* stimulus
 Vsup sup 0 pwl(0 0 1u 0 3u {vdd})
 Rsup sup vdd_pin 1
 .tran 2n 4u
+
+* measures
+* the macro current includes the detector's C dV/dt (about 4 uA), so it bounds the clamp's from above
 .meas tran imax max i(vmacro) from=1u to=4u
 .meas tran iclamp_peak_ma param='imax*1000'
 .control

@@ -1,7 +1,4 @@
-* Nildar bench tester: the production trim step at code 4, recorded as a wafer tester records it
-* Rows: tester_step (di_200ns_ua); the trim rows through nildar.trimrun (tau_trig_ns; tester_trace.txt feeds nildar.trim).
-* The record is the mean of n_avg repeats of the step: the circuit repeats, each repeat has its own channel noise.
-* Hazard: the tail, noise and resolution below are stated worst cases; the trim's decoupling limit rests on them.
+Nildar tester
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
@@ -14,19 +11,24 @@ Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
 * the domain's idle load: 100 uA at 1.62 V
 Rload vdd_die vss_die 16.2k
 Vgnd vss_pin 0 0
-* force: {v_lo} (1.62 V), +300 mV at 2 us with a 30 ns edge, less the last {tail_mv} mV (1 %) that settle with 150 ns
+
+* force
+* {v_lo}, +300 mV at 2 us with a 30 ns edge, less the last {tail_mv} mV (1 %) that settle with 150 ns
+* the tail, noise and resolution here are stated worst cases, and the trim's decoupling limit rests on them
 Vfrc frc frc_tail pwl(0 {v_lo} 2u {v_lo} 2.03u {v_lo+0.3-tail_mv*1m})
 Vtail frc_tail 0 exp(0 {tail_mv*1m} 2.03u 150n 1 1)
 Rfrc frc vdd_pin 0.5
 .control
 set num_threads=1
-* gear: damps the bonds' 251 mhz ring that trapezoidal steps keep alive (notes/tester-numerical-ringing.md)
+* gear damps the bonds' 251 MHz ring that trapezoidal steps keep alive (notes/tester-numerical-ringing.md)
 option method=gear
 tran 5n 8u 0 5n
+
+* measures
 meas tran ipre avg i(vgnd) from=1.5u to=1.95u
 meas tran i200 find i(vgnd) at=2.2u
 let di_200ns_ua = (i200 - ipre)*1e6
-* tau on the macro's TRIG (what the tester can't see): from 0.6 to 0.2 of its peak
+* tau on the macro's trig, which the tester can't see, from 0.6 to 0.2 of its peak
 meas tran vtrig_pk max v(xdut.trig) from=2u to=2.2u
 let v06 = 0.6*vtrig_pk
 let v02 = 0.2*vtrig_pk
@@ -34,8 +36,11 @@ meas tran t06 when v(xdut.trig)=v06 fall=1 from=2.03u
 meas tran t02 when v(xdut.trig)=v02 fall=1 from=2.03u
 let tau_trig_ns = (t02 - t06)/ln(3)*1e9
 print di_200ns_ua tau_trig_ns
-* the digitiser: 5 ns samples; channel noise 10 na and 100 uv rms a sample and repeat, seeded by the run's
-* seed (sgauss), 1/sqrt(n_avg) of that in the mean; 1 na and 50 uv steps a repeat, 1/n_avg in the mean
+
+* digitiser
+* the record is the mean of n_avg repeats of the step, each repeat with its own channel noise
+* 5 ns samples; 10 nA and 100 uV rms a sample and repeat, seeded by the run's seed (sgauss), so
+* 1/sqrt(n_avg) of that in the mean; 1 nA and 50 uV steps a repeat, 1/n_avg in the mean
 let i_raw = i(vgnd)
 let v_raw = v(vdd_pin)
 linearize i_raw v_raw

@@ -1,22 +1,24 @@
-* Nildar bench tlp: a 100 ns transmission-line pulse (10 ns 10-90 % rise, 50 ohm) into the unpowered rail
-* Rows: function_tt, tlp_peak (itlp 1.33 A), tlp_2a, tlp_peak_decoupling (worse of the picked code and code 4, nildar.trimrun); core_tlp_peak (code 4).
-* Leaves out: self-heating, and the drawn metal's resistance (the extraction is C only: notes/bus-resistance.md).
-* Hazard: the line is charged to 50 ohm x itlp + 4.0 V, so itlp is reached only while the rail stays at or below 4.0 V.
+Nildar tlp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .include ../netlist/nildar.spice
 .param vdd=1.8 itlp=1.33
+* the line is charged to 50 ohm x itlp + 4.0 V, so itlp is reached only while the rail holds 4.0 V
 .param vtlp={50*itlp+4.0}
 .include fixture.spice
 * straps at code 4 as wires (nildar.trimrun sets the picked code)
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
 Vgnd vss_pin 0 0
-* a 12.5 ns linear ramp is a 10 ns 10-90 % rise; 50 % points 100 ns apart
+
+* stimulus
+* a 12.5 ns linear ramp is a 10 ns 10-90 % rise, and the 50 % points are 100 ns apart
 Vtlp tlp_src 0 pwl(0 0 1n 0 13.5n {vtlp} 101n {vtlp} 113.5n 0)
 Rtlp tlp_src vdd_pin 50
 .tran 0.1n 250n
+
+* measures
 .meas tran rail_peak_v max par('v(vdd_die)-v(vss_die)') from=0 to=250n
 .meas tran i_plateau_a avg i(vgnd) from=77n to=97n
 .meas tran i_macro_a avg i(vmacro) from=77n to=97n

@@ -90,7 +90,6 @@ r via3 -78.7 11.2 78.7 16.8
 pin VDD m4 -70 13 70 16
 pin VSS m4 -70 -16 70 -13
 pin GATE m2 -82 -0.5 -81 0.5
-gds write clamp.gds
 
 # ---- driver: m_f 8 x 10/0.15 um, strips 0.48 um apart (even: source on gate; odd: drain on vdd);
 # r_pd folded in two segments of 69.51 um: 0.7 % less drawn length than one of 140 um pays for the
@@ -153,5 +152,216 @@ pin VDD m2 -2.5 6.0 2.5 8.0
 pin GATE m2 -2.5 -8.0 2.5 -6.0
 pin TRIG m2 -6.5 -0.3 -6.0 0.3
 pin VSS m1 0 -12.5 60 -11.5
-gds write driver.gds
+
+# ---- rc_detector: the two mim units side by side on the right; the chain's 17 units and a dummy at
+# each end in one row of res_high_po 0.69 x 12.15 um left of them; s0..s2 stacked at the row's left.
+# row (19 units, 1.17 um pitch): d f f f f f t2 t2 t1 t0 t1 t2 t2 f f f f f d, each segment split
+# about the centre so that a gradient along the row leaves r(code) / r(4) unchanged to first order.
+# tracks run on met2 along x, risers on met1 along y, so any two cross.
+load rc_detector
+set pitch 1.17
+set xrow 8.6
+set yrow 2.0
+set ytop [expr {$yrow + 7.07}]
+set ybottom [expr {$yrow - 7.07}]
+set t1 11.0
+set t2 12.0
+set t3 13.0
+set b1 -7.0
+set b2 -8.0
+proc ux {k} { return [expr {$::xrow + $k * $::pitch}] }
+
+# via1 with its met1 and met2 pads
+proc via1 {x y} {
+    r m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc riser {x y1 y2} { r m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+proc track {x1 x2 y} { r m2 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}] }
+
+# resistor row
+place sky130_fd_pr__res_high_po_0p69 0 [ux 9] $yrow l 12.15 nx 19 guard 0
+
+# chain: trig on 17 top, five fixed units to 13, t5 below the row to 5, five more to n3 on 1 top;
+# n3 to 6 top, 6-7 below, s4b over to 12, 12-11 below, n2 on 11-10 top, s2a under 9 to 8, n1 on
+# 8-9 top, 9 bottom to vss
+foreach {k y} [list 15 $ytop 13 $ytop 4 $ytop 2 $ytop 8 $ytop 10 $ytop 16 $ybottom 14 $ybottom 3 $ybottom 1 $ybottom 6 $ybottom 11 $ybottom] {
+    r m1 [expr {[ux $k] - 0.295}] [expr {$y - 0.6}] [expr {[ux [expr {$k + 1}]] + 0.295}] [expr {$y + 0.6}]
+}
+foreach {k y} [list 1 $t1 6 $t1 7 $t1 12 $t1 17 $t1 8 $t2 11 $t3] {
+    riser [ux $k] $ytop [expr {$y + 0.2}]
+    via1 [ux $k] $y
+}
+foreach {k y} [list 8 $b1 10 $b1 5 $b2 13 $b2] {
+    riser [ux $k] [expr {$y - 0.2}] $ybottom
+    via1 [ux $k] $y
+}
+track [ux 7] [ux 12] $t1
+track [ux 8] [ux 10] $b1
+track [ux 5] [ux 13] $b2
+
+# dummies: both heads to the ring; t0's lower head to the ring
+foreach k {0 18} {
+    riser [ux $k] $ytop 16.6
+    riser [ux $k] -15.6 $ybottom
+}
+riser [ux 9] -15.6 $ybottom
+
+# switches, trim0 lowest; each one's outer strips (source) go down to the bar below and its middle
+# strip (drain) up to the bar above: vss, n1, n2, n3. gates strapped in met1, lead out to the left
+set xs 3.5
+set ys {-12.0 -4.6 2.8}
+foreach y $ys {
+    place sky130_fd_pr__nfet_01v8 0 $xs $y w 5 l 0.15 nf 2 guard 0
+    r m1 [expr {$xs - 1.4}] [expr {$y + 2.66}] [expr {$xs + 0.45}] [expr {$y + 3.06}]
+    r m1 [expr {$xs - 1.4}] [expr {$y - 3.06}] [expr {$xs + 0.45}] [expr {$y - 2.66}]
+    r m1 [expr {$xs - 1.4}] [expr {$y - 3.06}] [expr {$xs - 1.0}] [expr {$y + 3.06}]
+    r via1 [expr {$xs - 1.33}] [expr {$y - 0.13}] [expr {$xs - 1.07}] [expr {$y + 0.13}]
+    foreach k {-1 0 1} {
+        set x [expr {$xs + $k * 0.48}]
+        r m1 [expr {$x - 0.13}] [expr {$y - 2.5}] [expr {$x + 0.13}] [expr {$y + 2.5}]
+        r via1 [expr {$x - 0.13}] [expr {$y - 2.45}] [expr {$x + 0.13}] [expr {$y + 2.45}]
+        if {$k == 0} {
+            r m2 [expr {$x - 0.17}] [expr {$y - 2.5}] [expr {$x + 0.17}] [expr {$y + 3.3}]
+        } else {
+            r m2 [expr {$x - 0.17}] [expr {$y - 3.3}] [expr {$x + 0.17}] [expr {$y + 2.5}]
+        }
+    }
+}
+r m2 [expr {$xs - 0.8}] -16.5 [expr {$xs + 0.8}] -15.3
+
+# n1, n2 and n3 bars between and above the switches, each up a riser to its track
+foreach {y x t top} [list -8.3 7.1 $t2 [ux 8] -0.9 6.1 $t3 [ux 11] 6.5 5.1 $t1 [ux 6]] {
+    r m2 [expr {$xs - 0.8}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
+    via1 $x $y
+    riser $x $y [expr {$t + 0.2}]
+    via1 $x $t
+    track $x $top $t
+}
+track [ux 1] [ux 6] $t1
+
+# mim units, the first mirrored so that both bottom-plate via strips sit outside and the top plates
+# face each other; joined on met4 over the gap, down to trig's met2 through a met3 island
+set xm1 47.0
+set xm2 82.4
+set xisland [expr {($xm1 + $xm2) / 2.0}]
+set width [expr {$xm2 + 17.5}]
+place sky130_fd_pr__cap_mim_m3_1 h $xm1 0 w 30 l 30
+place sky130_fd_pr__cap_mim_m3_1 0 $xm2 0 w 30 l 30
+r m4 [expr {$xm1 + 15.3}] 8.0 [expr {$xm2 - 15.3}] 14.0
+foreach layer {m2 m3} { r $layer [expr {$xisland - 0.5}] 10.4 [expr {$xisland + 0.5}] 11.6 }
+foreach layer {via2 via3} { r $layer [expr {$xisland - 0.25}] 10.75 [expr {$xisland + 0.25}] 11.25 }
+track [ux 17] [expr {$width - 0.25}] $t1
+
+# vdd: the bottom plates' met3 up to the top edge
+r m3 [expr {$xm1 - 15.93}] 14.0 [expr {$xm2 + 15.93}] 17.5
+
+# trim leads to the left edge; p+ ring with the vss bar over its lower side
+foreach y $ys { r m2 0 [expr {$y - 0.25}] [expr {$xs - 1.0}] [expr {$y + 0.25}] }
+tapring p [expr {$width / 2.0}] 0.5 [expr {$width / 2.0 - 0.5}] 16.5
+r m2 0 -16.5 $width -15.5
+r via1 0.3 -16.3 [expr {$width - 0.3}] -15.7
+
+# ports in the schematic's order; trimN labels the lead of sN
+pin VDD m3 [expr {$xm1 - 15.93}] 16.5 [expr {$xm2 + 15.93}] 17.5
+pin VSS m2 0 -16.5 $width -15.5
+pin TRIG m2 [expr {$width - 0.5}] [expr {$t1 - 0.25}] $width [expr {$t1 + 0.25}]
+foreach {name k} {TRIM2 2 TRIM1 1 TRIM0 0} {
+    set y [lindex $ys $k]
+    pin $name m2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
+}
+
+# ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
+# (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
+
+proc extent {cell {name ""}} {
+    load $cell
+    if {$name eq ""} {select top cell} else {findlabel $name}
+    set scale [cif scale out]
+    set b [lmap v [box values] {expr {round($v * $scale * 1000) / 1000.0}}]
+    select clear
+    return $b
+}
+
+proc via_stack {x1 y1 x2 y2} {
+    foreach via {via2 via3} {r $via $x1 $y1 $x2 $y2}
+}
+
+set bar 6.0
+lassign [extent rc_detector] dx1 dy1 dx2 dy2
+foreach name {VSS TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent rc_detector $name]}
+set height [expr {max(2 * $bar + $dy2 - $dy1, 34.0)}]
+set ytop [expr {$height - $bar}]
+
+# cell origins: detector at the left edge on the vss bar, clamp's vss bar on the macro's
+set det_x [expr {-$dx1}]
+set det_y [expr {$bar - $dy1}]
+set drv_x [expr {$dx2 - $dx1 + 4.0 + 6.5}]
+set drv_y 20.0
+set cl_x [expr {$drv_x + 73.13 + 4.0 + 82.0}]
+set cl_y 17.0
+set width [expr {$cl_x + 79.0}]
+set cl_left [expr {$cl_x - 79.0}]
+
+load nildar
+foreach {cell x y} [list rc_detector $det_x $det_y driver $drv_x $drv_y clamp $cl_x $cl_y] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell 0 child 0 0
+}
+
+# vss bar, and its joins to the detector's ring and the driver's
+r m2 0 0 $width $bar
+r m3 0 0 $width $bar
+r m4 0 0 $width $bar
+# the clamp's own bars carry their cuts: the macro's stop short of them
+via_stack 0.3 0.3 [expr {$cl_left - 0.3}] [expr {$bar - 0.3}]
+lassign $lead(VSS) x1 y1 x2 y2
+r m2 [expr {$det_x + $x1}] [expr {$bar - 0.5}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+r m1 $drv_x [expr {$bar - 1.5}] [expr {$drv_x + 60.0}] [expr {$drv_y - 11.5}]
+r via1 [expr {$drv_x + 0.3}] [expr {$bar - 1.3}] [expr {$drv_x + 59.7}] [expr {$bar - 0.3}]
+
+# vdd bar, widened over the clamp down to its own vdd bar; the driver's vdd strap up into it
+r m3 0 $ytop $width $height
+r m4 0 $ytop $width $height
+r via3 0.3 [expr {$ytop + 0.3}] [expr {$cl_left - 0.3}] [expr {$height - 0.3}]
+r m3 $cl_left [expr {$cl_y + 11.0}] [expr {$cl_x + 79.0}] $height
+r m4 $cl_left [expr {$cl_y + 11.0}] [expr {$cl_x + 79.0}] $height
+r via3 [expr {$cl_left + 0.3}] [expr {$cl_y + 17.3}] [expr {$cl_x + 78.7}] [expr {$height - 0.3}]
+r m2 [expr {$drv_x - 2.5}] [expr {$drv_y + 6.0}] [expr {$drv_x + 2.5}] [expr {$height - 0.3}]
+r via2 [expr {$drv_x - 2.2}] [expr {$ytop + 0.3}] [expr {$drv_x + 2.2}] [expr {$height - 0.6}]
+
+# trig: detector's lead to the driver's, on met2 with one jog in the gap
+lassign $lead(TRIG) x1 y1 x2 y2
+set yt [expr {$det_y + ($y1 + $y2) / 2.0}]
+set xr [expr {$det_x + $x2}]
+set xj [expr {$xr + 2.0}]
+r m2 [expr {$xr - 0.3}] [expr {$yt - 0.3}] [expr {$xj + 0.3}] [expr {$yt + 0.3}]
+r m2 [expr {$xj - 0.3}] [expr {min($yt, $drv_y) - 0.3}] [expr {$xj + 0.3}] [expr {max($yt, $drv_y) + 0.3}]
+r m2 [expr {$xj - 0.3}] [expr {$drv_y - 0.3}] [expr {$drv_x - 6.0}] [expr {$drv_y + 0.3}]
+box values ${xj}um ${drv_y}um ${xj}um ${drv_y}um
+label TRIG c metal2
+
+# gate: the driver's gate bar up on met3, then along the driver to the clamp's gate lead
+r via2 [expr {$drv_x - 2.2}] [expr {$drv_y - 7.7}] [expr {$drv_x + 2.2}] [expr {$drv_y - 6.3}]
+r m3 [expr {$drv_x - 2.5}] [expr {$drv_y - 8.0}] [expr {$drv_x + 2.5}] [expr {$cl_y + 1.0}]
+r m3 [expr {$drv_x - 2.5}] [expr {$cl_y - 1.0}] [expr {$cl_x - 81.0}] [expr {$cl_y + 1.0}]
+r via2 [expr {$cl_x - 81.9}] [expr {$cl_y - 0.4}] [expr {$cl_x - 81.1}] [expr {$cl_y + 0.4}]
+box values [expr {$cl_x - 90.0}]um ${cl_y}um [expr {$cl_x - 90.0}]um ${cl_y}um
+label GATE c metal3
+
+# pins: vdd and vss over the clamp's length of the bars, the straps at the detector's edge
+pin VDD m4 $cl_left $ytop [expr {$cl_x + 79.0}] $height
+pin VSS m4 $cl_left 0 [expr {$cl_x + 79.0}] $bar
+foreach name {TRIM2 TRIM1 TRIM0} {
+    lassign $lead($name) x1 y1 x2 y2
+    r m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+}
+
+# one cell a run (make layout sets CELL): magic writes the kit's rpm marker only the first time a
+# resistor's cell is written in a session, so a second gds of the same resistor would lose it
+load $::env(CELL)
+gds write $::env(CELL).gds
+if {$::env(CELL) eq "nildar"} {lef write nildar.lef -pinonly}
 quit -noprompt

@@ -1,30 +1,4 @@
-"""Block runs that give the Nildar model its parameters, one corner at a time.
-
-Each block is simulated alone through the sign-off's header and cell netlist ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST: the drawn driver and clamp are their extracted netlists there), in its own folder
-under the run's folder, and read back into one parameter set:
-
-    detector   R(code) for every code (eight detectors, each strapped, TRIG held at 0.3 V) and C on TRIG
-               (AC at 530 kHz, 1 / (2 pi 300 ns)), at -40, 27 and 105 C and at the corner's temperature,
-               with the corner's res and cap sections; again with the kit's nominal, low and high sections
-               (the trim view's centre and ends)
-    driver     V_GATE against V_TRIG at several drain voltages (the follower with R_pd as its only load),
-               R_pd, as GATE's DC conductance with TRIG tied to GATE (M_f and M_d off), and the net current
-               that the driver puts into GATE held at V_GATE (M_f's, less R_pd's and M_d's) against TRIG:
-               0 to 0.6 V at 1.98 V (a ramp), 0 to 3 V at 2.5 V (a rail held after an edge)
-    gate       GATE's capacitance against its voltage (driver and clamp, TRIG held at GATE's DC level so
-               that M_f and M_d are off and TRIG is an AC ground, AC at 114 kHz),
-               the capacitance the clamp and driver put on VDD and couple from VDD into GATE (GATE held),
-               and the follower's on TRIG (TRIG at 0.3 V)
-    clamp      I(V_GATE, V_D) of the clamp array, DC, at the corner's temperature
-    leakage    the macro's supply current at code 4 against temperature, at the corner's vdd
-    spread     the kit's mismatch switched on (MC_MM_SWITCH = 1): 32 unit segments of the trim chain,
-               16 MIM plates and 16 trim switches, each its own device, for their relative spreads
-
-A run writes its deck (run.sp), log (run.log) and tables in its folder; any ngspice error, a missing
-number or a garbled table fails the whole set (BlockError). Nothing here is a cache: the model reads the
-folder of the same command run only.
-"""
+"""Block runs that give the Nildar model its parameters, one corner at a time."""
 import json
 import re
 from pathlib import Path
@@ -237,7 +211,28 @@ def read_table(path, columns):
 
 
 def run_all(folder, header, netlist, vdd, temp_c):
-    """Every block at this corner; returns the parameter record and writes it as blocks.json."""
+    """Every block at this corner; returns the parameter record and writes it as blocks.json.
+
+    Each block is simulated alone through the sign-off's header and cell netlist (the drawn driver and
+    clamp are extracted there), in its own folder, which keeps its deck (run.sp), log (run.log) and
+    tables. The record holds:
+
+        detector   R(code) for every code (TRIG held at 0.3 V) and C on TRIG (AC at 530 kHz), at -40,
+                   27 and 105 C and at the corner's temperature, with the corner's res and cap sections,
+                   and again with the kit's nominal, low and high sections
+        driver     V_GATE against V_TRIG at several drain voltages (R_pd the follower's only load), R_pd
+                   as GATE's DC conductance with TRIG tied to GATE (M_f and M_d off), and the net current
+                   into GATE held at V_GATE against TRIG: 0 to 0.6 V at 1.98 V (a ramp), 0 to 3 V at 2.5 V
+                   (a rail held after an edge)
+        gate       GATE's capacitance against its voltage (TRIG held at GATE's DC level, AC at 114 kHz),
+                   the capacitance that the clamp and driver put on VDD and couple from VDD into GATE, and
+                   the follower's on TRIG
+        clamp      I(V_GATE, V_D) of the clamp array, DC, at the corner's temperature
+        leakage    the macro's supply current at code 4 against temperature, at the corner's vdd
+        spread     with the kit's mismatch on: 32 unit segments of the trim chain, 16 MIM plates and 16
+                   trim switches, each its own device, for their relative spreads
+
+    Any ngspice error, a missing number or a garbled table fails the whole set (BlockError)."""
     folder = Path(folder)
     header_text = Path(header).read_text()
     temps = sorted(set(TEMPS_C) | {float(temp_c)})

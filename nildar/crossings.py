@@ -1,21 +1,4 @@
-"""Crossings: the macro's short benches run once at combinations that the sign-off's corners can't express.
-
-The sign-off's sky130 corners pair res and cap (both high or both low), and a corner's params can't
-move a kit parameter; so each crossing's models are written here as the kit's own sections are
-(libs.tech/combined/sky130.lib.spice), one file a line:
-
-    continuous/parameters_fet_P, parameters_res_R, parameters_cap_C, continuous/models_*,
-    corners/P.spice, corners/P/specialized_cells.spice, rescap/res_R__cap_C.spice and its __lin
-
-then `.option seed=1`, `.temp T` and `.param vdd=V`, the form of the sign-off's header. Each bench
-runs through nildar.trimrun (tester at 27 C -> trim code -> the bench at the crossing) and its
-figure is held against its limit; any failed run or missed limit exits 1.
-
-The detector is its schematic (build/netlist/); the drawn driver and clamp are their extracted
-netlists (build/extracted/, from `signoff extract signoff/nildar_core.toml`), as in the sign-off.
-
-    python3 -m nildar.crossings [--only NAME]      (after `make netlists layout` and the extraction; or `make crossings`)
-"""
+"""Crossings: the macro's short benches run once at combinations that the sign-off's corners can't express."""
 import argparse
 import json
 import math
@@ -29,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
-DRAWN = ("driver", "clamp")
+DRAWN = ("rc_detector", "driver", "clamp")
 OUT = ROOT / "build" / "crossings"
 CELLS = ("rc_detector", "driver", "clamp")
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
@@ -73,7 +56,11 @@ def kit_folder():
 
 
 def header_text(name, process, temp_c, vdd, res, cap, kit):
-    """The kit's section for this crossing, composed file by file, then the sign-off's three lines."""
+    """The kit's section for this crossing, composed file by file as libs.tech/combined/sky130.lib.spice
+    composes its own (continuous/parameters_fet_P, parameters_res_R, parameters_cap_C, continuous/models_*,
+    corners/P.spice, corners/P/specialized_cells.spice, rescap/res_R__cap_C.spice and its __lin), then
+    the sign-off's three lines (.option seed=1, .temp T, .param vdd=V). The sign-off's sky130 corners
+    pair res and cap, and a corner's params can't move a kit parameter, so the crossing is built here."""
     if res not in KIT_LEVEL or cap not in KIT_LEVEL:
         raise CrossingError(f"{name}: res {res!r} and cap {cap!r} must each be low, nom or high")
     rescap = f"rescap/res_{RESCAP_LEVEL[res]}__cap_{RESCAP_LEVEL[cap]}"
@@ -94,8 +81,8 @@ def header_text(name, process, temp_c, vdd, res, cap, kit):
 
 
 def cells_text():
-    """The three leaf netlists, one after another: the drawn ones extracted, the detector's schematic."""
-    parts = ["* The cells of the crossings (driver and clamp extracted, rc_detector schematic)"]
+    """The three leaf netlists, one after another, each extracted."""
+    parts = ["* The cells of the crossings, extracted"]
     for cell in CELLS:
         drawn = cell in DRAWN
         path = (EXTRACTED if drawn else NETLISTS) / f"{cell}.spice"
@@ -155,6 +142,10 @@ def table(rows):
 
 
 def main(argv=None):
+    """python3 -m nildar.crossings [--only NAME] (after `make netlists layout` and the extraction, or
+    `make crossings`). Each bench runs through nildar.trimrun with the
+    extracted cells (build/extracted/), as in the sign-off, and its figure is held against
+    its limit. Any failed run or missed limit exits 1."""
     parser = argparse.ArgumentParser(prog="python3 -m nildar.crossings", description=__doc__.splitlines()[0])
     parser.add_argument("--only", choices=sorted(CROSSINGS), help="run one crossing")
     args = parser.parse_args(argv)
@@ -203,7 +194,7 @@ def main(argv=None):
     if bad:
         print(f"crossings: {len(bad)} of {len(rows)} runs failed or missed their limits", file=sys.stderr)
         return 1
-    print(f"crossings: all {len(rows)} runs met their limits (driver and clamp extracted, detector schematic)")
+    print(f"crossings: all {len(rows)} runs met their limits (every cell extracted)")
     return 0
 
 

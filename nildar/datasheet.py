@@ -1,21 +1,4 @@
-"""The datasheet's electrical characteristics, from signoff's spec/table.md and spec/values.csv.
-
-    python3 -m nildar.datasheet SPECDIR [CORE_SPECDIR] --template docs/datasheet.in.md --out docs/datasheet.md
-
-SPECDIR is the spec folder of `signoff run signoff/nildar.toml` (build/signoff/nildar/spec),
-CORE_SPECDIR that of signoff/nildar_core.toml. Every [[spec]] row of each configuration (its
-included limits file's rows first) becomes one line of the table:
-
-    min, max   least and greatest value over the row's corners, `at` values and mismatch samples
-    typ        the tt corner's nominal value; the mean of its samples where the row has samples;
-               the worst over the row's `at` values where it has several (and the cell says so)
-    status     met / unmet / not measured; stretch rows: stretch, with met, unmet or no limit
-
-The template's marker line is replaced by the table. Nothing is skipped: a missing folder or file,
-a row that values.csv lacks and table.md does not print as "not measured", a line that does not
-parse, a value that is not a number, a corner or `at` value that the row does not run, or a
-missing marker raises DatasheetError, and the command exits 1 without writing.
-"""
+"""The datasheet's electrical characteristics, from signoff's spec/table.md and spec/values.csv."""
 import argparse
 import csv
 import itertools
@@ -26,20 +9,24 @@ import sys
 import tomllib
 from pathlib import Path
 
+from nildar.lef import LefError, read_macro
+
 MARKER = "<!-- electrical characteristics -->"
 CONFIG = "signoff/nildar.toml"
 CORE_CONFIG = "signoff/nildar_core.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-TRANSISTORS = "transistors: driver and clamp extracted, detector schematic"
+TRANSISTORS = "transistors: detector, driver and clamp extracted"
+MACRO_CONFIG = "signoff/nildar_macro.toml"
+DRAWN = {"rc_detector", "driver", "clamp"}
 
 # Where a row's figures come from, by configuration name and bench (the figure's part before the
 # dot); the first line that matches wins, "*" matches anything.
 SOURCES = (
-    ("nildar_core", "*", "extracted core"),  # the drawn driver and clamp alone, extracted
-    ("*", "model", "model"),                 # the Python model
-    ("*", "rc_tau", "schematic"),            # the detector alone, which is not drawn
-    ("*", "*", TRANSISTORS),                 # the macro: drawn cells extracted in every bench
+    ("nildar_macro", "*", "extracted macro"),  # the top cell, drawn and extracted whole
+    ("nildar_core", "*", "extracted cells"),   # the three drawn cells alone, extracted
+    ("*", "model", "model"),                   # the Python model
+    ("*", "*", TRANSISTORS),                   # the macro: every cell extracted in every bench
 )
 
 
@@ -248,7 +235,13 @@ def check_table_limit(spec, entry, where):
 
 
 def characterise(spec, config, entries, entry, specdir):
-    """One line of the table for one [[spec]] row."""
+    """One line of the table for one [[spec]] row (its included limits file's rows come first):
+
+        min, max   least and greatest value over the row's corners, `at` values and mismatch samples
+        typ        the tt corner's nominal value; the mean of its samples where the row has samples;
+                   the worst over the row's `at` values where it has several (and the cell says so)
+        status     met / unmet / not measured; stretch rows: stretch, with met, unmet or no limit
+    """
     name, corners = spec["name"], config["corners"]
     where_file = Path(specdir) / "table.md"
     if "statistic" in spec:
@@ -273,14 +266,14 @@ def characterise(spec, config, entries, entry, specdir):
     if bench != "model" and bench not in config["benches"]:
         raise DatasheetError(f"{name}: figure {spec['figure']} names no bench of {config['path']}, "
                              f"so its source is unknown")
-    if label == TRANSISTORS and not {"driver", "clamp"} <= config["drawn"]:
-        raise DatasheetError(f"{name}: {config['path']} does not draw both driver and clamp, "
+    if label == TRANSISTORS and not DRAWN <= config["drawn"]:
+        raise DatasheetError(f"{name}: {config['path']} does not draw {', '.join(sorted(DRAWN - config['drawn']))}, "
                              f"so the row is not '{TRANSISTORS}'")
     runs = {}
     for where, value, unit, netlist in entries:
         if spec.get("unit") and unit != spec["unit"]:
             raise DatasheetError(f"values.csv: {name} at {where}: unit {unit!r}, the row's is {spec['unit']!r}")
-        if label == "extracted core" and netlist != "layout":
+        if label != "model" and netlist != "layout":
             raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the extracted layout")
         corner, at, sample = parse_where(where, name, corners)
         run = (corner, tuple(sorted(at.items())), sample)
@@ -400,9 +393,9 @@ def render(lines, corners, read):
            "Min and max are the least and greatest value over the row's corners, `at` values and "
            "mismatch samples; typ is the tt corner's nominal value (the mean of its samples, or the worst "
            "of its `at` values, where the cell says so); - where the row does not run at tt. "
-           "Source: model, the Python model; schematic, the detector alone; extracted core, the drawn "
-           "driver and clamp alone, extracted; transistors, the macro with driver and clamp extracted "
-           "and the detector's schematic.", "",
+           "Source: model, the Python model; transistors, the macro's three cells each extracted "
+           "(capacitance only) in every bench; extracted cells, a drawn cell alone; extracted macro, "
+           "the top cell drawn and extracted whole.", "",
            "| Row | Condition | Min | Typ | Max | Limit | Unit | Status | Source |",
            "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
@@ -499,12 +492,42 @@ def model_table(models, values):
     return out
 
 
+# ---- the pins, from the macro's LEF
+
+
+def pin_table(path, macro="nildar"):
+    """The macro's size and a table of its pins: layer, and each pin's span in the macro's um."""
+    try:
+        (width, height), pins = read_macro(Path(path).read_text(), macro)
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read the LEF ({error.strerror})") from None
+    except LefError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    out = [f"The macro {macro} is {width:g} x {height:g} um ({width * height:.0f} um2), origin at its "
+           f"lower left corner; pins from {path}.", "",
+           "| pin | layer | x from (um) | x to (um) | y from (um) | y to (um) |", "|---|---|---|---|---|---|"]
+    for pin in pins:
+        x1, y1, x2, y2 = pin.span()
+        out.append(f"| {pin.name} | {', '.join(pin.layers())} | {x1:g} | {x2:g} | {y1:g} | {y2:g} |")
+    return out
+
+
 def main(argv=None):
+    """python3 -m nildar.datasheet SPECDIR [CORE_SPECDIR] --template doc/datasheet.in.md --out doc/datasheet.md
+
+    SPECDIR is the spec folder of `signoff run signoff/nildar.toml` (build/signoff/nildar/spec),
+    CORE_SPECDIR that of signoff/nildar_core.toml. The template's marker lines are replaced by the
+    tables. A missing folder or file, a row that values.csv lacks and table.md does not print as
+    "not measured", a line that does not parse, a value that is not a number, a corner or `at` value
+    that the row does not run, or a missing marker exits 1 without writing."""
     parser = argparse.ArgumentParser(prog="python3 -m nildar.datasheet", description=__doc__.split("\n")[0])
     parser.add_argument("specdir", help="spec folder of signoff's run of --config")
     parser.add_argument("core_specdir", nargs="?", help="spec folder of signoff's run of --core-config")
+    parser.add_argument("macro_specdir", nargs="?", help="spec folder of signoff's run of --macro-config")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--core-config", default=CORE_CONFIG)
+    parser.add_argument("--macro-config", default=MACRO_CONFIG)
+    parser.add_argument("--lef", help="the macro's LEF, for the pin table (build/layout/nildar.lef)")
     parser.add_argument("--template", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--run", required=True, help="the run that made the spec folders, named in the datasheet")
@@ -512,11 +535,15 @@ def main(argv=None):
     read = [(args.specdir.rstrip("/"), args.config)]
     if args.core_specdir:
         read.append((args.core_specdir.rstrip("/"), args.core_config))
+    if args.macro_specdir:
+        read.append((args.macro_specdir.rstrip("/"), args.macro_config))
     try:
         lines, corners = build(read)
         section = render(lines, corners, read)
         if not args.core_specdir:
-            section += ["", f"The drawn core's rows ({args.core_config}) were not read: no CORE_SPECDIR."]
+            section += ["", f"The drawn cells' rows ({args.core_config}) were not read: no CORE_SPECDIR."]
+        if not args.macro_specdir:
+            section += ["", f"The drawn macro's rows ({args.macro_config}) were not read: no MACRO_SPECDIR."]
         folders = " and ".join(specdir for specdir, _ in read)
         head = (f"<!-- Generated by nildar/datasheet.py from {args.template} and signoff's spec/table.md and "
                 f"spec/values.csv in {folders}. Do not edit by hand: edit the template and rerun. -->")
@@ -524,6 +551,8 @@ def main(argv=None):
         extra = {"<!-- run -->": [f"Figures from: {args.run} (spec folders {folders})."],
                  "<!-- strap table -->": strap_table(models),
                  "<!-- model table -->": model_table(models, read_values(args.specdir))}
+        if args.lef:
+            extra["<!-- pin table -->"] = pin_table(args.lef)
         text = head + "\n" + fill(args.template, section, extra)
         Path(args.out).write_text(text)
     except DatasheetError as error:

@@ -1,12 +1,4 @@
-"""Measurements that the Nildar benches make from traces that ngspice writes with wrdata.
-
-Each function reads like the figure it gives; a trace that cannot give the figure (missing,
-garbled, too short, or a circuit that never did what the figure assumes) raises MeasureError,
-and the command line then exits non-zero, so the bench's run fails rather than passing empty.
-
-    recovery:  t_rec = last t at which |i(t) - i_pre| > band, less the spike's start
-    margin:    PM = min over every |T(f)| = 1 crossing of (180 deg - |phase T|)
-"""
+"""Measurements that the Nildar benches make from traces that ngspice writes with wrdata."""
 import argparse
 import math
 import sys

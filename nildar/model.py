@@ -1,32 +1,4 @@
-"""The Nildar model: the macro's figures from its blocks' own curves, one corner at a time.
-
-Parameters come from the block runs of nildar.blocks at the same corner (R(code) and C of the
-detector, the follower's curve, R_pd and GATE's capacitance, the clamp's I(V_GATE, V_D), the
-macro's leakage, the kit's mismatch spreads). The equations:
-
-    tau(code, T)  = R(code, T) x C_trig(T),   C_trig = C_rc + the follower's input
-    tau_g          = R_pd x C_G(0.5 V)
-    on-time        C_G(V) dV/dt = I_net(TRIG(t), V),  TRIG(t) = V_R exp(-t / tau),  V(0) = V_GATE(V_R):
-                     GATE's node after an edge that holds the rail at V_R, until the clamp is below 1 mA
-                     (V_off); I_net is the driver's measured net current into GATE: M_f's, less R_pd's and
-                     M_d's (M_d drains GATE into TRIG once GATE stands above TRIG by its threshold)
-    ramp           I = I_clamp(V_G, V_DD) + V_T / R(code) + C_VDD S,  V_T = tau S (1 - exp(-t_r / tau)),
-                     S = V_DD / t_r, at the ramp's end (TRIG and the rail both at their highest); GATE sits
-                     where the driver's net current and what the rising drain couples through C_GD balance:
-                     I_net(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = 0
-    TLP rail       V = (1 + T / tau) (V_GATE(I, V) + Vth_f(V_GATE, V)),  I = (V_line - V) / R_line:
-                     TRIG held at V_GATE + Vth_f for T charges C_trig through R by T / tau of it (F8);
-                     the die's rail adds the drawn bus, I x (R_VDD + R_VSS)
-    leakage        I(T) = I_0 + I_1 exp(-E_a / (k T)),  fitted at -40, 27 and 105 C, checked at 0 and 70 C
-
-The trim view (design review G2, G5): the production trim (nildar.trim.pick_code) on tau(4) read at
-27 C with the fit's error, then tau at -40, 27 and 105 C, with res x cap swept between the kit's low
-and high sections across every code boundary; the worst case is a bound that adds the fit's 2% and
-three sigma of the trim chain's segment mismatch, and a seeded Monte Carlo of many dies gives the
-3-sigma figure.
-
-    python3 -m nildar.model          a signoff command bench: block runs, the extracted tlp, the figures
-"""
+"""The Nildar model: the macro's figures from its blocks' own curves, one corner at a time."""
 import json
 import math
 import os
@@ -41,7 +13,7 @@ K_B = 8.617333e-5                 # eV/K
 T_TLP_S = 100e-9 - 12.5e-9 / 2    # the tlp deck: 100 ns between 50 % points, 12.5 ns linear rise
 TLP_LINE_V = 50 * 1.33 + 4.0      # the tlp deck's line at itlp = 1.33 A
 R_LINE = 50.0 + 2 * (0.05 + 0.0285)   # 50 ohm, and the fixture's bond wires and pad squares
-R_BUS = 5.2e-3 + 12.5e-3          # drawn VDD and VSS bars and straps (notes/bus-resistance.md)
+R_BUS = 5.7e-3 + 13.6e-3          # drawn VDD and VSS, mean over the fingers, pins strapped (notes/bus-resistance.md)
 I_OFF = 1e-3                      # the clamp is off below 1 mA
 V_HELD = 2.5                      # a rail held at 2.5 V for the on-time (the HBM's rail, roughly)
 RAMP_V, RAMP_S = 1.98, 2e-6       # the specification's ramp: 0 to 1.98 V in 2 us
@@ -63,6 +35,20 @@ def err_pct(value, reference):
 
 
 class Model:
+    """One corner's model from the block record of nildar.blocks at that corner:
+
+        tau(code, T)  = R(code, T) x C_trig(T),   C_trig = C_rc + the follower's input
+        tau_g          = R_pd x C_G(0.5 V)
+        on-time        C_G(V) dV/dt = I_net(TRIG(t), V),  TRIG(t) = V_R exp(-t / tau),  V(0) = V_GATE(V_R),
+                         until the clamp is below 1 mA; I_net is the driver's measured net current into
+                         GATE (M_f's, less R_pd's and M_d's)
+        ramp           I = I_clamp(V_G, V_DD) + V_T / R(code) + C_VDD S,  V_T = tau S (1 - exp(-t_r / tau)),
+                         S = V_DD / t_r, with GATE where I_net(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = 0
+        TLP rail       V = (1 + T / tau) (V_GATE(I, V) + Vth_f(V_GATE, V)),  I = (V_line - V) / R_line;
+                         the die's rail adds the drawn bus, I x (R_VDD + R_VSS)
+        leakage        I(T) = I_0 + I_1 exp(-E_a / (k T)),  fitted at -40, 27 and 105 C, checked at 0 and 70 C
+    """
+
     def __init__(self, record):
         try:
             det = record["detector"]
@@ -416,6 +402,7 @@ def figures(model, extracted=None, tlp_code=None):
 
 
 def main(argv=None):
+    """python3 -m nildar.model, a signoff command bench: the block runs, the extracted tlp, the figures."""
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         print("usage: python3 -m nildar.model   (a signoff command bench; SIGNOFF_DIR, _HEADER, _NETLIST set)",

@@ -1,25 +1,4 @@
-"""The datasheet's plots from the transistor runs: small PNGs (640 x 400 px, under 80 kB).
-
-    hbm       rail and GATE (both to the die's VSS) against time over t_obs (4 us) at one corner, the
-              first 30 ns beside: from an hbm run folder (its header.spice, command.log, cells.spice
-              and trim/hbm_trace.txt)
-    ramp      macro current (uA) and rail against time at one corner, from a ramp run folder
-              (trim/ramp_trace.txt)
-    tlp_iv    peak rail against the TLP line's current at each corner: the extracted runs' points
-              (values.csv rows of tlp.rail_peak_v at the fixture's decoupling) and the model's curve from
-              the same run's model bench (model/CORNER/blocks/blocks.json, at the code it compared)
-    leakage   the macro's supply current against temperature at each corner: the model's fit, its block
-              runs' points, and the transistor rows standby (tt, 27 C) and leak_hot (ff_hot, 105 C)
-    tau_code  tau's error from 300 ns before trim (tau_pretrim, code 4) and after trim (tau_trim),
-              rc_tau_code4 under each corner, and the picked code against corner, from a sign-off
-              spec folder (values.csv; trim/FOLDER/command.log, checked against trim/FOLDER/trim/run.log)
-
-Each figure's caption names the run (given by the caller, e.g. the commit), the folder it read, the
-corner, and the netlists the transistors came from, as the run's cells.spice says. A missing,
-garbled or disagreeing input raises PlotError: no plot is drawn from part of a run.
-
-    python3 -m nildar.plots hbm build/signoff/nildar/spec/hbm/ss_cold_rlow_t_obs_us_4 --run "CI run of 46d5587" --out docs
-"""
+"""The datasheet's plots from the transistor runs: small PNGs (640 x 400 px, under 80 kB)."""
 import argparse
 import csv
 import json
@@ -163,6 +142,8 @@ def figure(caption):
 
 
 def caption(run_name, folder, where, netlists):
+    """The run (the caller's name for it, e.g. the commit), the folder read, the corner, and the netlists
+    that the run's cells.spice names."""
     return f"{run_name}; read {folder}; {where}; transistors: {netlists}"
 
 
@@ -179,7 +160,9 @@ def save(fig, out_dir, name):
 
 
 def plot_hbm(folder, run_name, out_dir, t_obs_us=4.0):
-    """Two panels on one voltage axis: the first FAST_NS of the discharge in ns, then the whole t_obs in us."""
+    """Rail and GATE (both to the die's VSS) of an hbm run folder (header.spice, command.log, cells.spice
+    and trim/hbm_trace.txt), in two panels on one voltage axis: the first FAST_NS of the discharge in ns,
+    then the whole t_obs in us."""
     run = hbm_run(folder, t_obs_us)
     rail, gate, _ = run.ys
     v_pk, t_pk = peak(run.t, rail, t_obs_us * 1e-6)
@@ -212,6 +195,7 @@ def plot_hbm(folder, run_name, out_dir, t_obs_us=4.0):
 
 
 def plot_ramp(folder, run_name, out_dir):
+    """Macro current (uA) and rail against time, from a ramp run folder (trim/ramp_trace.txt)."""
     run = ramp_run(folder)
     rail, i_macro = run.ys
     t_us, i_ua = run.t * 1e6, i_macro * 1e6
@@ -331,6 +315,9 @@ def tau_code(spec):
 
 
 def plot_tau_code(spec, run_name, out_dir):
+    """tau's error from 300 ns before trim (tau_pretrim, code 4) and after trim (tau_trim), rc_tau_code4
+    under each corner, and the picked code against corner, from a sign-off spec folder (values.csv, and
+    trim/FOLDER/command.log checked against trim/FOLDER/trim/run.log)."""
     data = tau_code(spec)
     x = np.arange(len(data.corners))
     sampled = [c for c in data.corners if data.trim_pct[c]]
@@ -438,7 +425,8 @@ def tlp_rails(spec):
 
 
 def plot_leakage(spec, run_name, out_dir):
-    """Supply current against temperature: the model's fit and its block runs at each corner, and the rows."""
+    """Supply current against temperature: the model's fit and its block runs at each corner, and the
+    transistor rows standby (tt, 27 C) and leak_hot (ff_hot, 105 C)."""
     rows = {(name, where): value for name, where, value, unit in read_values(spec)}
     fig = figure(f"{run_name}; read {spec}; curves: the model's I0 + I1 exp(-Ea/kT) through its block runs "
                  "(dots) at -40, 27 and 105 C, each corner at its own vdd; squares: the rows standby and leak_hot "
@@ -466,6 +454,9 @@ def plot_leakage(spec, run_name, out_dir):
 
 
 def main(argv=None):
+    """python3 -m nildar.plots hbm build/signoff/nildar/spec/hbm/ss_cold_rlow_t_obs_us_4 --run "CI run of 46d5587" --out doc
+
+    A missing, garbled or disagreeing input exits 2: no plot is drawn from part of a run."""
     parser = argparse.ArgumentParser(prog="python3 -m nildar.plots", description=__doc__.split("\n")[0])
     parser.add_argument("kind", choices=["hbm", "ramp", "tau_code", "tlp_iv", "leakage"])
     parser.add_argument("folder", help="a run folder of hbm or ramp, or a sign-off spec folder for tau_code")

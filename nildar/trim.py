@@ -1,19 +1,4 @@
-"""Production trim of the Nildar detector: the tester's step at code 4 -> tau(4) -> the strap code.
-
-After the edge (s = t - t0, t0 = the edge's end + SETTLE_NS) the pin current is
-
-    i - i_pre = C dV/dt + G (V - V_pre) + A1 exp(-s/tau1) + A2 exp(-s/tau2)
-
-and the fit works on its charge, Q(s) = integral from t0 of (i - i_pre), which is linear in
-(q0, C, G, A1 tau1, A2 tau2) for fixed (tau1, tau2):
-
-    Q = q0 + C (V_s - V_inf) + G integral(V - V_pre) + sum_k A_k tau_k (1 - exp(-s/tau_k))
-    V_s = V_inf + a_v exp(-s/tau_v)       (the pin's settling tail, fitted on the voltage channel)
-
-(tau1, tau2) come from a grid and a pattern search (variable projection, numpy lstsq). The
-detector's decay is tau4; the code is the one whose tau(code) = tau4 (17 - code) / 13 is nearest
-TARGET_NS. Refusals raise TrimError; notes/trim-procedure.md gives the rules and their figures.
-"""
+"""Production trim of the Nildar detector: the tester's step at code 4 -> tau(4) -> the strap code."""
 import argparse
 import sys
 from collections import namedtuple
@@ -172,6 +157,17 @@ def fit_tail(s, v, sigma_v):
 def fit_trace(t, i, v, decays=2):
     """The charge fit of the trace after the edge, with the standard uncertainty of each tau.
 
+    After the edge (s = t - t0, t0 = the edge's end + SETTLE_NS) the pin current is
+
+        i - i_pre = C dV/dt + G (V - V_pre) + A1 exp(-s/tau1) + A2 exp(-s/tau2)
+
+    and the fit works on its charge, which is linear in (q0, C, G, A1 tau1, A2 tau2) for fixed taus:
+
+        Q = q0 + C (V_s - V_inf) + G integral(V - V_pre) + sum_k A_k tau_k (1 - exp(-s/tau_k))
+        V_s = V_inf + a_v exp(-s/tau_v)       (the pin's settling tail, fitted on the voltage channel)
+
+    (tau1, tau2) come from a grid and a pattern search (variable projection); notes/trim-procedure.md
+    gives the choices and the refusals.
     The uncertainty has the current channel's noise (white in i, a random walk in Q, through the
     least-squares sandwich) and the voltage channel's (through the tail V_s that C multiplies)."""
     s, di, v, v_pre, sigma_i, sigma_v = window(t, i, v)

@@ -1,24 +1,4 @@
-"""Trimmed runs: one die (a corner and a mismatch sample) through production trim, then a bench.
-
-    pass 1   the tester deck at code 4, 27 C (the wafer tester's temperature): trace -> nildar.trim -> code
-    pass 2   the named deck with the straps at the picked code, at the corner's temperature;
-             tlp and spike also at code 4 (a die meets ESD before sort), the worse printed;
-             and the tester deck again at code 4, 27 C: tau on TRIG re-measured (tau4_recheck_ns)
-             beside the first pass's (tau4_tester_ns) and the fit's (tau4_fit_ns), so that
-             one sample visibly keeps one mismatch draw in both passes.
-    trim     pass 2 is the tester deck with a clean step (no supply tail): tau on TRIG at 27 C and
-             code 4 (the fit's truth, fit_err_pct), then at the corner's temperature and vdd at the
-             picked code (tau_err_pct) and at code 4 (tau_pretrim_err_pct), all magnitudes.
-
-A signoff command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in every deck it writes,
-works in $SIGNOFF_DIR, takes a row's `at` values from SIGNOFF_<PARAM>, prints `name = number` and
-exits 2 when any simulation or measurement fails. Every deck keeps the fixture and the macro ahead of
-its stimulus, in the same order, so that each run of one sample draws the same mismatch.
-The code belongs to the die: where the domain's decoupling is above the trim's limit
-(TRIM_CDEC_LIMIT_PF), the tester runs at that limit, and the bench says so (tester_cdec_pf).
-
-    python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike}
-"""
+"""Trimmed runs: one die (a corner and a mismatch sample) through production trim, then a bench."""
 import os
 import re
 import subprocess
@@ -157,6 +137,21 @@ def recheck(folder, params, netlist, header27, cdec_tester):
 
 
 def run(bench, folder, header, netlist, params):
+    """The figures of one die, in two passes:
+
+        pass 1   the tester deck at code 4, 27 C (the wafer tester's temperature): trace -> nildar.trim -> code
+        pass 2   the named deck with the straps at the picked code, at the corner's temperature;
+                 tlp and spike also at code 4 (a die meets ESD before sort), the worse printed;
+                 and the tester deck again at code 4, 27 C: tau on TRIG re-measured (tau4_recheck_ns)
+                 beside the first pass's (tau4_tester_ns) and the fit's (tau4_fit_ns)
+        trim     pass 2 is the tester deck with a clean step (no supply tail): tau on TRIG at 27 C and
+                 code 4 (fit_err_pct), then at the corner's temperature and vdd at the picked code
+                 (tau_err_pct) and at code 4 (tau_pretrim_err_pct), all magnitudes
+
+    Every deck keeps the fixture and the macro ahead of its stimulus, in the same order, so that each
+    run of one sample draws the same mismatch. Where the domain's decoupling is above the trim's limit
+    (TRIM_CDEC_LIMIT_PF), the tester runs at that limit (tester_cdec_pf), because the code belongs to
+    the die."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header27 = folder / "header_27c.spice"
@@ -198,6 +193,9 @@ def run(bench, folder, header, netlist, params):
 
 
 def main(argv=None):
+    """python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike}, a signoff command bench: $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST in every deck, $SIGNOFF_DIR as the folder, a row's `at` values from SIGNOFF_<PARAM>.
+    Prints `name = number` lines, and exits 2 when any simulation or measurement fails."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike}", file=sys.stderr)

@@ -1,13 +1,4 @@
-"""The trim over the domain's decoupling: where the production trim still holds its 2% fit budget.
-
-For each process/res/cap corner at the tester's 27 C and each decoupling, the tester deck at code 4
-gives the trace that nildar.trim reads; the same deck with a clean step (no supply tail) gives tau(4)
-on the macro's TRIG, the truth. fit_err = |tau4_fit - tau4_true| / tau4_true. A refused trace is an
-outcome, recorded with its reason; a failed simulation exits 1. The figure: the largest decoupling at
-which every corner gives a code with fit_err <= 2% (nildar.trim.CDEC_LIMIT_PF is set from it).
-
-    python3 -m nildar.trimsweep      (after `make netlists extracted`; or `make trim-decoupling`)
-"""
+"""The trim over the domain's decoupling: where the production trim still holds its 2% fit budget."""
 import os
 import sys
 
@@ -44,6 +35,13 @@ def largest_holding(holds):
 
 
 def main():
+    """python3 -m nildar.trimsweep (after `make netlists extracted`, or `make trim-decoupling`).
+
+    For each process/res/cap corner at the tester's 27 C and each decoupling, the tester deck at code 4
+    gives the trace that nildar.trim reads, and the same deck with a clean step gives tau(4) on the
+    macro's TRIG, the truth (fit_err = |tau4_fit - tau4_true| / tau4_true). A refused trace is an
+    outcome, recorded with its reason, and a failed simulation exits 1. The figure is the largest
+    decoupling at which every corner gives a code with fit_err <= 2% (nildar.trim.CDEC_LIMIT_PF)."""
     os.environ.setdefault("SPICE_USERINIT_DIR", str(crossings.BENCHES))
     OUT.mkdir(parents=True, exist_ok=True)
     cells = OUT / "cells.spice"

@@ -70,10 +70,9 @@ def test_samples_stretch_and_not_measured():
 def test_source_mapping():
     got = rows()
     assert got["model_agreement"]["source"] == "model"
-    assert got["rc_tau_code4"]["source"] == "schematic"
-    assert got["core_tlp_peak"]["source"] == "extracted core"
-    for name in ("tlp_peak", "loop_stability", "trim_fit", "leak_hot"):
-        assert got[name]["source"] == "transistors: driver and clamp extracted, detector schematic"
+    assert got["core_tlp_peak"]["source"] == "extracted cells"
+    for name in ("tlp_peak", "loop_stability", "trim_fit", "leak_hot", "rc_tau_code4"):
+        assert got[name]["source"] == "transistors: detector, driver and clamp extracted"
 
 
 def test_command_writes_the_table_at_the_marker(tmp_path):
@@ -89,7 +88,7 @@ def test_command_writes_the_table_at_the_marker(tmp_path):
     assert text.index("## Electrical characteristics") < text.index("Text after the table.")
     assert "| tlp_peak | Peak rail during a 100 ns TLP pulse of 1.33 A, every corner; at itlp = 1.33; " \
            "all 4 corners | 1.55 | 2.5 | 3.1 | <= 4 | V | met | " \
-           "transistors: driver and clamp extracted, detector schematic |" in text
+           "transistors: detector, driver and clamp extracted |" in text
     section = text[text.index("## Electrical characteristics"):text.index("Text after the table.")]
     assert "| model_agreement |" in "\n".join(section) and len([t for t in section if t.startswith("| ")]) == 10
 
@@ -99,7 +98,7 @@ def test_command_writes_the_table_at_the_marker(tmp_path):
     ("nowhere", "nowhere: no such spec folder"),
     ("garbled", "garbled/values.csv:7: cannot parse"),
     ("not_a_number", "value '2.2V' is not a number"),
-    ("absent", "loop_stability: absent from absent/values.csv but table.md prints it as 'met on the schematic'"),
+    ("absent", "loop_stability: absent from absent/values.csv but table.md prints it as 'met'"),
 ])
 def test_bad_inputs_fail(tmp_path, capsys, specdir, message):
     code, out = run(tmp_path, specdir)
@@ -138,3 +137,44 @@ def test_a_missing_model_record_fails(tmp_path, capsys):
     code, out = run(tmp_path, str(spec), "core_spec")
     assert code == 1 and not out.exists()
     assert "ff_hot/model.json: no model figures" in capsys.readouterr().err
+
+
+def test_pin_table_from_the_lef():
+    """Sizes and spans of tests/cases/lef/block.lef: VSS spans two layers, TRIM0 sits on the left edge."""
+    from nildar.datasheet import pin_table
+    lines = pin_table(ROOT / "tests" / "cases" / "lef" / "block.lef", macro="block")
+    assert lines[0].startswith("The macro block is 200 x 40 um (8000 um2)")
+    assert "| VDD | met4 | 100 | 180 | 34 | 40 |" in lines
+    assert "| VSS | met3, met4 | 20 | 180 | 0 | 6 |" in lines
+    assert "| TRIM0 | met2 | 0 | 0.5 | 20 | 20.6 |" in lines
+
+
+def test_a_garbled_lef_fails():
+    from nildar.datasheet import pin_table
+    with pytest.raises(DatasheetError, match="garbled RECT"):
+        pin_table(ROOT / "tests" / "cases" / "lef" / "garbled_rect.lef", macro="block")
+    with pytest.raises(DatasheetError, match="cannot read the LEF"):
+        pin_table(ROOT / "tests" / "cases" / "lef" / "absent.lef", macro="block")
+
+
+def test_a_row_from_the_schematic_fails(tmp_path, capsys):
+    """Every cell is drawn, so a transistor row simulated on a schematic is not the macro's."""
+    import shutil
+    spec = tmp_path / "spec"
+    shutil.copytree(CASES / "spec", spec)
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("tlp_peak,tt itlp=1.33,2.5,V,layout", "tlp_peak,tt itlp=1.33,2.5,V,schematic"))
+    code, out = run(tmp_path, str(spec), "core_spec")
+    assert code == 1 and not out.exists()
+    assert "tlp_peak at tt itlp=1.33: netlist 'schematic', not the extracted layout" in capsys.readouterr().err
+
+
+def test_a_configuration_without_the_detector_drawn_fails(tmp_path, monkeypatch):
+    """The case configuration with rc_detector's layout taken out: its rows are not all-extracted."""
+    import shutil
+    shutil.copytree(CASES, tmp_path / "cases")
+    monkeypatch.chdir(tmp_path / "cases")
+    config = tmp_path / "cases" / "signoff" / "nildar.toml"
+    config.write_text(config.read_text().replace('layout = "build/layout/rc_detector.gds"\n', ""))
+    with pytest.raises(DatasheetError, match="does not draw rc_detector"):
+        build([("spec", "signoff/nildar.toml")])

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {mc: 300 fingers of 20/0.18 um, 6000 um: 1.33 a at v_gate about 1.4 v keeps the rail under 3 v at ss, -40 c; l 0.18 for a fifth
-of the leakage at 0.15 (notes/clamp-sizing.md); 20 um fingers: a quarter of the devices to simulate; ad/as/pd/ps: half of each 0.30 um strip} 140 -60 0 0 0.2 0.2 {}
+T {mc: 6000 um carries 1.33 a at a gate of about 1.4 v and keeps the rail under 3 v at ss, -40 c (notes/clamp-sizing.md)
+l 0.18 for a fifth of the leakage at 0.15, 20 um fingers for a quarter of the devices, ad/as/pd/ps half of each 0.30 um strip} 140 -60 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=VSS}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {mf: source follower ("darlington" drive, latchup-free power clamp paper, sec. iii): no pfet,
-no feedback, nothing latches; 80 um charges the clamp gate in about 1 ns (notes/clamp-sizing.md)} -420 -120 0 0 0.2 0.2 {}
-T {rpd: 140 kohm untrimmed, tau_g = rpd x c_gate about 1.1 us (c_gate about 8 pf, estimated): holds
-the hbm tail at res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
+T {mf: follower with no pfet and no feedback, so nothing latches (darlington drive, park et al., sec. iii)
+80 um charges the clamp gate in about 1 ns (notes/clamp-sizing.md)} -420 -120 0 0 0.2 0.2 {}
+T {rpd: 140 kohm untrimmed, tau_g about 1.1 us with about 8 pf of gate (estimated)
+holds the hbm tail at res low and lets go within 3 us at res high (notes/tau-g-window.md)} 190 90 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
 N 20 30 80 30 {lab=GATE}
@@ -44,8 +44,8 @@ C {iopin.sym} -420 -20 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -420 10 0 0 {name=p11 lab=VSS}
 C {iopin.sym} -420 40 0 0 {name=p12 lab=TRIG}
 C {iopin.sym} -420 70 0 0 {name=p13 lab=GATE}
-T {md: 2 x 10/0.15 um lvt diode from gate back to trig: off while trig leads gate; after a powered spike
-gate follows trig down; in the hbm tail the rising rail holds trig up, so md stays off (notes/spike-level.md)} 420 -120 0 0 0.2 0.2 {}
+T {md: lvt diode from gate back to trig, takes gate down with trig after a powered spike
+off in the hbm tail, where the rising rail holds trig above gate (notes/spike-level.md)} 420 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=Md
 W=20
 L=0.15

@@ -20,15 +20,6 @@ C {lab_pin.sym} -180 -370 0 0 {name=l13 sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} -180 -430 0 0 {name=l14 sig_type=std_logic lab=VDD}
 T {c1, c2: 2 x 1.8 pf, two instances for two mismatch draws; bottom plate on vdd,
 20x the follower's gate so trig takes 90 % of an edge} -340 -340 0 0 0.25 0.25 {}
-C {capa.sym} 200 -400 0 0 {name=Cw_trig
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 200 -430 0 0 {name=l17 sig_type=std_logic lab=TRIG}
-C {lab_pin.sym} 200 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {cw_trig: estimated wire load of trig,
-kept while the cell is schematic} 260 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 0 2 0 {name=Rt1
 L=12.15
 model=res_high_po_0p69

@@ -15,6 +15,10 @@ cells = ["rc_detector", "driver", "clamp"]
 schematic = "build/netlist/{cell}.spice"
 
 [[cell]]
+name = "rc_detector"
+layout = "build/layout/rc_detector.gds"
+
+[[cell]]
 name = "driver"
 layout = "build/layout/driver.gds"
 

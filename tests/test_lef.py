@@ -1,0 +1,64 @@
+"""Known answers for nildar.lef, inputs that must fail, and the drawn macro's power pins over the clamp."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nildar.lef import LefError, outside, read_macro
+
+CASES = Path(__file__).parent / "cases" / "lef"
+ROOT = Path(__file__).parent.parent
+
+
+def block():
+    return read_macro((CASES / "block.lef").read_text(), "block")
+
+
+def test_size_and_pins_of_the_named_macro():
+    size, pins = block()
+    assert size == (200.0, 40.0)
+    assert [pin.name for pin in pins] == ["VDD", "VSS", "TRIM0"]
+    vdd, vss, trim0 = pins
+    assert (vdd.direction, vdd.use) == ("INOUT", "POWER")
+    assert vdd.span() == (100.0, 34.0, 180.0, 40.0)
+    assert vss.layers() == ["met3", "met4"]
+    assert vss.span() == (20.0, 0.0, 180.0, 6.0)
+    assert trim0.span() == (0.0, 20.0, 0.5, 20.6)
+
+
+def test_outside_names_each_pin_past_either_end():
+    _, pins = block()
+    assert outside(pins, ["VDD", "VSS"], 100.0, 180.0) == ["VSS"]
+    assert outside(pins, ["VDD", "VSS"], 20.0, 180.0) == []
+    assert outside(pins, ["VDD", "VSS"], 20.0, 170.0) == ["VDD", "VSS"]
+    with pytest.raises(LefError, match="no pin GATE"):
+        outside(pins, ["VDD", "GATE"], 0.0, 200.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_rect.lef", "garbled RECT"),
+    ("no_size.lef", "no SIZE"),
+    ("not_a_number.lef", "not a number"),
+    ("truncated.lef", "no END"),
+])
+def test_garbled_input_fails(case, message):
+    with pytest.raises(LefError, match=message):
+        read_macro((CASES / case).read_text(), "block")
+
+
+def test_missing_macro_fails():
+    with pytest.raises(LefError, match="no MACRO nokit"):
+        read_macro((CASES / "block.lef").read_text(), "nokit")
+
+
+def test_drawn_power_pins_lie_over_the_clamp():
+    """The macro's VDD and VSS pins lie within the clamp's span, so that no integrator feeds the clamp
+    from the detector's end (make layout writes the LEF and GDS; without them this fails)."""
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "layout" / "nildar.gds"))
+    top = layout.cell("nildar")
+    clamps = [inst for inst in top.each_inst() if inst.cell.name == "clamp"]
+    assert len(clamps) == 1
+    box = clamps[0].dbbox()
+    _, pins = read_macro((ROOT / "build" / "layout" / "nildar.lef").read_text(), "nildar")
+    assert outside(pins, ["VDD", "VSS"], box.left, box.right) == []

@@ -1,0 +1,98 @@
+"""Known answers for nildar.reverse: the reverse pulse's current split."""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nildar.reverse import ReverseError, plateau_mean, read_raw, split
+
+CASES = Path(__file__).parent / "cases" / "reverse"
+ROOT = Path(__file__).parent.parent
+
+
+def known():
+    """known.raw: i(vcl) ramps from -1.1 to -1.3 A over uneven rows (time mean -1.2 A, row mean
+    -1.18 A), the driver -30 mA, the detector -0.1 mA, three clamp fingers' [id] 1, 2 and 3 mA and
+    one driver device's [id] 0.5 A, which is not the clamp's."""
+    return read_raw(CASES / "known.raw")
+
+
+def test_split_known_answer():
+    currents = split(known())
+    assert currents["clamp"] == pytest.approx(1.2, rel=1e-9)
+    assert currents["channel"] == pytest.approx(0.006, rel=1e-9)
+    assert currents["junction"] == pytest.approx(1.194, rel=1e-9)
+    assert currents["driver"] == pytest.approx(0.03, rel=1e-9)
+    assert currents["detector"] == pytest.approx(1e-4, rel=1e-9)
+    assert currents["macro"] == pytest.approx(1.2301, rel=1e-9)
+
+
+def test_plateau_mean_weights_by_time():
+    vectors = known()
+    assert plateau_mean(vectors["time"], vectors["i(vcl)"]) == pytest.approx(-1.2, rel=1e-9)
+    assert np.mean(vectors["i(vcl)"]) == pytest.approx(-1.18, rel=1e-9)
+
+
+def test_split_counts_reverse_current_positive():
+    """A forward pulse (every port current positive) is refused rather than read with its sign swapped."""
+    vectors = known()
+    for name in ("i(vcl)", "i(vdrv)", "i(vdet)", "i(vmacro)"):
+        vectors[name] = -vectors[name]
+    with pytest.raises(ReverseError, match="not a reverse one"):
+        split(vectors)
+
+
+def test_split_refuses_sense_sources_that_do_not_add_up():
+    vectors = known()
+    vectors["i(vmacro)"] = 2 * vectors["i(vmacro)"]
+    with pytest.raises(ReverseError, match="do not add up"):
+        split(vectors)
+
+
+def test_split_needs_the_clamp_fingers():
+    with pytest.raises(ReverseError, match="xcl"):
+        split(read_raw(CASES / "no_clamp.raw"))
+
+
+def test_split_needs_every_sense_source():
+    vectors = known()
+    del vectors["i(vdet)"]
+    with pytest.raises(ReverseError, match="i\\(vdet\\)"):
+        split(vectors)
+
+
+def test_read_raw_refuses_a_truncated_file():
+    with pytest.raises(ReverseError, match="bytes of data"):
+        read_raw(CASES / "truncated.raw")
+
+
+def test_read_raw_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ReverseError, match="cannot read"):
+        read_raw(tmp_path / "reverse_plateau.raw")
+
+
+def test_read_raw_refuses_text(tmp_path):
+    path = tmp_path / "ascii.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\ti(vcl)\tcurrent\nValues:\n0\t0\n\t-1\n")
+    with pytest.raises(ReverseError, match="Binary"):
+        read_raw(path)
+
+
+def test_command_prints_the_split():
+    run = subprocess.run([sys.executable, "-m", "nildar.reverse", str(CASES / "known.raw")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["i_clamp_junction_a"]) == pytest.approx(1.194, rel=1e-5)
+    assert float(figures["clamp_junction_pct"]) == pytest.approx(100 * 1.194 / 1.2301, rel=1e-5)
+    assert float(figures["i_clamp_channel_a"]) == pytest.approx(0.006, rel=1e-5)
+    assert float(figures["driver_pct"]) == pytest.approx(100 * 0.03 / 1.2301, rel=1e-5)
+
+
+def test_command_fails_on_a_garbled_file():
+    run = subprocess.run([sys.executable, "-m", "nildar.reverse", str(CASES / "truncated.raw")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""

@@ -1,14 +1,30 @@
 # Nildar
 
 Nildar is a trimmed, latch-up-free ESD power clamp for the 1.8 V rail of a power-gated SerDes
-domain, in SKY130, delivered as IP. An RC edge detector with a 3-bit strapped trim of its time
-constant drives the gate of a wide nfet_01v8 clamp through a source follower; the follower has no
-pfet, no inverting stage and no positive feedback, so no state can hold the clamp on (the
-"Darlington" drive of *Design of a Latchup-Free ESD Power Clamp for Smart Power ICs*, section
-III). A pull-down R_pd holds the clamp gate through the tail of an HBM discharge, and with M_d, a
-diode from the gate back to the detector's output, lets it go on a powered rail within 3 us. The integrator's reference is the datasheet, docs/datasheet.md
-(pins and straps, the link's duty, the decoupling range, placement, every row with its source,
-the model, the curves).
+domain, in SKY130, delivered as IP. It sits between the domain's VDD and VSS and carries the
+current of an ESD event on that rail while the rail stays at or below 4.0 V. The integrator's
+reference is the datasheet, doc/datasheet.md, which gives the pins and straps, the link's duty,
+the decoupling range, placement, every row with its source, the model and the curves.
+
+## Design
+
+An RC edge detector drives the gate of a wide nfet_01v8 clamp through a source follower. A fast
+edge on the rail lifts the detector's output (TRIG) and the follower copies it onto the clamp's
+gate (GATE). A legal power-up lifts TRIG by a few tenths of a volt only, so the clamp stays off.
+
+The follower has no pfet, no inverting stage and no positive feedback, so no state can hold the
+clamp on. This is the "Darlington" drive of *Design of a Latchup-Free ESD Power Clamp for Smart
+Power ICs*, section III. A pull-down R_pd holds the clamp gate through the tail of an HBM
+discharge. M_d, a diode from GATE back to TRIG, conducts only while GATE stands above TRIG by its
+threshold. After a powered spike TRIG has fallen and R_pd alone would drain GATE slowly, so M_d
+takes GATE down with TRIG and the clamp lets go within 3 us. In the HBM tail the rising rail holds
+TRIG up and M_d stays off (notes/spike-level.md).
+
+The detector's time constant is trimmed per die by a 3-bit strap code on TRIM2 to TRIM0.
+R_rc = R_fix + (7 - code) x Ru, with Ru = 6.2 kohm of res_high_po 0.69 um. The time constant
+tau = R_rc x C_rc is 298 ns at code 4 and tt on the detector alone (rc_tau bench) and 306 ns on
+the macro's TRIG. The gate's hold time tau_g = R_pd x C_G(0.5 V) is 1.01 us, with C_G from 6.1 to
+9.5 pF as GATE goes from 0 to 2 V (the model's block run at tt).
 
 ## Block diagram
 
@@ -28,48 +44,70 @@ the model, the curves).
      1 Ru ── shorted by S0 when TRIM0 = VDD      │        │
        │                                         │        │
  VSS ──┴─────────────────────────────────────────┴────────┴────────
-
- R_rc = R_fix + (7 - code) x Ru, Ru = 6.2 kohm of res_high_po 0.69 um; S2..S0 nfet_01v8 10/0.15 um.
- M_d (drain and gate on GATE, source on TRIG) conducts only while GATE stands above TRIG by its
- threshold: after a powered spike, when TRIG has fallen and R_pd alone would drain GATE slowly;
- in the HBM tail the rising rail holds TRIG up and M_d stays off (notes/spike-level.md).
- TRIM2..TRIM0: gate-only strap inputs, each tied to VDD or VSS by a link of the integrating
- design; as drawn, code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS).
- tau = R_rc x C_rc = 298 ns at code 4, tt (rc_tau bench, detector alone; 306 ns on the macro's TRIG);
- tau_g = R_pd x C_G(0.5 V) = 1.01 us (C_G 6.1 to 9.5 pF from GATE at 0 to 2 V, the model's block run at tt). Production trim: the tester steps the supply by 300 mV at
- code 4 and 27 C, the procedure (nildar/trim.py) fits the pin current and picks the code whose
- tau is nearest 297.4 ns, the temperature centre (notes/trim-centre.md).
 ```
 
-Cells: `rc_detector`, `driver` and `clamp` are xschem schematics in `xschem/`; the top,
-`netlist/nildar.spice` (ports VDD VSS TRIM2 TRIM1 TRIM0), is hand-written SPICE with the three
-instances and nothing else. `driver` and `clamp` are also drawn (below, Drawn core).
+The switches S2 to S0 are nfet_01v8 10/0.15 um. M_d has its drain and gate on GATE and its
+source on TRIG.
+
+| cell | view | contents |
+|---|---|---|
+| `rc_detector` | xschem schematic in `xschem/` | C_rc, the trimmed R_rc chain and its switches (not drawn) |
+| `driver` | xschem schematic, drawn | M_f, M_d and R_pd |
+| `clamp` | xschem schematic, drawn | M_c, 300 fingers |
+| `nildar` | hand-written SPICE, `netlist/nildar.spice` | the three instances and nothing else |
+
+## Ports
+
+| port | type | function |
+|---|---|---|
+| VDD | supply | the domain's 1.8 V rail |
+| VSS | ground | the domain's ground |
+| TRIM2, TRIM1, TRIM0 | strap inputs, gate only | tied to VDD (segment shorted) or VSS by a link of the integrating design |
+
+As drawn, the straps are at code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS).
+
+## Production trim
+
+The wafer tester steps the supply by 300 mV at code 4 and 27 C. The procedure (nildar/trim.py)
+fits the pin current and picks the code whose tau is nearest 297.4 ns, the temperature centre
+(notes/trim-centre.md). It refuses a trace that it cannot fit within its 2 % budget, and the
+decoupling on the rail during the step must be at most 300 pF (below, Special cases).
+
+## Macro
+
+The macro's size and each cell's size go here, and the macro is being drawn.
 
 ## Results
 
-Every row of the specification and of the project's own configuration, at each corner, from the
-run `signoff run signoff/nildar.toml` in `.ci/run` on a clean clone of commit dccf24f (the whole
-CI took 14 min on 8 cores; report build/signoff/nildar/report.json, spec/table.md and
-spec/values.csv beside it), which ended SIGNOFF PASS: every row met at every corner, faults 3 of 3
-caught. `signoff run signoff/nildar_core.toml` in the same CI run ended SIGNOFF PASS. The
-datasheet's tables and plots come from the same run (`make datasheet` in that clone).
+Every row of the specification and of the project's own configuration is given below at each
+corner. The figures come from the run `signoff run signoff/nildar.toml` in `.ci/run` on a clean
+clone of commit dccf24f. The whole CI took 14 min on 8 cores, and its report is
+build/signoff/nildar/report.json, with spec/table.md and spec/values.csv beside it. The run ended
+SIGNOFF PASS, with every row met at every corner and 3 of 3 faults caught. `signoff run
+signoff/nildar_core.toml` in the same CI run ended SIGNOFF PASS. The datasheet's tables and plots
+come from the same run (`make datasheet` in that clone).
 
-Netlist: **driver and clamp extracted** (Magic, C only, each of the 300 clamp fingers its own
-device; layout keys in signoff/nildar.toml) **with the detector's schematic**, in every bench and
-every row below. signoff's table labels these rows "on the schematic" because the detector, which
-is not drawn, is a schematic in each of them. The extraction carries no wire resistance: the
-drawn bus adds at most 24 mV at 1.33 A and 36 mV at 2.0 A, by hand (notes/bus-resistance.md).
-Rows whose name starts with model are the Python model's (below, The model); every other figure
-is a transistor figure.
+Every bench and every row uses the extracted driver and clamp (Magic, capacitance only, each of
+the 300 clamp fingers its own device, layout keys in signoff/nildar.toml) with the detector's
+schematic. signoff's table labels these rows "on the schematic" because the detector, which is
+not drawn, is a schematic in each of them. The extraction carries no wire resistance. The drawn
+bus adds at most 24 mV at 1.33 A and 36 mV at 2.0 A, by hand (notes/bus-resistance.md). Rows
+whose name starts with model are the Python model's, and every other figure is a transistor
+figure.
 
-Trimmed runs: each die (corner, mismatch sample) is trimmed as in production (nildar.trimrun:
-tester record at code 4 and 27 C, the procedure nildar.trim, then the bench at the picked code at
-the corner's temperature). hbm and ramp run at the picked code; tlp and spike at the picked code
-and at code 4, the worse printed. Codes picked at nominal: tt 4, ss_cold 7, ff_hot 1,
-ff_hot_rhigh 7, ss_cold_rlow 0. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap
-high), ff_hot (ff, 1.98 V, 105 C, res/cap low), and the project's ff_hot_rhigh (ff, 1.98 V, 105 C,
-res/cap high) and ss_cold_rlow (ss, 1.62 V, -40 C, res/cap low). Rows with vdd = 1.98 run at
-1.98 V at every corner. A range is the least and greatest of a row's variants or samples.
+Each die (a corner and a mismatch sample) is trimmed as in production by nildar.trimrun. The
+tester record is taken at code 4 and 27 C, the procedure nildar.trim picks the code, and the bench
+then runs at the picked code at the corner's temperature. hbm and ramp run at the picked code.
+tlp and spike run at the picked code and at code 4, and the worse is printed. A range is the least
+and greatest of a row's variants or samples. Rows with vdd = 1.98 run at 1.98 V at every corner.
+
+| corner | process | supply | temperature | res and cap | code picked at nominal |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | nominal | 4 |
+| ss_cold | ss | 1.62 V | -40 C | high | 7 |
+| ff_hot | ff | 1.98 V | 105 C | low | 1 |
+| ff_hot_rhigh (the project's) | ff | 1.98 V | 105 C | high | 7 |
+| ss_cold_rlow (the project's) | ss | 1.62 V | -40 C | low | 0 |
 
 | row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
 |---|---|---|---|---|---|---|---|---|
@@ -102,12 +140,13 @@ res/cap high) and ss_cold_rlow (ss, 1.62 V, -40 C, res/cap low). Rows with vdd =
 
 ### The model beside the transistors
 
-nildar/model.py (equations in its docstring; notes/model.md) takes its parameters from block runs
-that the model bench makes at each corner (nildar/blocks.py: the detector's R(code) and C on
-TRIG at -40, 27 and 105 C and at the kit's res/cap sections, the follower's curve and R_pd,
-GATE's capacitance, the clamp's I(V_GATE, V_D), the macro's leakage, the kit's mismatch spreads;
-driver and clamp extracted). The same command runs the extracted tlp at 1.33 A. From CI's run of
-dccf24f, each model figure beside its transistor figure:
+nildar/model.py (equations in the docstring of its Model class, and notes/model.md) takes its
+parameters from block runs that the model bench makes at each corner with the driver and clamp
+extracted (nildar/blocks.py). These give the detector's R(code) and C on TRIG at -40, 27 and
+105 C and at the kit's res/cap sections, the follower's curve and R_pd, GATE's capacitance, the
+clamp's I(V_GATE, V_D), the macro's leakage and the kit's mismatch spreads. The same command runs
+the extracted tlp at 1.33 A. The table gives each model figure beside its transistor figure from
+CI's run of dccf24f.
 
 | corner | code | rail at 1.33 A: model / extracted (V) | tau(4) at 27 C: model / tester on TRIG (ns) | ramp 0 to 1.98 V: model / transistors (mA) | idle current: model / transistors (uA) |
 |---|---|---|---|---|---|
@@ -117,101 +156,133 @@ dccf24f, each model figure beside its transistor figure:
 | ff_hot_rhigh | 7 | 2.361 / 2.262 (4.4 %) | 395.1 / 397.1 | 0.0254 / 0.0312 | - |
 | ss_cold_rlow | 0 | 2.855 / 2.703 (5.6 %) | 228.6 / 230.4 | 0.0085 / 0.0107 | - |
 
-The model's rail is at the macro's ports, as the C-only extraction is; with the drawn bus
-(17.7 mohm by hand) the die's rail reads 24 mV more. The model reads the rail high at every
-corner: the pulse's edge leaves GATE above what the current needs and the follower off, which the
-model's steady equation leaves out (notes/model.md). The model's idle current at 27 and 105 C is
-its fit through its own block runs; it is the transistors' figure there by construction, and its
-use is between the block runs' temperatures (within 1.4 % at 0 and 70 C, tt). Trim view (G2): the
-worst trimmed die is res x cap 1.231 of nominal, 105 C, code 6, fit -2 %, +3 sigma of the chain's
-segment mismatch (0.84 % a segment, measured): 11.17 % at tt, against the transistors' tau_trim of
-6.83 % over their 24 samples; before trim 35.5 %. With M_d the on-time after an edge that holds the
-rail at 2.5 V depends on the code: 1.21 us at code 0, 0.99 us at code 4, 0.80 us at code 7 (model,
-tt; M_d takes GATE down with TRIG).
+The model's rail is at the macro's ports, as the capacitance-only extraction is. With the drawn
+bus (17.7 mohm by hand) the die's rail reads 24 mV more. The model reads the rail high at every
+corner, because the pulse's edge leaves GATE above what the current needs and the follower off,
+which the model's steady equation leaves out (notes/model.md).
 
-Planted faults (`signoff run`, faults 3 of 3 caught in nildar, 1 of 1 in nildar_core): trim
-segment weights swapped (tests/faults/trim_weights_swapped.patch) fails tau_trim, and the same
-patch fails model_trim (31.3 % at tt by hand, in a patched copy); R_pd ten times
-too large in the schematic and the drawn segments (tests/faults/rpd_decimal.patch) fails
-spike_recovery; one clamp finger's source off the VSS strap (tests/faults/finger_source_open.patch)
-fails lvs in nildar_core.
+The model's idle current at 27 and 105 C is its fit through its own block runs, so it equals the
+transistors' figure there by construction. Its use is between the block runs' temperatures, where
+it is within 1.4 % at 0 and 70 C (tt).
 
-Outside CI (make targets, results in notes/): `make crossings` (ff, 105 C, 1.62 V; ss, -40 C,
-res low with cap high; ff, 105 C, res high with cap low: all met, driver and clamp extracted,
-notes/crossings.md) and `make trim-decoupling` (the production trim holds its 2% up to 300 pF of
-domain decoupling with the tester's stated supply tail, and refuses the trace above it, at five
-corners, extracted: notes/trim-procedure.md). Rows above 300 pF take the code that the same die
-gets at 300 pF. Recovery still grows with the spike's size at ff_hot_rhigh: with M_d it holds
-the 3 us up to about 3.7 A (425 V behind 50 ohm), by hand runs (notes/spike-level.md, three
-recorded attempts; pending: spike_level).
+The model's view of the trim finds the worst trimmed die at res x cap 1.231 of nominal, 105 C and
+code 6, with a fit error of -2 % and +3 sigma of the chain's segment mismatch (0.84 % a segment,
+measured). That die is 11.17 % off at tt, against the transistors' tau_trim of 6.83 % over their
+24 samples, and 35.5 % before trim. With M_d the on-time after an edge that holds the rail at
+2.5 V depends on the code. It is 1.21 us at code 0, 0.99 us at code 4 and 0.80 us at code 7
+(model, tt), because M_d takes GATE down with TRIG.
+
+### Planted faults
+
+`signoff run` caught 3 of 3 faults in nildar and 1 of 1 in nildar_core.
+
+| fault | patch | fails |
+|---|---|---|
+| trim segment weights swapped | tests/faults/trim_weights_swapped.patch | tau_trim, and model_trim (31.3 % at tt, by hand in a patched copy) |
+| R_pd ten times too large in the schematic and the drawn segments | tests/faults/rpd_decimal.patch | spike_recovery |
+| one clamp finger's source off the VSS strap | tests/faults/finger_source_open.patch | lvs in nildar_core |
+
+### Release verdicts
 
 `signoff run --release` on each configuration, in the same clone after CI's run (dccf24f), ended:
 
     SIGNOFF PASS nildar: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS nildar_core: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-The lock is not applicable there because the clone has no locked copy beside it; `signoff lock`
-in the project's tree gives LOCK PASS. The project's own open items stay on signoff/pending:
-spike_level (above) and crossings (a 'tool:' row; `make crossings` stands in).
+The lock is not applicable there because the clone has no locked copy beside it. `signoff lock`
+in the project's tree gives LOCK PASS. The project's own open items stay on signoff/pending. These
+are spike_level (below) and crossings, a 'tool:' row for which `make crossings` stands in.
+
+### Special cases
+
+Two longer runs are outside CI, with the driver and clamp extracted and their results in notes/.
+`make crossings` runs ff at 105 C and 1.62 V, ss at -40 C with res low and cap high, and ff at
+105 C with res high and cap low. Every row was met there (notes/crossings.md). `make
+trim-decoupling` shows that the production trim holds its 2 % up to 300 pF of domain decoupling
+with the tester's stated supply tail, and refuses the trace above it, at five corners
+(notes/trim-procedure.md). Rows above 300 pF take the code that the same die gets at 300 pF.
+
+Recovery still grows with the spike's size at ff_hot_rhigh. With M_d it holds the 3 us up to
+about 3.7 A (425 V behind 50 ohm), in hand runs (notes/spike-level.md, three recorded attempts).
+This is the pending row spike_level.
 
 ## Drawn core
 
-`driver` and `clamp` are drawn by one Magic Tcl script, `layout/draw.tcl` (`make layout`): the
-clamp as one row of 300 fingers sharing source and drain strips, met1 on every strip, met2 straps
-to a VSS bar and a via stack to a met3 VDD plate and bar, a p+ ring on VSS inside an n-well ring
-on VDD; the driver (M_f, M_d and R_pd) beside it in its own p+ ring. The detector is not drawn.
+`driver` and `clamp` are drawn by one Magic Tcl script, `layout/draw.tcl` (`make layout`). The
+clamp is one row of 300 fingers sharing source and drain strips, with met1 on every strip, met2
+straps to a VSS bar, and a via stack to a met3 VDD plate and bar. A p+ ring on VSS lies inside an
+n-well ring on VDD. The driver (M_f, M_d and R_pd) is placed beside it in its own p+ ring. The
+detector is not drawn.
 
-![drawn core: clamp (left, 158 x 35 um) and driver (right)](docs/core.png)
+![drawn core: clamp (left, 158 x 35 um) and driver (right)](doc/core.png)
 
-docs/core.png: the clamp and the driver as drawn, from build/layout/ by `make layout-png`
-(layout/plot.py, KLayout with the kit's colours).
+doc/core.png shows the clamp and the driver as drawn, from build/layout/ by `make layout-png`
+(layout/plot.py, KLayout with the kit's colours). The areas are 5474 um2 for the clamp and
+1772 um2 for the driver.
 
-signoff/nildar_core.toml (kind analog, the three locked corners) holds them to zero DRC errors
-(KLayout on one thread and Magic's full rules), an LVS match (Magic and Netgen), and one row on
-the drawn core alone: peak rail at 1.33 A TLP, detector's schematic at code 4
-(benches/tlp.sp as a plain deck), extracted: 2.459 V at tt, 2.505 V at ss_cold, 2.396 V at ff_hot (CI's `signoff run
-signoff/nildar_core.toml` of commit dccf24f, SIGNOFF PASS). Its planted fault, one clamp finger's source left off the VSS strap
-(tests/faults/finger_source_open.patch), fails lvs. Areas: clamp 5474 um2, driver 1772 um2.
-The bus resistance, which the C-only extraction leaves out, is counted by hand in
-notes/bus-resistance.md: VDD 5.2 mohm and VSS 12.5 mohm from the pins (the bars' met4, 140 um
-long, to be strapped along their length) to every finger, against 50 mohm each.
+signoff/nildar_core.toml (kind analog, the three locked corners) holds the drawn core to zero DRC
+errors (KLayout on one thread and Magic's full rules) and an LVS match (Magic and Netgen). Its one
+row is on the drawn core alone. It is the peak rail at a 1.33 A TLP with the detector's schematic
+at code 4 (benches/tlp.sp as a plain deck), extracted, and reads 2.459 V at tt, 2.505 V at ss_cold
+and 2.396 V at ff_hot (CI's `signoff run signoff/nildar_core.toml` of commit dccf24f, SIGNOFF
+PASS). Its planted fault, one clamp finger's source left off the VSS strap
+(tests/faults/finger_source_open.patch), fails lvs.
+
+The bus resistance, which the capacitance-only extraction leaves out, is counted by hand in
+notes/bus-resistance.md. From the pins to every finger it is 5.2 mohm on VDD and 12.5 mohm on
+VSS, against a budget of 50 mohm each. The bars are met4, 140 um long, and must be strapped along
+their length.
+
+## Reverse stress
+
+The macro's figures under reverse stress go here, and the reverse path is being drawn.
 
 ## Commands
 
     make          # Python packages, netlists from xschem and the layout into build/, then the whole sign-off on signoff/*.toml
     make test     # Python packages (requirements.txt), then the project's own tests (pytest in tests/)
 
-`make datasheet` writes docs/datasheet.md and its plots from the last whole sign-off run in
-build/signoff/ (after `make`, or in CI's clone), with a few more TLP points of its own; RUN="..."
-names that run in every figure. The datasheet is generated (nildar/datasheet.py from
-docs/datasheet.in.md, nildar/plots.py): edit the template, not the output.
+| target | what it does |
+|---|---|
+| `make sim BENCH=tlp CORNER=tt` | one bench at one corner, while designing |
+| `make layout` | draws the core into build/layout/ |
+| `make extracted` | writes the core's extracted netlists to build/extracted/ |
+| `make layout-png` | remakes doc/core.png |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole sign-off run in build/signoff/ |
+| `make crossings` | the crossings, a longer hand run outside CI (notes/crossings.md) |
+| `make trim-decoupling` | the trim over the decoupling range, a longer hand run outside CI (notes/trim-procedure.md) |
 
-`make sim BENCH=tlp CORNER=tt` runs one bench at one corner while designing. A deck also runs
-by hand from `benches/` after `make netlists` (`cd benches; ngspice -b tlp.sp`, typical corner,
-straps at code 4, every cell its schematic; `benches/.spiceinit` holds the kit's ngspice
-settings); the trimmed runs come from `python3 -m nildar.trimrun BENCH` under signoff, which sets
-the straps per die and gives the drawn cells' extracted netlists. `make layout` draws the core,
-`make extracted` writes its extracted netlists to build/extracted/, `make layout-png` remakes
-docs/core.png. `make crossings` and `make trim-decoupling` are the longer hand runs outside CI,
-on the extracted driver and clamp.
+`make datasheet` works after `make` or in CI's clone, and adds a few TLP points of its own. RUN="..."
+names the run in every figure. The datasheet is generated by nildar/datasheet.py from
+doc/datasheet.in.md, with plots by nildar/plots.py, so the template is edited and not the output.
+
+A deck also runs by hand from `benches/` after `make netlists` (`cd benches; ngspice -b tlp.sp`),
+at the typical corner with the straps at code 4 and every cell its schematic. `benches/.spiceinit`
+holds the kit's ngspice settings. The trimmed runs come from `python3 -m nildar.trimrun BENCH`
+under signoff, which sets the straps for each die and gives the drawn cells' extracted netlists.
 
 ## Tools the project needs
 
-ngspice, xschem, Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE`, for the
-picture only) and the SKY130 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy,
-pytest and matplotlib (the datasheet's plots), GNU make, and `signoff`, the project's sign-off command. Only the last line of
-`signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that everything failing is on the
-pending list, and is not a sign-off. `.ci/run` installs what it uses, builds from source, runs
-`make layout`, `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module in
+`$PYTHON_EXE`, for the picture only), the SKY130 kit under `PDK_ROOT` (default /opt/pdk),
+Python 3 with numpy, pytest and matplotlib, GNU make, and `signoff`, the project's sign-off
+command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means
+that everything failing is on the pending list, and it is not a sign-off. `.ci/run` installs what
+it uses, builds from source, runs `make layout`, `make test` and `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
-`xschem/` leaf schematics, `netlist/` the top, `layout/` the Magic Tcl script of the drawn core
-and its picture's script, `benches/` plain ngspice decks and their one fixture, `nildar/` Python: measures (recovery time, phase margin), the production trim procedure
-(trim.py), the trimmed-run command (trimrun.py), the model (model.py) and its block runs
-(blocks.py), the datasheet's generator (datasheet.py) and plots (plots.py), the crossings and
-the decoupling sweep;
-`tests/` pytest, its cases and the planted faults (tests/faults/),
-`signoff/` the locked limits (a verbatim copy), the project's configuration and the pending
-list, `docs/` the datasheet (generated, with its template and plots), the review table and the picture of the drawn core, `notes/` sizing and design-failure notes. Generated netlists
-and runs go to `build/`, which is never committed.
+| folder | contents |
+|---|---|
+| `xschem/` | the leaf schematics |
+| `netlist/` | the top cell |
+| `layout/` | the Magic Tcl script of the drawn core and the script of its picture |
+| `benches/` | plain ngspice decks and their fixture |
+| `nildar/` | Python: the measures (recovery time, phase margin), the production trim (trim.py), the trimmed runs (trimrun.py), the model (model.py) and its block runs (blocks.py), the datasheet's generator (datasheet.py) and plots (plots.py), the crossings and the decoupling sweep |
+| `tests/` | pytest, its cases and the planted faults (tests/faults/) |
+| `signoff/` | the locked limits (a verbatim copy), the project's configurations and the pending list |
+| `doc/` | the datasheet (generated, with its template and plots), the design review table (design_review.rst) and the picture of the drawn core |
+| `notes/` | sizing and design-failure notes |
+
+Generated netlists and runs go to `build/`, which is never committed.

@@ -30,5 +30,53 @@ on the way down. Run: `signoff sim signoff/nildar.toml loop --corner ff_hot`: Vi
 CI's `signoff run signoff/nildar.toml` on commit 46d5587 (driver and clamp extracted): phase
 margin 97.0 to 102.7 deg at 100 pF and 63.5 to 77.7 deg at 10 nF (ff_hot_rhigh worst), against
 103.7 to 106.4 and 78.4 to 83.5 deg on the schematic with 1200 fingers of 5 um. The row's 45 deg
-holds with 18 deg to spare. The upper crossing sits near 10 MHz at 10 nF, where the bonds (4 nH
-in all) and the decoupling resonate at about 25 MHz; why the drawn core moves it was not analysed.
+holds with 18 deg to spare. Why the drawn core lowers the margin was not analysed.
+
+## Why the decoupling takes the margin
+Runs: `signoff sim signoff/nildar.toml loop --corner tt --at cdec_pf=1000,3000,10000`, then the
+same at ff_hot_rhigh, in a copy of commit a4b3c9c with only the comment and title-line changes to
+the benches (driver and clamp extracted, detector schematic, code 4).
+
+| corner | C_dec | phase margin (deg) | upper crossing (MHz) | rail pole g / (2 pi C_dec) (MHz) | decoupling's lag at the crossing (deg) |
+|---|---|---|---|---|---|
+| tt | 1 nF | 94.9 | 15.2 | 106 | 7.5 |
+| tt | 3 nF | 84.2 | 13.9 | 35 | 19.0 |
+| tt | 10 nF | 69.0 | 10.2 | 10.4 | 37.1 |
+| ff_hot_rhigh | 1 nF | 91.7 | 12.7 | 73 | 8.9 |
+| ff_hot_rhigh | 3 nF | 79.5 | 11.4 | 24 | 21.8 |
+| ff_hot_rhigh | 10 nF | 63.9 | 8.2 | 7.2 | 40.3 |
+
+The margin and the crossing are the bench's printed figures. The last two columns come from the
+loop_ac.txt files of the same runs, worked by hand as below.
+
+Shape of T. |T| rises at 20 dB/dec through the lower crossing (about 70 kHz at tt), because C_rc
+and R_rc make TRIG a high-pass at 1 / (2 pi tau), 530 kHz at tt and 395 kHz at ff_hot_rhigh
+(tau 403 ns there). It peaks near 1 MHz (15.5 dB at tt, 17.2 dB at 0.74 MHz at ff_hot_rhigh) and
+falls at 20 dB/dec behind one pole, which the phase of the 1 nF runs places at about 2.1 MHz at tt
+and 1.5 MHz at ff_hot_rhigh. That pole is GATE's node. The follower carries only R_pd's current
+(about 1.3 V / 140 kohm, 9 uA), so its output resistance is a few kohm, and GATE holds C_G plus
+the clamp's C_GD multiplied by the rail's gain (about 20 pF for 2 MHz; an estimate by hand, not
+a separate run). At 1 nF the upper crossing sits at 13 to 15 MHz with about 85 to 88 deg of lag,
+mostly from this pole, so the margin is above 90 deg.
+
+The decoupling's pole. The rail node is loaded by the macro's own small-signal conductance g at
+1.33 A, by C_dec, and by the fixture's outside path (4 nH of bonds and 0.16 ohm in series with the
+50 ohm feed, about 0.02 S). g comes from the ratio of the 1 nF and 10 nF return ratios with the
+outside path taken out. It is 0.34 S at 100 kHz rising to 0.67 S at 10 to 15 MHz at tt, and
+0.22 to 0.46 S at ff_hot_rhigh. It rises above a few MHz because the clamp's C_GD moves its own
+gate with the rail. C_dec adds a pole at g / (2 pi C_dec). At 1 nF it is 70 to 100 MHz, far
+above the crossing. At 10 nF it falls to 7 to 10 MHz, on the crossing, where it takes 37 to 40 deg
+and lowers |T| to about 0.65 of its value. The crossing then moves down (15.2 to 10.2 MHz at tt),
+which gives back about 10 deg from GATE's pole, so the margin falls by 26 deg at tt and 28 deg at
+ff_hot_rhigh.
+
+Why tt keeps more. At ff_hot_rhigh the loop has more gain and lower poles. R_pd is res high, so
+the follower carries less current and GATE's pole is lower (1.5 against 2.1 MHz), and the
+macro's rail conductance is lower (0.46 against 0.67 S at 10 MHz), which raises the loop's gain
+and puts the decoupling's pole lower for the same C_dec (7.2 against 10.4 MHz at 10 nF). The
+margin at 1 nF is 3 deg lower than at tt, and at 10 nF 5 deg lower.
+
+The bonds and the decoupling do not form a resonance that the loop sees. 4 nH with 10 nF would
+ring at 8 MHz, but the 50 ohm feed in series damps it (Q about 0.01), and the outside path's
+0.02 S is small against the macro's g. An earlier reading of this note put that resonance at
+25 MHz at 10 nF, which is the figure for 1 nF, and it is not the mechanism.

@@ -1,0 +1,209 @@
+# Nildar: trimmed ESD power clamp for a 1.8 V rail, SKY130 (datasheet)
+
+<!-- run -->
+
+## Description
+
+Nildar is a gate-driven ESD power clamp for the 1.8 V rail of a power-gated SerDes domain, in
+SKY130 (sky130A, 1.8 V nfet_01v8 devices, no drawn I/O cells). It is placed between the domain's
+VDD and VSS and carries the current of an ESD event on that rail (2 kV HBM, 1.33 A peak, and a
+2.0 A TLP as a stretch) at a rail of at most 4.0 V, while it draws nanoamps when powered and idle.
+
+An RC edge detector (C_rc, 3.6 pF of MIM to VDD, and a res_high_po chain to VSS, with tau of
+300 ns) sees a fast edge on the rail. A legal power-up (0 to 1.98 V in 2 us or slower) lifts its
+output by a few tenths of a volt only. A source follower (nfet 80/0.15 um) copies the detector's
+output onto the clamp's gate. There is no pfet, no inverting stage and no positive feedback, so no
+state can hold the clamp on, and the clamp is latch-up free by construction. This is the
+"Darlington" drive of *Design of a Latchup-Free ESD Power Clamp for Smart Power ICs*, section III.
+
+R_pd (140 kohm) holds the clamp's gate through the tail of an HBM discharge, with tau_g of about
+1 us. M_d, a diode from GATE back to TRIG, lets the gate go on a powered rail within 3 us. The
+clamp is 300 fingers of nfet_01v8 20/0.18 um (6000 um) in one row. It is driven by its gate and
+never relies on snapback. The detector's time constant is trimmed per die by three straps,
+TRIM2 to TRIM0, which the integrating design ties to VDD or VSS after the wafer tester's step.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────────────────┬───────────────────────┬────────
+       │                          │ drain                 │ drain
+     C_rc 3.6 pF                 M_f follower            M_c clamp
+     (MIM, met3 plate on VDD)     │ nfet 80/0.15 um       │ 300 fingers
+       │                          │                       │ of 20/0.18 um
+ TRIG ─┼──────────────── gate of M_f   source ── GATE ────┤ gate
+       │◄── M_d, lvt diode 2 x 10/0.15 um ───────┤        │
+       │                                         │        │
+     R_fix = 10 Ru                             R_pd       │ source
+       │                                       140 kohm   │
+     4 Ru ── shorted by S2 when TRIM2 = VDD      │        │
+     2 Ru ── shorted by S1 when TRIM1 = VDD      │        │
+     1 Ru ── shorted by S0 when TRIM0 = VDD      │        │
+       │                                         │        │
+ VSS ──┴─────────────────────────────────────────┴────────┴────────
+```
+
+R_rc = (17 - code) x Ru, with Ru about 6.2 kohm of res_high_po 0.69 um. The switches S2 to S0 are
+nfet_01v8 10/0.15 um. M_d, a diode-connected lvt nfet from GATE back to TRIG, conducts only while
+GATE stands above TRIG by its threshold. After a powered spike it drains the gate's charge into
+the detector. In the HBM tail the rising rail holds TRIG up, so M_d stays off. The clamp and the
+follower are drawn (layout/draw.tcl), and the detector is delivered as a schematic
+(xschem/rc_detector.sch).
+
+## Pins
+
+| pin | type | connects to | notes |
+|---|---|---|---|
+| VDD | supply | the domain's 1.8 V rail | met4 bar, 140 um, labelled along its length, to be joined to the rail metal along the whole length |
+| VSS | ground | the domain's ground | met4 bar, 140 um, labelled along its length, to be joined along the whole length |
+| TRIM2 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 4 Ru |
+| TRIM1 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 2 Ru |
+| TRIM0 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 1 Ru |
+
+## Operating conditions
+
+| parameter | range | notes |
+|---|---|---|
+| supply VDD | 1.62 to 1.98 V | |
+| temperature | -40 to 105 C | |
+| domain decoupling on the rail | 20 pF to 10 nF | every row that the decoupling moves runs at both ends (Electrical characteristics) |
+| decoupling during the tester's step | at most 300 pF | the production trim holds its 2 % up to 300 pF and refuses above it |
+
+## Straps and trim
+
+A bit of 1 ties the pin to VDD and shorts its segment, and a bit of 0 ties it to VSS. As drawn,
+the macro's own straps are at code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS) until the integrating
+design programs them.
+
+<!-- strap table -->
+
+**Production trim.** The wafer tester steps the supply from 1.62 to 1.92 V at code 4 and 27 C and
+records the pin current (the mean of 256 repeated steps) and the pin voltage. The procedure
+(nildar/trim.py) fits the detector's decay and subtracts what the pin voltage explains, which is
+the decoupling's C dV/dt and the idle conductance. It picks the code whose tau is nearest
+297.4 ns, the temperature centre, where the excursions of tau at -40 and 105 C about 300 ns are
+equal. It refuses a trace that it cannot fit within its 2 % budget and then gives no code.
+
+**Link duty.** Each TRIM pin must be a direct tie to VDD or VSS, made by a link of the integrating
+design (a metal option or a programmed link). It must not be a driven signal or a keeper. The pins
+are gates only, so a link carries no current, and a tie is valid from the first nanosecond of an
+unpowered event, when no logic is alive. A floating TRIM pin leaves the code undefined during ESD.
+
+**Decoupling during the step.** The trim reads the detector's 1 pC against the decoupling's
+charge. With the tester's stated supply tail (the last 1 %, 3 mV, settling with 150 ns) it holds
+its 2 % up to 300 pF of decoupling on the rail and refuses the trace at 1 nF and 10 nF, at five
+corners (`make trim-decoupling`, driver and clamp extracted, notes/trim-procedure.md). A domain
+with more decoupling must be trimmed with at most 300 pF on the rail during the step, for
+instance at wafer sort before the domain's decoupling is connected. The code belongs to the die.
+
+## Placement, guard rings and the bus
+
+The clamp (158 x 35 um) and the driver are drawn with their own rings. A p+ ring on VSS lies
+inside an n-well ring on VDD around the clamp, and a p+ ring on VSS surrounds the driver. The
+macro should be placed under the domain's rail, so that the rail metal can join the VDD and VSS
+bars along their length.
+
+The bus resistance from the pins to every finger is 5.2 mohm on VDD and 12.5 mohm on VSS, against
+a budget of 50 mohm each (notes/bus-resistance.md, by hand from the drawn squares), only if each
+bar is joined to the rail along its 140 um. Fed at one point, VDD reads up to 52 mohm, which is
+over its budget, so the bars must be strapped along their length.
+
+Other circuits' n-wells and p+ diffusions must be kept outside the clamp's guard rings. The clamp
+is never in snapback, but its fingers carry up to 2 A.
+
+The detector is a schematic. Its MIM (two plates of 30 x 30 um) and its resistor chain are drawn
+by the integrator next to the driver, with the chain's segments matched (each a 0.69 x 12.15 um
+res_high_po unit).
+
+<!-- electrical characteristics -->
+
+## The model
+
+nildar/model.py predicts the macro from its own block runs, which the sign-off's model bench makes
+at every corner with the driver and clamp extracted (nildar/blocks.py). The block runs give the
+detector's R(code) and C, the follower's curve and R_pd, GATE's capacitance, the clamp's
+I(V_GATE, V_D), the leakage against temperature and the kit's mismatch spreads. The model's
+equations are these:
+
+| figure | equation |
+|---|---|
+| time constants | tau(code, T) = R(code, T) x C_trig(T), and tau_g = R_pd x C_G |
+| on-time after an unpowered edge that holds the rail at V_R | C_G(V) dV/dt = I_net(TRIG, V) with TRIG = V_R exp(-t / tau), from the follower's V_GATE(V_R) until the clamp is below 1 mA |
+| false-trigger current on a 0 to V_DD ramp of t_r | the clamp's current where GATE balances the follower's current against what the rising drain couples through C_GD into R_pd, plus the detector's current and the displacement current of the macro's capacitance on VDD |
+| rail against current for a 100 ns pulse | rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)), plus the drawn bus's I x 17.7 mohm |
+| leakage | I(T) = I_0 + I_1 exp(-E_a / kT) through the block runs at -40, 27 and 105 C |
+
+I_net is the driver's measured current into GATE, which is M_f's current less R_pd's and M_d's.
+The table below compares the model with the transistors from the same run. model_agreement
+compares the model's rail at its ports with the extracted figure, both without the bus, and the
+die's rail adds the bus.
+
+<!-- model table -->
+
+The model reads the rail high at every corner. On the transistors the pulse's edge charges GATE
+above what the current needs, and the follower is then off, so TRIG stays below V_GATE + Vth_f for
+the rest of the pulse (notes/model.md). The model's view of the trim (rows model_trim and
+model_trim_3sigma) sweeps res x cap between the kit's low and high sections across every code
+boundary at -40, 27 and 105 C, which the sign-off's corners, with res and cap tied, cannot.
+
+## Curves
+
+Each plot names, under it, the run and the folder it was drawn from.
+
+![TLP rail against current](tlp_iv.png)
+
+The TLP I-V plot gives the peak rail of a 100 ns pulse against the line's set current. The dots
+are extracted, with 1.33 and 2.0 A at every corner from the sign-off's rows and 0.5, 1.0 and 1.5 A
+at tt and ss_cold_rlow from `make datasheet`'s own runs. The lines are the model's curve of each
+corner.
+
+![HBM rail and gate over 4 us](hbm.png)
+
+The 2 kV HBM discharge at the hardest corner for its tail (ss_cold_rlow, code 0), observed for
+4 us, shows the rail and the clamp's gate, both against the die's VSS.
+
+![Ramp current](ramp.png)
+
+A legal power-up, 0 to 1.98 V in 2 us, is shown at the corner with the most false-trigger current
+(ff_hot_rhigh, code 7), with the macro's current and the rail.
+
+![tau and code against corner](tau_code.png)
+
+The detector's time constant before trim (code 4) and after trim, and the code that the production
+trim picks, are plotted against corner.
+
+![Leakage against temperature](leakage.png)
+
+The idle supply current against temperature is shown from the model and its block runs at each
+corner, with the transistor rows standby and leak_hot.
+
+![Drawn core](core.png)
+
+The drawn core shows the clamp (left, 158 x 35 um) and the driver (right), from layout/draw.tcl
+(`make layout-png`).
+
+## What is not covered
+
+- The detector is not drawn. Every figure uses its schematic, and its wire loads are estimated
+  (20 fF on TRIG). The drawn driver and clamp are extracted with capacitance only, and their metal
+  resistance is a hand figure (Placement, guard rings and the bus).
+- Self-heating of the clamp during a pulse is not modelled by the kit's devices and was not run.
+  Neither was the 2.0 A TLP beyond its stretch row, or any pulse longer than 100 ns.
+- The HBM bench has no tester parasitics beyond its 1 ns edge.
+- Only the 2 us power-up ramp is run. Slower ramps lift TRIG less.
+- The supply of the powered benches (spike, standby) is a source behind 1 ohm and the fixture's
+  bond wires. Its own impedance beyond that is not modelled.
+- The strap links are wires in every bench. A link's own resistance and leakage are not included.
+- The loop's phase margin is a small-signal figure at the on-state of 1.33 A. Large-signal ringing
+  is seen only in the tlp and hbm transients.
+- The row rc_tau_code4 is the detector alone, without the follower's gate load on TRIG and without
+  the fixture. The trim rows measure tau on the macro's TRIG.
+- The powered recovery grows with the spike's size. At ff, 105 C and res high, a powered spike
+  that drives the clamp above about 3.7 A (425 V behind 50 ohm) keeps it on past 3 us (hand runs,
+  notes/spike-level.md, open after three recorded attempts).
+- The crossings of res against MIM (res low with cap high, res high with cap low) and ff, 105 C at
+  1.62 V are hand runs outside the sign-off (`make crossings`, notes/crossings.md), not rows.
+- Mismatch runs are 8 fixed-seed samples at tt, ss_cold and ff_hot. The model's trim view adds
+  20000 drawn dies, but only for the chain's segments, the fit and res x cap.
+- CDM, latch-up and system-level (IEC 61000-4-2) events were not run. The ESD robustness of the
+  drawn metal and vias against current density was not checked beyond the bus resistance.
+- The 3.3 V I/O variant on g5v0d10v5 devices is not part of this macro.
