@@ -45,19 +45,25 @@ TRIM2 to TRIM0, which the integrating design ties to VDD or VSS after the wafer 
 R_rc = (17 - code) x Ru, with Ru about 6.2 kohm of res_high_po 0.69 um. The switches S2 to S0 are
 nfet_01v8 10/0.15 um. M_d, a diode-connected lvt nfet from GATE back to TRIG, conducts only while
 GATE stands above TRIG by its threshold. After a powered spike it drains the gate's charge into
-the detector. In the HBM tail the rising rail holds TRIG up, so M_d stays off. The clamp and the
-follower are drawn (layout/draw.tcl), and the detector is delivered as a schematic
-(xschem/rc_detector.sch).
+the detector. In the HBM tail the rising rail holds TRIG up, so M_d stays off. Every cell is
+drawn (layout/draw.tcl) and the macro is delivered as the top cell nildar, with its GDS, its LEF
+abstract and its netlists.
 
 ## Pins
 
+<!-- pin table -->
+
 | pin | type | connects to | notes |
 |---|---|---|---|
-| VDD | supply | the domain's 1.8 V rail | met4 bar, 140 um, labelled along its length, to be joined to the rail metal along the whole length |
-| VSS | ground | the domain's ground | met4 bar, 140 um, labelled along its length, to be joined along the whole length |
-| TRIM2 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 4 Ru |
-| TRIM1 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 2 Ru |
-| TRIM0 | strap input | VDD or VSS, by a link | gate only, no DC current, weight 1 Ru |
+| VDD | supply | the domain's 1.8 V rail | met4, over the clamp's length of the top bar; strap it to the rail metal along its whole length |
+| VSS | ground | the domain's ground | met4, over the clamp's length of the bottom bar; strap it along its whole length |
+| TRIM2 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 4 Ru |
+| TRIM1 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 2 Ru |
+| TRIM0 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 1 Ru |
+
+The VDD and VSS bars run the macro's whole length, but only their part over the clamp is pin. The
+rest is obstruction in the LEF, because the clamp's current must not be fed from the detector's
+end (140 um of bar would add about 0.5 ohm a rail).
 
 ## Operating conditions
 
@@ -97,24 +103,51 @@ instance at wafer sort before the domain's decoupling is connected. The code bel
 
 ## Placement, guard rings and the bus
 
-The clamp (158 x 35 um) and the driver are drawn with their own rings. A p+ ring on VSS lies
-inside an n-well ring on VDD around the clamp, and a p+ ring on VSS surrounds the driver. The
-macro should be placed under the domain's rail, so that the rail metal can join the VDD and VSS
-bars along their length.
+| cell | width x height (um) | area (um2) | contents |
+|---|---|---|---|
+| nildar | 348.5 x 46.0 (LEF) | 16038 | the three cells, the VDD and VSS bars, TRIG and GATE |
+| rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
+| driver | 79.6 x 22.3 | 1772 | M_f, M_d and R_pd |
+| clamp | 161.0 x 34.0 | 5474 | M_c, 300 fingers in one row, with its bars |
 
-The bus resistance from the pins to every finger is 5.2 mohm on VDD and 12.5 mohm on VSS, against
-a budget of 50 mohm each (notes/bus-resistance.md, by hand from the drawn squares), only if each
-bar is joined to the rail along its 140 um. Fed at one point, VDD reads up to 52 mohm, which is
-over its budget, so the bars must be strapped along their length.
+Sizes are the drawn cells' bounding boxes in build/layout/ (`make layout`), and the areas are
+signoff's (CELL.area_um2 in `signoff run` of signoff/nildar_core.toml and nildar_macro.toml).
 
-Other circuits' n-wells and p+ diffusions must be kept outside the clamp's guard rings. The clamp
-is never in snapback, but its fingers carry up to 2 A.
+The macro is one row, left to right the detector, the driver and the clamp, between a VSS bar along
+its bottom edge and a VDD bar along its top edge, each met3 and met4 6 um wide. The detector's MIM
+units sit below the VDD bar, outside its capm spacing, and their bottom plate (met3) joins the bar's
+met3. TRIG and GATE are short routes between neighbouring cells. The clamp has a p+ ring on VSS
+inside an n-well ring on VDD, and the driver and the detector each have a p+ ring on VSS. Other
+circuits' n-wells and p+ diffusions must be kept outside these rings.
 
-The detector is a schematic. Its MIM (two plates of 30 x 30 um) and its resistor chain are drawn
-by the integrator next to the driver, with the chain's segments matched (each a 0.69 x 12.15 um
-res_high_po unit).
+The macro should be placed under the domain's rail, so that the rail metal can strap each pin along
+its whole length. Strapped so, the bus from each pin to the farthest point of the farthest finger
+is 6.9 mohm on VDD and 17.8 mohm on VSS, against 50 mohm each (notes/bus-resistance.md, by hand
+from the drawn squares and the cuts counted in the GDS). Joined at one end of a pin only, VDD reads
+up to 135 mohm and VSS 261 mohm, so the strap along the pin is a condition of use.
+
+A 2.0 A pulse of 100 ns heats every strip, strap and cut of the clamp's path by less than the
+100 K allowed (adiabatic, dT = J^2 rho t / c_v). The largest rises are 48 K in the via1 cuts at the
+bar end of each source strip, which carry 1.28 mA a cut, 4.4 times the kit's DC figure, and 22 K in
+the licon cuts. The kit gives electromigration figures only, so these ratios are stated, not held.
+
+![Drawn macro](macro.png)
+
+The drawn macro, from layout/draw.tcl (`make layout-png`), shows the detector (left), the driver and
+the clamp (right).
 
 <!-- electrical characteristics -->
+
+## Reverse stress
+
+A discharge that drives VSS above VDD is carried by the clamp's drain junctions, because the
+follower drains GATE towards VDD in reverse and the clamp's channel stays off (GATE about 0.27 V
+above VDD). The row reverse_rail holds the reversed rail at 1.33 A for 100 ns to at most 1.5 V on
+the extracted cells, whose junction models carry no p-well resistance. The p-well path from the
+clamp's p+ ring to its drains, by hand from the drawn tap spacing at 4.4 kohm/sq, raises the
+estimated silicon figure to 2.17 V at tt, 2.22 V at ss_cold_rlow and 2.05 V at ff_hot
+(notes/reverse-path.md). This is over the limit, and it is an open design item. A reverse discharge
+on this rail must be shared by the domain's own VSS to VDD diodes until a reverse device is added.
 
 ## The model
 
@@ -176,16 +209,14 @@ trim picks, are plotted against corner.
 The idle supply current against temperature is shown from the model and its block runs at each
 corner, with the transistor rows standby and leak_hot.
 
-![Drawn core](core.png)
-
-The drawn core shows the clamp (left, 158 x 35 um) and the driver (right), from layout/draw.tcl
-(`make layout-png`).
-
 ## What is not covered
 
-- The detector is not drawn. Every figure uses its schematic, and its wire loads are estimated
-  (20 fF on TRIG). The drawn driver and clamp are extracted with capacitance only, and their metal
-  resistance is a hand figure (Placement, guard rings and the bus).
+- Every cell is extracted with capacitance only, and the metal's resistance is a hand figure
+  (Placement, guard rings and the bus). The extraction also puts about 164 fF from TRIG to VDD over
+  the MIM units' top plates, where the kit's MIM model already holds that coupling, so the
+  extracted tau reads about 4.6 % high and the trim absorbs it (notes/detector-layout.md).
+- The reversed rail on silicon is an estimate by hand, 2.17 V at tt against the row's 1.5 V
+  (Reverse stress). The kit models no well or substrate resistance.
 - Self-heating of the clamp during a pulse is not modelled by the kit's devices and was not run.
   Neither was the 2.0 A TLP beyond its stretch row, or any pulse longer than 100 ns.
 - The HBM bench has no tester parasitics beyond its 1 ns edge.
@@ -195,8 +226,8 @@ The drawn core shows the clamp (left, 158 x 35 um) and the driver (right), from 
 - The strap links are wires in every bench. A link's own resistance and leakage are not included.
 - The loop's phase margin is a small-signal figure at the on-state of 1.33 A. Large-signal ringing
   is seen only in the tlp and hbm transients.
-- The row rc_tau_code4 is the detector alone, without the follower's gate load on TRIG and without
-  the fixture. The trim rows measure tau on the macro's TRIG.
+- The rows rc_tau_code4 and core_rc_tau_code4 are the detector alone, without the follower's gate
+  load on TRIG and without the fixture. The trim rows measure tau on the macro's TRIG.
 - The powered recovery grows with the spike's size. At ff, 105 C and res high, a powered spike
   that drives the clamp above about 3.7 A (425 V behind 50 ohm) keeps it on past 3 us (hand runs,
   notes/spike-level.md, open after three recorded attempts).
@@ -204,6 +235,6 @@ The drawn core shows the clamp (left, 158 x 35 um) and the driver (right), from 
   1.62 V are hand runs outside the sign-off (`make crossings`, notes/crossings.md), not rows.
 - Mismatch runs are 8 fixed-seed samples at tt, ss_cold and ff_hot. The model's trim view adds
   20000 drawn dies, but only for the chain's segments, the fit and res x cap.
-- CDM, latch-up and system-level (IEC 61000-4-2) events were not run. The ESD robustness of the
-  drawn metal and vias against current density was not checked beyond the bus resistance.
+- CDM, latch-up and system-level (IEC 61000-4-2) events were not run. The metal's heating under a
+  pulse is an adiabatic estimate by hand at 2.0 A and 100 ns, with no kit rating to hold it to.
 - The 3.3 V I/O variant on g5v0d10v5 devices is not part of this macro.
