@@ -198,17 +198,19 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - high
      - VDD and VSS pins lie only over the clamp's length, and the rest of each bar is obstruction.
        The datasheet asks for each pin to be strapped along its length.
-     - tests/test_lef.py (the LEF's PIN shapes lie within the clamp's span);
-       notes/bus-resistance.md
-     - open: in progress
+     - tests/test_lef.py, test_drawn_power_pins_lie_over_the_clamp (the LEF's PIN shapes lie
+       within the clamp's span in the GDS); notes/bus-resistance.md (6.9 mohm VDD, 17.8 mohm VSS,
+       pins strapped)
+     - fixed
    * - H2
      - The detector's row passes tau(4) from 195 to 448 ns, but 200 ns at 27 C trims to 262 ns at
        code 0 (-11.6 %) and reaches -16 % at -40 C.
      - medium
      - The row holds the tester's tau(4) at 27 C, with the corner's process, res and cap, to 220
        to 403 ns, the range that the codes can trim within 15 %.
-     - row core_rc_tau_code4 in signoff/nildar_core.toml (extracted detector, every corner)
-     - open: in progress
+     - row core_rc_tau_code4 in signoff/nildar_core.toml (extracted detector, every corner):
+       240.8 to 389.4 ns in CI's run of 4ae69d2
+     - fixed
    * - H3
      - A native M_d in the 3.3 V variant has a threshold near or below 0 V at ff, 105 C. It
        conducts from TRIG into R_pd while the clamp fires, and tau falls by a third or more.
@@ -223,8 +225,10 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - The bench prints the split between channel and junctions, and a note estimates the
        junctions' series path from the drawn tap spacing and the p-well's sheet resistance.
-     - row reverse_rail in signoff/nildar.toml; notes/reverse-path.md
-     - open: in progress
+     - row reverse_rail in signoff/nildar.toml (0.974 to 1.135 V, 97.7 % in the junctions, CI's
+       run of 4ae69d2); notes/reverse-path.md (estimated silicon figure 2.05 to 2.22 V)
+     - open: the estimate is over 1.5 V; the mend, a reverse device, needs its own review
+       (reverse_silicon in signoff/pending)
    * - H5
      - One extracted 4 us HBM run takes about 4 minutes at 1200 fingers, and the trimmed runs,
        mismatch and faults make roughly 100 runs a macro, 30 to 45 minutes for two macros.
@@ -239,13 +243,15 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - Each strip, strap and cut is held to an adiabatic rise of at most 100 K for a 100 ns pulse
        of 2.0 A, with its ratio to the kit's RMS figure beside it.
-     - notes/bus-resistance.md (the metal table at 2.0 A)
-     - open: in progress
+     - notes/bus-resistance.md (the metal table at 2.0 A: 67 K worst, the VDD bar fed from one
+       end; 48 K in via1)
+     - fixed
    * - H7
      - cap_mim_m3_1's top plate is met4. A met4 bar run over the detector shorts TRIG to a rail or
        breaks the capm spacing.
      - high
      - The bars run along the macro's long edges outside the capm and its spacing, and the MIM's
        bottom plate joins the VDD bar's met3.
-     - drc and lvs of the top cell nildar in signoff/nildar_macro.toml
-     - open: in progress
+     - drc and lvs of the top cell nildar in signoff/nildar_macro.toml (SIGNOFF PASS in CI's run
+       of 4ae69d2)
+     - fixed

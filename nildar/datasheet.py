@@ -227,7 +227,7 @@ def limit_text(spec):
 def check_table_limit(spec, entry, where):
     """table.md's limit cell must name the config's limits (a table from another config fails)."""
     for word, key in (("at least", "min"), ("at most", "max")):
-        match = re.search(word + r" (\S+)", entry["Limit"])
+        match = re.search(word + r" ([-+0-9.eE]+)", entry["Limit"])
         printed, wanted = (number(match.group(1)) if match else None), spec.get(key)
         if (printed is None) != (wanted is None) or (wanted is not None and not math.isclose(printed, wanted)):
             raise DatasheetError(f"{where}: {spec['name']}: table.md's limit {entry['Limit']!r} is not "
@@ -273,7 +273,7 @@ def characterise(spec, config, entries, entry, specdir):
     for where, value, unit, netlist in entries:
         if spec.get("unit") and unit != spec["unit"]:
             raise DatasheetError(f"values.csv: {name} at {where}: unit {unit!r}, the row's is {spec['unit']!r}")
-        if label != "model" and netlist != "layout":
+        if label != "model" and netlist not in (("layout", "configured") if label == TRANSISTORS else ("layout",)):
             raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the extracted layout")
         corner, at, sample = parse_where(where, name, corners)
         run = (corner, tuple(sorted(at.items())), sample)

@@ -163,7 +163,7 @@ def test_a_row_from_the_schematic_fails(tmp_path, capsys):
     spec = tmp_path / "spec"
     shutil.copytree(CASES / "spec", spec)
     values = spec / "values.csv"
-    values.write_text(values.read_text().replace("tlp_peak,tt itlp=1.33,2.5,V,layout", "tlp_peak,tt itlp=1.33,2.5,V,schematic"))
+    values.write_text(values.read_text().replace("tlp_peak,tt itlp=1.33,2.5,V,configured", "tlp_peak,tt itlp=1.33,2.5,V,schematic"))
     code, out = run(tmp_path, str(spec), "core_spec")
     assert code == 1 and not out.exists()
     assert "tlp_peak at tt itlp=1.33: netlist 'schematic', not the extracted layout" in capsys.readouterr().err
@@ -178,3 +178,25 @@ def test_a_configuration_without_the_detector_drawn_fails(tmp_path, monkeypatch)
     config.write_text(config.read_text().replace('layout = "build/layout/rc_detector.gds"\n', ""))
     with pytest.raises(DatasheetError, match="does not draw rc_detector"):
         build([("spec", "signoff/nildar.toml")])
+
+
+def test_a_core_row_off_the_layout_fails(tmp_path, capsys):
+    """The drawn cells' own rows must come from their extracted layout, not from a configured netlist."""
+    import shutil
+    core = tmp_path / "core_spec"
+    shutil.copytree(CASES / "core_spec", core)
+    values = core / "values.csv"
+    values.write_text(values.read_text().replace("ss_cold itlp=1.33,2.5,V,layout", "ss_cold itlp=1.33,2.5,V,configured"))
+    code, out = run(tmp_path, "spec", str(core))
+    assert code == 1 and not out.exists()
+    assert "core_tlp_peak at ss_cold itlp=1.33: netlist 'configured', not the extracted layout" in capsys.readouterr().err
+
+
+def test_a_two_sided_limit_is_read_from_either_end():
+    """signoff prints a row with min and max as 'at least A, at most B': both ends are held to the row's."""
+    from nildar.datasheet import check_table_limit
+    spec = {"name": "core_rc_tau_code4", "min": 220, "max": 403}
+    check_table_limit(spec, {"Limit": "at least 220, at most 403"}, "table.md")
+    for printed in ("at least 220, at most 430", "at least 202, at most 403", "at most 403"):
+        with pytest.raises(DatasheetError, match="is not the configuration's"):
+            check_table_limit(spec, {"Limit": printed}, "table.md")

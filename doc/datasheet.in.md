@@ -97,7 +97,7 @@ unpowered event, when no logic is alive. A floating TRIM pin leaves the code und
 **Decoupling during the step.** The trim reads the detector's 1 pC against the decoupling's
 charge. With the tester's stated supply tail (the last 1 %, 3 mV, settling with 150 ns) it holds
 its 2 % up to 300 pF of decoupling on the rail and refuses the trace at 1 nF and 10 nF, at five
-corners (`make trim-decoupling`, driver and clamp extracted, notes/trim-procedure.md). A domain
+corners (`make trim-decoupling`, run before the detector was drawn, with the driver and clamp extracted, notes/trim-procedure.md). A domain
 with more decoupling must be trimmed with at most 300 pF on the rail during the step, for
 instance at wafer sort before the domain's decoupling is connected. The code belongs to the die.
 
@@ -152,7 +152,7 @@ on this rail must be shared by the domain's own VSS to VDD diodes until a revers
 ## The model
 
 nildar/model.py predicts the macro from its own block runs, which the sign-off's model bench makes
-at every corner with the driver and clamp extracted (nildar/blocks.py). The block runs give the
+at every corner with every cell extracted (nildar/blocks.py). The block runs give the
 detector's R(code) and C, the follower's curve and R_pd, GATE's capacitance, the clamp's
 I(V_GATE, V_D), the leakage against temperature and the kit's mismatch spreads. The model's
 equations are these:
@@ -162,7 +162,7 @@ equations are these:
 | time constants | tau(code, T) = R(code, T) x C_trig(T), and tau_g = R_pd x C_G |
 | on-time after an unpowered edge that holds the rail at V_R | C_G(V) dV/dt = I_net(TRIG, V) with TRIG = V_R exp(-t / tau), from the follower's V_GATE(V_R) until the clamp is below 1 mA |
 | false-trigger current on a 0 to V_DD ramp of t_r | the clamp's current where GATE balances the follower's current against what the rising drain couples through C_GD into R_pd, plus the detector's current and the displacement current of the macro's capacitance on VDD |
-| rail against current for a 100 ns pulse | rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)), plus the drawn bus's I x 17.7 mohm |
+| rail against current for a 100 ns pulse | rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)), plus the drawn bus's I x 19.3 mohm (the mean over the fingers, pins strapped) |
 | leakage | I(T) = I_0 + I_1 exp(-E_a / kT) through the block runs at -40, 27 and 105 C |
 
 I_net is the driver's measured current into GATE, which is M_f's current less R_pd's and M_d's.

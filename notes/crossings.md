@@ -17,9 +17,8 @@ counts).
 | ff_hot_rhigh_clow | ff, 105 C, 1.98 V | high, low | fast and hot; long R_pd against a short C_rc: the powered recovery |
 
 Command: `make crossings` (`make netlists`, `make extracted`, then `python3 -m nildar.crossings`;
-one crossing: `--only NAME`). The drawn driver and clamp are their extracted netlists
-(build/extracted/, `signoff extract signoff/nildar_core.toml`), the detector its schematic, as in
-the sign-off. About 3 min, one ngspice at a time; runs in build/crossings/NAME/, the table
+one crossing: `--only NAME`). Every cell is its extracted netlist (build/extracted/, `signoff
+extract signoff/nildar_core.toml`), as in the sign-off. About 3 min, one ngspice at a time; runs in build/crossings/NAME/, the table
 in build/crossings/table.md, every figure of every run in build/crossings/results.json.
 It exits 1 when a run fails or a figure misses its limit.
 
@@ -55,6 +54,24 @@ extracted, detector schematic; the spike bench integrating with Gear), all 8 run
 ff_hot_lowvdd tau_err 0.7265 % (code 1), tlp 2.396 V, spike 1.625 us, standby 0.1782 uA;
 ss_cold_rlow_chigh tau_err 6.746 % (code 4), hbm over 4 us 3.24 V; ff_hot_rhigh_clow tau_err
 0.8148 % (code 5), spike 2.061 us (2.560 us without M_d).
+
+## With the detector drawn
+`make crossings` on the macro drawn whole (commit 4ae69d2's cells, every cell extracted; real
+3 min 36 s), all 8 runs met:
+
+| crossing | bench | figure | value | limit | budget | status | code | tau4_fit_ns | tau4_recheck_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lowvdd | trim | tau_err_pct | 5.713 % | <= 15 % | - | met | 1 | 247 | 249.3 |
+| ff_hot_lowvdd | tlp | rail_peak_v | 2.382 V | <= 4 V | - | met | 1 | 247 | 249.3 |
+| ff_hot_lowvdd | spike | recovery_us | 1.627 us | <= 3 us | 2.7 us | met | 1 | 247 | 249.3 |
+| ff_hot_lowvdd | standby | idd_ua | 0.1782 uA | printed | - | printed | 4 | - | - |
+| ss_cold_rlow_chigh | trim | tau_err_pct | 3.094 % | <= 15 % | - | met | 4 | 298 | 301 |
+| ss_cold_rlow_chigh | hbm | rail_max_v | 3.236 V | <= 4 V | 3.5 V | met | 4 | 298 | 301 |
+| ff_hot_rhigh_clow | trim | tau_err_pct | 5.753 % | <= 15 % | - | met | 5 | 329.4 | 331.5 |
+| ff_hot_rhigh_clow | spike | recovery_us | 2.065 us | <= 3 us | 2.7 us | met | 5 | 329.4 | 331.5 |
+
+The extracted detector reads tau about 5 % above its schematic (notes/detector-layout.md), so the
+codes move by up to one step against the run with M_d above.
 
 ## Failures
 - First run of `make crossings`, with the tester recording a single step: the trim procedure

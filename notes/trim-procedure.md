@@ -66,9 +66,9 @@ noise, so the mean's noise is 1/16 of one repeat's (0.63 nA, 6.3 uV). About 2.6 
 time a die at 10 us a repeat. The fit's uncertainty then reads 0.2 to 0.5%.
 
 ## Over the decoupling (`make trim-decoupling`)
-The tester deck at 27 C and code 4, each process with its res/cap corner, driver and clamp
-extracted (build/extracted/), the detector schematic; truth: the same deck with a clean step, tau
-on the macro's TRIG. Run `make trim-decoupling` (real 3 min 1 s; table in build/trimsweep/table.md):
+The tester deck at 27 C and code 4, each process with its res/cap corner, the drawn cells
+extracted (build/extracted/); truth: the same deck with a clean step, tau
+on the macro's TRIG. Run `make trim-decoupling` before the detector was drawn (driver and clamp extracted, detector schematic; real 3 min 1 s; table in build/trimsweep/table.md):
 
 | corner | 20 pF | 100 pF | 300 pF | 1 nF | 10 nF |
 |---|---|---|---|---|---|
@@ -77,6 +77,18 @@ on the macro's TRIG. Run `make trim-decoupling` (real 3 min 1 s; table in build/
 | ff, res/cap low (233.82 ns) | 0.24 %, 0 | 0.16 %, 0 | 0.01 %, 0 | dominated, 2.33x | dominated, 35.6x |
 | ff, res/cap high (392.80 ns) | 0.23 %, 7 | 0.05 %, 7 | 0.27 %, 7 | dominated, 1.89x | dominated, 17.3x |
 | ss, res/cap low (226.47 ns) | 0.45 %, 0 | 0.36 %, 0 | 0.20 %, 0 | dominated, 2.37x | dominated, 35.9x |
+
+With the detector drawn (commit 4ae69d2's cells, every cell extracted; `make trim-decoupling`,
+real 3 min 31 s), the same limit holds: 0.02 to 0.33 % up to 300 pF at every corner, and 1 nF and
+10 nF refused at every corner.
+
+| corner | 20 pF | 100 pF | 300 pF | 1 nF | 10 nF |
+|---|---|---|---|---|---|
+| tt (319.10 ns) | 0.20 %, code 5 | 0.06 %, 5 | 0.15 %, 5 | dominated, 1.96x | dominated, 29.0x |
+| ss, res/cap high (397.86 ns) | 0.25 %, 7 | 0.17 %, 7 | 0.21 %, 7 | dominated, 1.83x | dominated, 16.6x |
+| ff, res/cap low (247.11 ns) | 0.12 %, 1 | 0.03 %, 1 | 0.13 %, 1 | dominated, 2.16x | dominated, 34.6x |
+| ff, res/cap high (410.44 ns) | 0.15 %, 7 | 0.02 %, 7 | 0.33 %, 7 | dominated, 1.80x | dominated, 16.5x |
+| ss, res/cap low (239.54 ns) | 0.29 %, 1 | 0.20 %, 1 | 0.02 %, 1 | dominated, 2.21x | dominated, 34.8x |
 
 The run before the layout (every cell schematic, the tester at a 0.25 ns trapezoidal step with
 trrandom noise) read 0.01 to 0.34 % up to 300 pF and refused 1 nF and 10 nF at every corner: the
@@ -91,7 +103,11 @@ refuses the trace and gives no code. The sign-off's rows at 1 nF and 10 nF take 
 at 300 pF (nildar.trimrun: the code belongs to the die) and print tester_cdec_pf.
 
 ## In the sign-off
-CI's `signoff run signoff/nildar.toml` (driver and clamp extracted, detector schematic), 8
+CI's `signoff run signoff/nildar.toml` of commit 4ae69d2 (every cell extracted), 8 fixed-seed
+mismatch samples at tt, ss_cold and ff_hot: trim_fit 0.05 to 1.07 % at tt, 0.03 to 0.83 % at
+ss_cold, 0.04 to 1.61 % at ff_hot; trim_same_draw 0 in every sample.
+
+The earlier CI run with driver and clamp extracted and the detector schematic, 8
 fixed-seed mismatch samples at tt, ss_cold and ff_hot: trim_fit (fit against tau(4) on TRIG, same
 die) 0.02 to 1.04 % at tt, 0.06 to 0.81 % at ss_cold, 0.16 to 1.66 % at ff_hot; trim_same_draw 0 in
 every sample. Sample 6 is the worst at each corner. Its ff_hot die, rerun by hand with four other
