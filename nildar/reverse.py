@@ -1,19 +1,4 @@
-"""The reverse pulse's current split, from the plateau rows that benches/reverse.sp writes.
-
-The bench drives VSS above VDD and writes the plateau's rows of every saved vector as a binary
-ngspice raw file. Each leaf's VDD port sits behind its own 0 V source (Vcl, Vdrv, Vdet), and the
-kit's BSIM4 saves the channel current of every device as [id] (its magnitude in either
-direction), while its junction currents are not served in a transient. So, time-averaged over
-the plateau, with every current counted positive from VSS to VDD:
-
-    clamp    = -i(vcl)
-    channel  = sum of [id] over the clamp's devices (every vector i(@m.xcl.*[id]))
-    junction = clamp - channel
-    driver   = -i(vdrv),  detector = -i(vdet),  macro = -i(vmacro)
-
-The fingers are summed by name, so a renumbered extraction and the schematic's one device
-(m = 300) read alike. The three cells must add up to the macro's current.
-"""
+"""The reverse pulse's current split, from the plateau rows that benches/reverse.sp writes."""
 import argparse
 import re
 import sys
@@ -81,7 +66,22 @@ def plateau_mean(t, y):
 
 def split(vectors):
     """Plateau currents in A, each positive from VSS to VDD: clamp, channel, junction, driver,
-    detector and macro."""
+    detector and macro.
+
+    The bench drives VSS above VDD and writes the plateau's rows of every saved vector as a binary
+    ngspice raw file. Each leaf's VDD port sits behind its own 0 V source (Vcl, Vdrv, Vdet), and the
+    kit's BSIM4 saves the channel current of every device as [id] (its magnitude in either
+    direction), while its junction currents are not served in a transient. So, time-averaged over
+    the plateau, with every current counted positive from VSS to VDD:
+
+        clamp    = -i(vcl)
+        channel  = sum of [id] over the clamp's devices (every vector i(@m.xcl.*[id]))
+        junction = clamp - channel
+        driver   = -i(vdrv),  detector = -i(vdet),  macro = -i(vmacro)
+
+    The fingers are summed by name, so a renumbered extraction and the schematic's one device
+    (m = 300) read alike. The three cells must add up to the macro's current.
+    """
     t = vectors.get("time")
     if t is None:
         raise ReverseError("no time vector: the raw file is not a transient's")
