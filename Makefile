@@ -6,20 +6,21 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 CELLS := rc_detector driver clamp
+VARIANT_CELLS := $(CELLS:%=%_3v3)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= tlp
 CORNER ?= tt
 
-.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling datasheet clean
+.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling trim-decoupling-3v3 datasheet clean
 
 all: deps netlists signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS) build/netlist/nildar.spice
+netlists: $(NETLISTS) $(VARIANT_CELLS:%=build/netlist/%.spice) build/netlist/nildar.spice
 
 # The macro's schematic for its own sign-off: the leaves and the hand-written top in one file.
 build/netlist/nildar.spice: $(NETLISTS) netlist/nildar.spice
@@ -68,6 +69,10 @@ crossings: netlists extracted
 # The production trim at 20 pF to 10 nF of decoupling, five corners, outside CI (notes/trim-procedure.md).
 trim-decoupling: netlists extracted
 	$(PYTHON) -m nildar.trimsweep
+
+# The same for the 3.3 V variant, on its schematics (notes/trim-3v3.md).
+trim-decoupling-3v3: netlists
+	$(PYTHON) -m nildar.trimsweep --macro nildar_3v3
 
 # The datasheet and its plots, generated from the last whole sign-off run (`make signoff`, or CI's in its
 # clone) and a few more TLP points at tt and ss_cold_rlow; RUN names that run in every figure.

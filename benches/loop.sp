@@ -3,9 +3,10 @@ Nildar loop
 .include ../build/netlist/rc_detector.spice
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
-.param vdd=1.8
+.param vdd=1.8 vhold=4.0
 * the tlp level at 1.33 A, which the control block seeks (1.33 there too)
-.param vfeed={50*1.33+4.0}
+.param vfeed={50*1.33+vhold}
+.csparam vinj_top={vhold}
 .include fixture.spice
 
 * macro, as leaves, with the injection between trig and the follower gate
@@ -22,7 +23,7 @@ Rfeed feed vdd_pin 50
 set num_threads=1
 * C_rc is open at dc, so Vinj's dc value holds the on-state, and no margin is printed unless it carries 1.33 A
 * swept down from the clamp's full on-state: near 0 V the rail would climb to the feed's 70 V and the op fail
-dc vinj 4 1 -0.005
+dc vinj $&vinj_top 1 -0.005
 meas dc vinj_found when i(vmacro)=1.33 fall=1
 set vop = $&vinj_found
 alter vinj dc = $vop

@@ -4,12 +4,12 @@ Nildar tester
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .include ../netlist/nildar.spice
-.param vdd=1.8 v_lo=1.62 tail_mv=3 n_avg=256
+.param vdd=1.8 v_lo=1.62 r_load=16.2k tail_mv=3 n_avg=256
 .csparam n_avg={n_avg}
 .include fixture.spice
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
-* the domain's idle load: 100 uA at 1.62 V
-Rload vdd_die vss_die 16.2k
+* the domain's idle load: 100 uA at v_lo
+Rload vdd_die vss_die {r_load}
 Vgnd vss_pin 0 0
 
 * force

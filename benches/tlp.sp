@@ -4,9 +4,9 @@ Nildar tlp
 .include ../build/netlist/driver.spice
 .include ../build/netlist/clamp.spice
 .include ../netlist/nildar.spice
-.param vdd=1.8 itlp=1.33
-* the line is charged to 50 ohm x itlp + 4.0 V, so itlp is reached only while the rail holds 4.0 V
-.param vtlp={50*itlp+4.0}
+.param vdd=1.8 itlp=1.33 vhold=4.0
+* the line is charged to 50 ohm x itlp + vhold, so itlp is reached only while the rail holds the limit
+.param vtlp={50*itlp+vhold}
 .include fixture.spice
 * straps at code 4 as wires (nildar.trimrun sets the picked code)
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar

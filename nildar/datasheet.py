@@ -18,6 +18,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 TRANSISTORS = "transistors: detector, driver and clamp extracted"
 MACRO_CONFIG = "signoff/nildar_macro.toml"
+VARIANT_CONFIG = "signoff/nildar_3v3.toml"
+VARIANT_MARKER = "<!-- variant characteristics -->"
+SCHEMATIC = "schematic: detector, driver and clamp"
 DRAWN = {"rc_detector", "driver", "clamp"}
 
 # Where a row's figures come from, by configuration name and bench (the figure's part before the
@@ -25,6 +28,7 @@ DRAWN = {"rc_detector", "driver", "clamp"}
 SOURCES = (
     ("nildar_macro", "*", "extracted macro"),  # the top cell, drawn and extracted whole
     ("nildar_core", "*", "extracted cells"),   # the three drawn cells alone, extracted
+    ("nildar_3v3", "*", SCHEMATIC),             # the 3.3 V variant, not drawn
     ("*", "model", "model"),                   # the Python model
     ("*", "*", TRANSISTORS),                   # the macro: every cell extracted in every bench
 )
@@ -273,8 +277,10 @@ def characterise(spec, config, entries, entry, specdir):
     for where, value, unit, netlist in entries:
         if spec.get("unit") and unit != spec["unit"]:
             raise DatasheetError(f"values.csv: {name} at {where}: unit {unit!r}, the row's is {spec['unit']!r}")
-        if label != "model" and netlist not in (("layout", "configured") if label == TRANSISTORS else ("layout",)):
-            raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the extracted layout")
+        allowed = {TRANSISTORS: ("layout", "configured"), SCHEMATIC: ("schematic", "configured")}.get(label, ("layout",))
+        if label != "model" and netlist not in allowed:
+            raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the "
+                                 f"{'schematic' if label == SCHEMATIC else 'extracted layout'}")
         corner, at, sample = parse_where(where, name, corners)
         run = (corner, tuple(sorted(at.items())), sample)
         if run in runs:
@@ -384,10 +390,10 @@ def build(specdirs_configs):
     return lines, corners
 
 
-def render(lines, corners, read):
+def render(lines, corners, read, title="## Electrical characteristics"):
     """The generated section: heading, what it was made from, the table, the corners."""
     cell = lambda text: str(text).replace("|", "/")
-    out = ["## Electrical characteristics", "",
+    out = [title, "",
            "Generated from " + "; ".join(f"{specdir}/table.md and values.csv (configuration {config})"
                                          for specdir, config in read) + ". "
            "Min and max are the least and greatest value over the row's corners, `at` values and "
@@ -395,7 +401,8 @@ def render(lines, corners, read):
            "of its `at` values, where the cell says so); - where the row does not run at tt. "
            "Source: model, the Python model; transistors, the macro's three cells each extracted "
            "(capacitance only) in every bench; extracted cells, a drawn cell alone; extracted macro, "
-           "the top cell drawn and extracted whole.", "",
+           "the top cell drawn and extracted whole; schematic, the three leaves' schematics with no wire "
+           "load.", "",
            "| Row | Condition | Min | Typ | Max | Limit | Unit | Status | Source |",
            "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
@@ -528,6 +535,8 @@ def main(argv=None):
     parser.add_argument("--core-config", default=CORE_CONFIG)
     parser.add_argument("--macro-config", default=MACRO_CONFIG)
     parser.add_argument("--lef", help="the macro's LEF, for the pin table (build/layout/nildar.lef)")
+    parser.add_argument("--variant", help="spec folder of signoff's run of --variant-config, for its own section")
+    parser.add_argument("--variant-config", default=VARIANT_CONFIG)
     parser.add_argument("--template", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--run", required=True, help="the run that made the spec folders, named in the datasheet")
@@ -553,6 +562,13 @@ def main(argv=None):
                  "<!-- model table -->": model_table(models, read_values(args.specdir))}
         if args.lef:
             extra["<!-- pin table -->"] = pin_table(args.lef)
+        if args.variant:
+            variant = [(args.variant.rstrip("/"), args.variant_config)]
+            variant_lines, variant_corners = build(variant)
+            extra[VARIANT_MARKER] = render(variant_lines, variant_corners, variant,
+                                           f"### Electrical characteristics of {load_config(args.variant_config)['name']}")
+            lines = lines + variant_lines
+            folders += f" and {variant[0][0]}"
         text = head + "\n" + fill(args.template, section, extra)
         Path(args.out).write_text(text)
     except DatasheetError as error:

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from nildar import measure, trim
@@ -11,8 +12,22 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 TOP = ROOT / "netlist" / "nildar.spice"
 TESTER_TEMP_C = 27
+
+# The benches are written for nildar; another macro renames its cells and sets the deck parameters that
+# follow its rail (the tlp line's and loop feed's hold voltage, the tester's step and idle load).
+# spike_arm_a is the clamp current that shows the spike fired the clamp: the variant's thick-oxide
+# clamp takes 0.37 to 0.43 A of the same 130 V spike (notes/driver-3v3.md).
+Macro = namedtuple("Macro", "top leaves params probes spike_arm_a")
+LEAVES = ("rc_detector", "driver", "clamp")
+MACROS = {
+    "nildar": Macro(TOP, LEAVES, {"vhold": 4.0, "v_lo": 1.62, "r_load": "16.2k"}, {}, 0.5),
+    "nildar_3v3": Macro(ROOT / "netlist" / "nildar_3v3.spice", tuple(f"{leaf}_3v3" for leaf in LEAVES),
+                        {"vhold": 6.0, "v_lo": 3.0, "r_load": "30k"},
+                        {"imd": "@m.xdut.xdrv.xmd.msky130_fd_pr__nfet_g5v0d10v5[id]"}, 0.2),
+}
+PLAIN = ("standby", "loop", "rc_tau", "tester")
 TRIM_CDEC_LIMIT_PF = trim.CDEC_LIMIT_PF
-SPIKE = dict(start=2e-6, pre=(1.5e-6, 1.95e-6), band=1e-6, arm=0.5, bound_after=6e-6)
+SPIKE = dict(start=2e-6, pre=(1.5e-6, 1.95e-6), band=1e-6, bound_after=6e-6)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|failed!|no such vector", re.I | re.M)
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
@@ -29,8 +44,13 @@ def straps(code):
     return ["vdd_mac" if code >> bit & 1 else "vss_die" for bit in (2, 1, 0)]
 
 
-def body(deck_path, code, params):
-    """The bench's own lines: its models and cells dropped, the fixture read in, straps and params set."""
+def body(deck_path, code, params, macro="nildar", need_macro=True):
+    """The bench's own lines: its models and cells dropped, the fixture read in, the cells renamed to
+    the macro's, straps and params set (the macro's deck parameters, then the row's and the corner's)."""
+    if macro not in MACROS:
+        raise RunError(f"no macro {macro!r}: {', '.join(MACROS)}")
+    params = {**{k: str(v) for k, v in MACROS[macro].params.items()}, **params}
+    rename = dict(zip(LEAVES, MACROS[macro].leaves))
     lines = deck_path.read_text().splitlines()[1:]
     out, dut = [], 0
     for line in lines:
@@ -44,10 +64,12 @@ def body(deck_path, code, params):
             words = line.split()
             if len(words) != 7:
                 raise RunError(f"{deck_path.name}: the macro line is not 'Xdut VDD VSS TRIM2 TRIM1 TRIM0 nildar'")
-            line = " ".join(words[:3] + straps(code) + words[-1:])
+            line = " ".join(words[:3] + straps(code) + [macro])
             dut += 1
+        elif low.startswith("x") and line.split()[-1] in rename:
+            line = " ".join(line.split()[:-1] + [rename[line.split()[-1]]])
         out.append(line)
-    if dut != 1:
+    if dut > 1 or (need_macro and dut != 1):
         raise RunError(f"{deck_path.name}: {dut} macro lines (X... nildar); one is needed")
     return [set_params(line, params) for line in out]
 
@@ -73,12 +95,34 @@ def header_at(header, temp_c):
     return text
 
 
-def simulate(folder, deck_path, code, params, header, netlist, note):
+def simulate(folder, deck_path, code, params, header, netlist, note, macro="nildar", need_macro=True):
     """Write and run one deck; return its printed figures. Any ngspice error fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {deck_path.stem}: {note}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{TOP}"', *body(deck_path, code, params)]
+    lines = [f"* {deck_path.stem}: {note}, code {code}, {macro}", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{MACROS[macro].top}"', *body(deck_path, code, params, macro, need_macro)]
+    if deck_path.stem in ("ramp", "spike"):
+        lines = with_probes(lines, MACROS[macro].probes, deck_path.name)
     return run_deck(folder, lines)
+
+
+def with_probes(lines, probes, where):
+    """The deck's lines with each probed device quantity saved beside every other vector, and its peak
+    magnitude printed after the deck's first analysis in its control block (NAME_peak_ua, in uA)."""
+    if not probes:
+        return lines
+    low = [line.strip().lower() for line in lines]
+    if ".control" not in low:
+        raise RunError(f"{where}: no control block to print the probes from")
+    start = low.index(".control")
+    runs = [k for k in range(start, len(low)) if low[k].split()[:1] in (["tran"], ["run"])]
+    if not runs:
+        raise RunError(f"{where}: no tran or run in the control block to print the probes after")
+    printed = []
+    for name, probe in probes.items():
+        printed += [f"let {name}_abs = abs({probe})", f"meas tran {name}_peak max {name}_abs",
+                    f"let {name}_peak_ua = {name}_peak*1e6", f"print {name}_peak_ua"]
+    return (lines[:start] + [".save all " + " ".join(probes.values())] + lines[start:runs[0] + 1] + printed
+            + lines[runs[0] + 1:])
 
 
 def run_deck(folder, lines):
@@ -114,11 +158,12 @@ def environment_params():
             if key.startswith("SIGNOFF_") and key[8:].lower() not in skip and value}
 
 
-def tester_pass(folder, params, netlist, header27):
+def tester_pass(folder, params, netlist, header27, macro="nildar"):
     """Pass 1: the production step at code 4; the procedure reads the trace. Returns (code, figures)."""
     cdec = float(params.get("cdec_pf", 100))
     tester_params = dict(params, cdec_pf=min(cdec, TRIM_CDEC_LIMIT_PF))
-    values = simulate(folder / "tester", BENCHES / "tester.sp", 4, tester_params, header27, netlist, "pass 1, 27 C")
+    values = simulate(folder / "tester", BENCHES / "tester.sp", 4, tester_params, header27, netlist, "pass 1, 27 C",
+                      macro)
     try:
         result = trim.trim_file(folder / "tester" / "tester_trace.txt")
     except (trim.TrimError, measure.MeasureError) as error:
@@ -129,14 +174,14 @@ def tester_pass(folder, params, netlist, header27):
                          "tester_cdec_pf": tester_params["cdec_pf"]}
 
 
-def recheck(folder, params, netlist, header27, cdec_tester):
+def recheck(folder, params, netlist, header27, cdec_tester, macro="nildar"):
     """Pass 2's re-measure of tau(4) at 27 C on the tester's own deck: the same draw gives the same tau."""
     values = simulate(folder / "recheck", BENCHES / "tester.sp", 4, dict(params, cdec_pf=cdec_tester),
-                      header27, netlist, "pass 2 re-measure, 27 C")
+                      header27, netlist, "pass 2 re-measure, 27 C", macro)
     return {"tau4_recheck_ns": need(values, "tau_trig_ns", "recheck")}
 
 
-def run(bench, folder, header, netlist, params):
+def run(bench, folder, header, netlist, params, macro="nildar"):
     """The figures of one die, in two passes:
 
         pass 1   the tester deck at code 4, 27 C (the wafer tester's temperature): trace -> nildar.trim -> code
@@ -152,20 +197,25 @@ def run(bench, folder, header, netlist, params):
     run of one sample draws the same mismatch. Where the domain's decoupling is above the trim's limit
     (TRIM_CDEC_LIMIT_PF), the tester runs at that limit (tester_cdec_pf), because the code belongs to
     the die."""
+    if macro not in MACROS:
+        raise RunError(f"no macro {macro!r}: {', '.join(MACROS)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if bench in PLAIN:
+        return plain(bench, folder, header, netlist, params, macro)
     header27 = folder / "header_27c.spice"
     header27.write_text(header_at(header, TESTER_TEMP_C))
-    code, out = tester_pass(folder, params, netlist, header27)
-    out |= recheck(folder, params, netlist, header27, out["tester_cdec_pf"])
+    code, out = tester_pass(folder, params, netlist, header27, macro)
+    out |= recheck(folder, params, netlist, header27, out["tester_cdec_pf"], macro)
     out["draw_diff_pct"] = trim.err_pct(out["tau4_recheck_ns"], out["tau4_tester_ns"])
     at = lambda name, c, p=params: simulate(folder / name, BENCHES / f"{bench if bench != 'trim' else 'tester'}.sp",
-                                            c, p, header, netlist, "pass 2, the corner's temperature")
+                                            c, p, header, netlist, "pass 2, the corner's temperature", macro)
     if bench == "trim":
         # tau on the macro's TRIG after a clean 0.3 V step ending at the corner's vdd (no tester tail)
         clean = dict(params, tail_mv=0, v_lo=float(params["vdd"]) - 0.3, cdec_pf=out["tester_cdec_pf"])
-        tau_true = need(simulate(folder / "true27", BENCHES / "tester.sp", 4, dict(clean, v_lo=1.62), header27,
-                                 netlist, "pass 2, clean step, 27 C"), "tau_trig_ns", "tau(4) at 27 C")
+        tester_v_lo = MACROS[macro].params["v_lo"]
+        tau_true = need(simulate(folder / "true27", BENCHES / "tester.sp", 4, dict(clean, v_lo=tester_v_lo),
+                                 header27, netlist, "pass 2, clean step, 27 C", macro), "tau_trig_ns", "tau(4) at 27 C")
         tau_trim = need(at("trim", code, clean), "tau_trig_ns", "trim")
         tau_pre = need(at("code4", 4, clean), "tau_trig_ns", "code 4")
         out |= {"tau4_true_ns": tau_true, "fit_err_pct": trim.err_pct(out["tau4_fit_ns"], tau_true),
@@ -182,30 +232,48 @@ def run(bench, folder, header, netlist, params):
         for name, c in (("trim", code), ("code4", 4)):
             values = at(name, c)
             t, (i,) = measure.read_wrdata(folder / name / "spike_trace.txt", 1)
-            t_rec, i_pre, _ = measure.recovery(t, i, SPIKE["start"], SPIKE["pre"], SPIKE["band"], SPIKE["arm"],
-                                               bound_after=SPIKE["bound_after"])
+            t_rec, i_pre, _ = measure.recovery(t, i, SPIKE["start"], SPIKE["pre"], SPIKE["band"],
+                                               MACROS[macro].spike_arm_a, bound_after=SPIKE["bound_after"])
             figures[name] = values | {"recovery_us": t_rec * 1e6, "ipre_ua": i_pre * 1e6}
         out |= worse(figures["trim"], figures["code4"], "recovery_us") | {
             "recovery_trim_us": figures["trim"]["recovery_us"], "recovery_code4_us": figures["code4"]["recovery_us"]}
+        for name in MACROS[macro].probes:
+            out[f"{name}_peak_ua"] = max(need(f, f"{name}_peak_ua", "spike") for f in figures.values())
     else:
-        raise RunError(f"no trimmed run for bench {bench!r}: trim, hbm, ramp, tlp or spike")
+        raise RunError(f"no trimmed run for bench {bench!r}: trim, hbm, ramp, tlp, spike or {', '.join(PLAIN)}")
+    return out
+
+
+def plain(bench, folder, header, netlist, params, macro):
+    """A plain deck run once for the macro at the straps it writes (code 4); the loop's margin from its trace."""
+    out = simulate(folder / bench, BENCHES / f"{bench}.sp", 4, params, header, netlist, "plain deck", macro,
+                   need_macro=False)
+    if bench == "loop":
+        f, (tre, tim) = measure.read_wrdata(folder / bench / "loop_ac.txt", 2)
+        margin, crossings = measure.phase_margin(f, tre, tim)
+        out |= {"phase_margin_deg": margin, "n_cross": len(crossings), "f_cross_hi_mhz": crossings[-1] / 1e6}
     return out
 
 
 def main(argv=None):
-    """python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike}, a signoff command bench: $SIGNOFF_HEADER and
+    """python3 -m nildar.trimrun BENCH [--macro NAME], a signoff command bench: $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST in every deck, $SIGNOFF_DIR as the folder, a row's `at` values from SIGNOFF_<PARAM>.
+    BENCH is trim, hbm, ramp, tlp or spike (trimmed), or a plain deck (standby, loop, rc_tau, tester).
     Prints `name = number` lines, and exits 2 when any simulation or measurement fails."""
-    argv = sys.argv[1:] if argv is None else argv
+    argv = sys.argv[1:] if argv is None else list(argv)
+    macro = "nildar"
+    if len(argv) == 3 and argv[1] == "--macro":
+        argv, macro = argv[:1], argv[2]
     if len(argv) != 1:
-        print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike}", file=sys.stderr)
+        print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike,standby,loop,rc_tau,tester} "
+              "[--macro NAME]", file=sys.stderr)
         return 2
     try:
         env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
         missing = [name for name, value in env.items() if not value]
         if missing:
             raise RunError("SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set: run under signoff, or set them")
-        out = run(argv[0], env["DIR"], env["HEADER"], env["NETLIST"], environment_params())
+        out = run(argv[0], env["DIR"], env["HEADER"], env["NETLIST"], environment_params(), macro)
     except (RunError, measure.MeasureError, OSError) as error:
         print(f"Error: trimrun {argv[0]}: {error}", file=sys.stderr)
         return 2

@@ -79,3 +79,52 @@ def test_main_without_signoff_variables_fails(monkeypatch, capsys):
     assert trimrun.main(["tlp"]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert trimrun.main([]) == 2
+
+
+def test_body_renames_the_macro_and_sets_its_deck_parameters():
+    lines = trimrun.body(CASES / "trimrun_deck.sp", 4, {"itlp": 2.0}, macro="nildar_3v3")
+    assert "Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar_3v3" in lines
+    assert ".param vdd=1.8 itlp=2.0" in lines
+    leaves = trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, macro="nildar_3v3", need_macro=False)
+    assert "Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die rc_detector_3v3" in leaves
+    assert "Xdrv vdd_mac vss_die trig gate driver_3v3" in leaves and "Xcl vdd_mac vss_die gate clamp_3v3" in leaves
+    assert "Xother a b c clamp_spare" in leaves               # only the leaves' own names move
+    assert ".param vdd=1.8 vhold=6.0" in leaves               # the variant's hold voltage
+    assert ".param vdd=1.8 vhold=4.0" in trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, need_macro=False)
+    assert ".param vdd=1.8 vhold=5.5" in trimrun.body(CASES / "trimrun_leaves.sp", 4, {"vhold": 5.5},
+                                                       macro="nildar_3v3", need_macro=False)
+
+
+def test_body_refuses_an_unknown_macro_and_a_plain_deck_with_two_macros():
+    with pytest.raises(RunError, match="no macro"):
+        trimrun.body(CASES / "trimrun_deck.sp", 4, {}, macro="nildar_9v9")
+    with pytest.raises(RunError, match="macro line"):
+        trimrun.body(CASES / "trimrun_two_macros.sp", 4, {}, need_macro=False)
+    with pytest.raises(RunError, match="macro line"):
+        trimrun.body(CASES / "trimrun_leaves.sp", 4, {})
+
+
+def test_probes_are_saved_and_printed_after_the_first_analysis():
+    deck = ["* t", "Xdut a b c d e nildar_3v3", ".control", "set num_threads=1", "tran 1n 9u", "meas tran x max v(a)",
+            "tran 1n 1u", ".endc"]
+    lines = trimrun.with_probes(deck, {"imd": "@m.x[id]"}, "spike.sp")
+    assert lines[2] == ".save all @m.x[id]" and lines[3] == ".control"
+    first = lines.index("tran 1n 9u")
+    assert lines[first + 1:first + 5] == ["let imd_abs = abs(@m.x[id])", "meas tran imd_peak max imd_abs",
+                                          "let imd_peak_ua = imd_peak*1e6", "print imd_peak_ua"]
+    assert lines[-2:] == ["tran 1n 1u", ".endc"] and len(lines) == len(deck) + 5
+    assert trimrun.with_probes(deck, {}, "spike.sp") == deck
+    assert trimrun.MACROS["nildar"].probes == {} and "imd" in trimrun.MACROS["nildar_3v3"].probes
+    for bad in (deck[:2], deck[:4] + [".endc"]):
+        with pytest.raises(RunError, match="control block"):
+            trimrun.with_probes(bad, {"imd": "@m.x[id]"}, "spike.sp")
+
+
+def test_main_refuses_a_bad_macro_argument(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trimrun.main(["tlp", "--macro"]) == 2
+    assert "usage" in capsys.readouterr().err
+    for key in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", "/tmp/x")
+    assert trimrun.main(["tlp", "--macro", "nildar_9v9"]) == 2
+    assert "no macro" in capsys.readouterr().err
