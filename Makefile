@@ -12,6 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= tlp
 CORNER ?= tt
+CONFIG ?= signoff/nildar.toml
 
 .PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling trim-decoupling-3v3 datasheet clean
 
@@ -60,7 +61,7 @@ test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 
 sim: netlists
-	signoff sim signoff/nildar.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings that the sign-off's corners can't express, run once outside CI (notes/crossings.md).
 crossings: netlists extracted
@@ -79,7 +80,8 @@ trim-decoupling-3v3: netlists
 SPEC := build/signoff/nildar/spec
 RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
 datasheet: deps
-	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv build/signoff/nildar_macro/spec/values.csv build/layout/nildar.lef; do \
+	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv build/signoff/nildar_macro/spec/values.csv \
+	  build/signoff/nildar_3v3/spec/values.csv build/layout/nildar.lef; do \
 	  test -s $$f || { echo "make datasheet reads a whole sign-off run: no $$f (make signoff)"; exit 1; }; done
 	signoff sim signoff/nildar.toml tlp --corner tt,ss_cold_rlow --at itlp=0.5,1.0,1.5 -j 3 --out build/datasheet/tlp_iv
 	$(PYTHON) -m nildar.plots tlp_iv $(SPEC) --more build/datasheet/tlp_iv/spec --run "$(RUN)" --out doc
@@ -88,7 +90,8 @@ datasheet: deps
 	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec build/signoff/nildar_macro/spec \
-	  --lef build/layout/nildar.lef --template doc/datasheet.in.md --out doc/datasheet.md --run "$(RUN)"
+	  --lef build/layout/nildar.lef --variant build/signoff/nildar_3v3/spec --template doc/datasheet.in.md \
+	  --out doc/datasheet.md --run "$(RUN)"
 
 # The drawn cells' extracted netlists for the hand runs, as the sign-off extracts them (build/extracted/).
 extracted: layout netlists

@@ -216,8 +216,11 @@ unless the cell names another run. Figures in a failing case are the plan's own 
        conducts from TRIG into R_pd while the clamp fires, and tau falls by a third or more.
      - medium
      - An enhancement g5v0d10v5 M_d with its threshold above 0.3 V at ff, 105 C.
-     - the 3.3 V variant, not built yet
-     - open: the variant is not built
+     - driver_3v3's M_d, nfet_g5v0d10v5 2 x 10/0.5 um: threshold 0.70 V at ff, 105 C (notes/driver-3v3.md);
+       rows md_peak_spike and md_peak_ramp in signoff/nildar_3v3.toml print its peak channel current at
+       ff_hot and ff_hot_rhigh (@CI_H3@); a native device in its place raised the ramp from 0.33 to 0.77 mA
+       in a what-if run
+     - fixed
    * - H4
      - The kit's junction models hold 1.33 A of reverse current at about 1 V, while the p-well
        path from the taps to the inner drains adds a few ohms on silicon. The row passes whatever
@@ -235,8 +238,9 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - Each bench's time per macro is measured once and kept in a budget table. The variant's
        clamp has wide fingers, no more devices than the 1.8 V clamp's 300.
-     - the 3.3 V variant, not built yet
-     - open: the variant is not built
+     - README, CI time (each bench's time per macro, and the whole CI with both macros: @CI_TIME@);
+       clamp_3v3 is 240 fingers of 50 um
+     - fixed for the schematic variant; its drawn core is still to be timed
    * - H6
      - The kit's only current limits are DC electromigration figures at 90 C. Held to them, 2.0 A
        needs about 300 um of met4 and 5600 mcon cuts a stack, which no clamp draws.

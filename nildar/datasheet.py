@@ -28,8 +28,8 @@ DRAWN = {"rc_detector", "driver", "clamp"}
 SOURCES = (
     ("nildar_macro", "*", "extracted macro"),  # the top cell, drawn and extracted whole
     ("nildar_core", "*", "extracted cells"),   # the three drawn cells alone, extracted
-    ("nildar_3v3", "*", SCHEMATIC),             # the 3.3 V variant, not drawn
     ("*", "model", "model"),                   # the Python model
+    ("nildar_3v3", "*", SCHEMATIC),             # the 3.3 V variant, not drawn
     ("*", "*", TRANSISTORS),                   # the macro: every cell extracted in every bench
 )
 
@@ -562,6 +562,7 @@ def main(argv=None):
                  "<!-- model table -->": model_table(models, read_values(args.specdir))}
         if args.lef:
             extra["<!-- pin table -->"] = pin_table(args.lef)
+        extra[VARIANT_MARKER] = [f"The variant's rows ({args.variant_config}) were not read: no --variant."]
         if args.variant:
             variant = [(args.variant.rstrip("/"), args.variant_config)]
             variant_lines, variant_corners = build(variant)

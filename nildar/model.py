@@ -18,6 +18,10 @@ I_OFF = 1e-3                      # the clamp is off below 1 mA
 V_HELD = 2.5                      # a rail held at 2.5 V for the on-time (the HBM's rail, roughly)
 RAMP_V, RAMP_S = 1.98, 2e-6       # the specification's ramp: 0 to 1.98 V in 2 us
 FIT_PCT = 2.0                     # the trim fit's budget (nildar.trim.SIGMA_MAX_PCT, trim_fit row)
+# each macro's tlp line at 1.33 A, drawn bus, held rail and ramp; the variant is not drawn, so no bus,
+# and its rail is held near its hbm level (nildar.blocks runs its driver there)
+MACROS = {"nildar": dict(line_v=TLP_LINE_V, r_bus=R_BUS, v_held=V_HELD, ramp_v=RAMP_V),
+          "nildar_3v3": dict(line_v=50 * 1.33 + 6.0, r_bus=0.0, v_held=4.5, ramp_v=3.63)}
 MC_DIES, MC_SEED = 20000, 1
 TRIM_TEMPS = (-40.0, 27.0, 105.0)
 SEGMENTS = np.array([10, 4, 2, 1])   # units of Ru: fixed, then the segments TRIM2, TRIM1, TRIM0 short
@@ -50,6 +54,12 @@ class Model:
     """
 
     def __init__(self, record):
+        macro = record.get("macro", "nildar") if isinstance(record, dict) else None
+        if macro not in MACROS:
+            raise ModelError(f"the block record's macro {macro!r} is not one of {', '.join(MACROS)}")
+        self.macro = macro
+        for name, value in MACROS[macro].items():
+            setattr(self, name, value)
         try:
             det = record["detector"]
             self.temps = np.array(det["nom"]["temps"], float)
@@ -161,11 +171,12 @@ class Model:
         return float(np.interp(math.log(current), logi[keep], vg[keep]))
 
     # ---- the figures -------------------------------------------------------------------------
-    def rail_tlp(self, code, line_v=TLP_LINE_V, r_line=R_LINE, t_pulse=T_TLP_S, temp_c=None):
+    def rail_tlp(self, code, line_v=None, r_line=R_LINE, t_pulse=T_TLP_S, temp_c=None):
         """Peak rail of a TLP pulse at the macro's ports: (1 + T / tau)(V_GATE + Vth_f) on the line's
-        load line, solved by fixed point. Returns (rail V, current A, V_GATE V, TRIG V)."""
+        load line, solved by fixed point from the held rail. Returns (rail V, current A, V_GATE V, TRIG V)."""
         tau = self.tau(code, temp_c)
-        rail = 2.5
+        line_v = self.line_v if line_v is None else line_v
+        rail = self.v_held
         for _ in range(200):
             current = (line_v - rail) / r_line
             vg = self.v_gate_for(current, rail)
@@ -176,9 +187,10 @@ class Model:
             rail = 0.5 * rail + 0.5 * new
         raise ModelError("the TLP rail did not settle")
 
-    def on_time(self, code, v_held=V_HELD, t_max=50e-6):
+    def on_time(self, code, v_held=None, t_max=50e-6):
         """How long the clamp stays above I_OFF after an unpowered edge that holds the rail at v_held:
         GATE's node equation integrated with steps a tenth of its own time constant."""
+        v_held = self.v_held if v_held is None else v_held
         tau, v_off = self.tau(code), self.v_gate_for(I_OFF, v_held)
         v, t = self.v_gate(v_held, v_held), 0.0
         while v > v_off:
@@ -195,8 +207,9 @@ class Model:
             v, t = v + step, t + dt
         return t
 
-    def ramp_current(self, code, vdd=RAMP_V, t_ramp=RAMP_S):
+    def ramp_current(self, code, vdd=None, t_ramp=RAMP_S):
         """Macro current at the end of a 0-to-vdd ramp of t_ramp: clamp, detector and junction terms."""
+        vdd = self.ramp_v if vdd is None else vdd
         tau, slope = self.tau(code), vdd / t_ramp
         v_t = tau * slope * (1 - math.exp(-t_ramp / tau))
         v_g = self.v_gate_ramp(v_t, self.c_gd * slope * (1 - math.exp(-t_ramp / self.tau_g())), vdd)
@@ -205,7 +218,7 @@ class Model:
 
     def i_net(self, table, v_trig, v_gate, vd):
         """The driver's net current into GATE held at v_gate with TRIG at v_trig (M_f's less R_pd's and
-        M_d's), bilinear in the measured table ("ramp" at 1.98 V, "held" at 2.5 V)."""
+        M_d's), bilinear in the measured table ("ramp" at the ramp's top, "held" at the held rail)."""
         table_vd, vts, vgs, cur = self.net[table]
         if abs(vd - table_vd) > 1e-9:
             raise ModelError(f"the driver's {table} runs are at {table_vd} V, not {vd} V")
@@ -377,7 +390,7 @@ def figures(model, extracted=None, tlp_code=None):
     rails = {c: model.rail_tlp(c) for c in codes}
     worst = max(codes, key=lambda c: (rails[c][0], c))
     rail, current, vg, vt = rails[worst]
-    out |= {"rail_model_v": rail, "rail_model_die_v": rail + current * R_BUS, "bus_mv": current * R_BUS * 1e3,
+    out |= {"rail_model_v": rail, "rail_model_die_v": rail + current * model.r_bus, "bus_mv": current * model.r_bus * 1e3,
             "i_tlp_model_a": current, "vgate_model_v": vg, "vtrig_model_v": vt, "rail_model_code": worst}
     out["ramp_model_ma"] = model.ramp_current(tlp_code if tlp_code is not None else 4) * 1e3   # the picked code
     fit = model.leakage_fit()
@@ -394,7 +407,8 @@ def figures(model, extracted=None, tlp_code=None):
     out |= {"trim_mc_mean_pct": mean, "trim_mc_sigma_pct": sigma, "trim_3sigma_pct": mean + 3 * sigma,
             "trim_mc_max_pct": top, "pretrim_worst_pct": model.pretrim_range(), "seg_sigma_pct": model.sigma_seg * 100}
     if extracted is not None:
-        out["rail_extracted_v"] = extracted["rail_peak_v"]
+        # nildar's cells are extracted in its sign-off; the variant's are schematics
+        out["rail_extracted_v" if model.macro == "nildar" else "rail_schematic_v"] = extracted["rail_peak_v"]
         out["rail_err_pct"] = err_pct(rail, extracted["rail_peak_v"])
         out["tau4_tester_ns"] = extracted["tau4_tester_ns"]
         out["tau4_err_pct"] = err_pct(out["tau4_27c_ns"], extracted["tau4_tester_ns"])
@@ -402,11 +416,15 @@ def figures(model, extracted=None, tlp_code=None):
 
 
 def main(argv=None):
-    """python3 -m nildar.model, a signoff command bench: the block runs, the extracted tlp, the figures."""
-    argv = sys.argv[1:] if argv is None else argv
+    """python3 -m nildar.model [--macro NAME], a signoff command bench: the block runs, the tlp bench's
+    trimmed run on the configuration's netlist, the figures."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    macro = "nildar"
+    if len(argv) == 2 and argv[0] == "--macro" and argv[1] in MACROS:
+        argv, macro = [], argv[1]
     if argv:
-        print("usage: python3 -m nildar.model   (a signoff command bench; SIGNOFF_DIR, _HEADER, _NETLIST set)",
-              file=sys.stderr)
+        print(f"usage: python3 -m nildar.model [--macro {'|'.join(MACROS)}]   (a signoff command bench; "
+              "SIGNOFF_DIR, _HEADER, _NETLIST set)", file=sys.stderr)
         return 2
     try:
         env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
@@ -414,9 +432,10 @@ def main(argv=None):
         if missing:
             raise ModelError("SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set: run under signoff, or set them")
         folder = Path(env["DIR"])
-        record = blocks.run_all(folder / "blocks", env["HEADER"], env["NETLIST"], float(env["VDD"]), float(env["TEMP"]))
+        record = blocks.run_all(folder / "blocks", env["HEADER"], env["NETLIST"], float(env["VDD"]), float(env["TEMP"]),
+                                macro)
         params = dict(trimrun.environment_params(), itlp=1.33)
-        extracted = trimrun.run("tlp", folder / "tlp", env["HEADER"], env["NETLIST"], params)
+        extracted = trimrun.run("tlp", folder / "tlp", env["HEADER"], env["NETLIST"], params, macro)
         out, case = figures(Model(record), extracted, int(extracted["code"]))
         out["code"] = extracted["code"]
         (folder / "model.json").write_text(json.dumps(out, indent=1))

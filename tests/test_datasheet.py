@@ -200,3 +200,37 @@ def test_a_two_sided_limit_is_read_from_either_end():
     for printed in ("at least 220, at most 430", "at least 202, at most 403", "at most 403"):
         with pytest.raises(DatasheetError, match="is not the configuration's"):
             check_table_limit(spec, {"Limit": printed}, "table.md")
+
+
+def test_the_variant_gets_its_own_section(tmp_path):
+    out = tmp_path / "datasheet.md"
+    code = main(["spec", "core_spec", "--variant", "variant_spec", "--template", "datasheet.in.md", "--out", str(out),
+                 "--run", "a test run"])
+    text = out.read_text()
+    assert code == 0
+    section = text[text.index("## The 3.3 V variant"):]
+    assert "### Electrical characteristics of nildar_3v3" in section
+    assert "| tlp_peak |" in section and "| 3.9 | 3.9 | 4.4 | <= 6 | V | met | schematic: detector, driver and clamp |" in section
+    assert "tt (tt, 3.3 V, 27 C)" in section
+    assert "| tlp_peak |" in text[:text.index("## The 3.3 V variant")]    # the 1.8 V table keeps its own row
+    assert main(["spec", "core_spec", "--template", "datasheet.in.md", "--out", str(out), "--run", "a test run"]) == 0
+    assert "were not read: no --variant" in out.read_text()
+
+
+def test_a_variant_row_off_the_schematic_fails(tmp_path, capsys):
+    import shutil
+    spec = tmp_path / "variant_spec"
+    shutil.copytree(CASES / "variant_spec", spec)
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", "ss_cold itlp=1.33,4.4,V,layout"))
+    out = tmp_path / "datasheet.md"
+    code = main(["spec", "core_spec", "--variant", str(spec), "--template", "datasheet.in.md", "--out", str(out),
+                 "--run", "a test run"])
+    assert code == 1 and not out.exists()
+    assert "tlp_peak at ss_cold itlp=1.33: netlist 'layout', not the schematic" in capsys.readouterr().err
+
+
+def test_variant_sources():
+    from nildar.datasheet import SCHEMATIC, source
+    assert source("nildar_3v3", "tlp") == SCHEMATIC and source("nildar_3v3", "model") == "model"
+    assert source("nildar", "tlp") != SCHEMATIC

@@ -51,7 +51,7 @@ def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3
                      "c_vdd": 5e-12, "c_trig": C_IN, "c_gd": C_GD},
             "clamp": {"iv": [{"vd": vd, "vg": list(vg), "i": list(i)} for vd in blocks.CLAMP_VD]},
             "leakage": {"temps": lt, "i": [i0 + i1 * math.exp(-ea / (model.K_B * (t + 273.15))) for t in lt]},
-            "spread": {"seg": {"mean": RU, "sigma_rel": 0.01, "n": 32}, "mim": {"mean": 1.8e-12, "sigma_rel": 0.001, "n": 16},
+            "spread": {"seg": {"mean": RU, "sigma_rel": 0.01, "n": 32}, "cap": {"mean": 1.8e-12, "sigma_rel": 0.001, "n": 16},
                        "ron": {"mean": 80.0, "sigma_rel": 0.005, "n": 16}}}
 
 
@@ -185,3 +185,24 @@ def test_header_variants_refuse_a_header_that_is_not_the_kits():
     low = blocks.header_variant(good, "low")
     assert "parameters_res_low.spice" in low and "rescap/res_low__cap_low.spice" in low and "_nom" not in low
     assert ".param MC_MM_SWITCH=1" in blocks.mismatch_on(good)
+
+
+def test_the_variant_takes_its_own_line_bus_and_held_rail():
+    rec = record()
+    assert model.Model(rec).line_v == pytest.approx(70.5) and model.Model(rec).r_bus == model.R_BUS
+    rec["macro"] = "nildar_3v3"
+    m = model.Model(rec)
+    assert m.line_v == pytest.approx(72.5) and m.r_bus == 0.0 and m.v_held == 4.5 and m.ramp_v == 3.63
+    rec["macro"] = "nildar_9v9"
+    with pytest.raises(model.ModelError, match="macro"):
+        model.Model(rec)
+
+
+def test_block_profiles_name_each_macros_cells():
+    assert blocks.profile("nildar").leaves == ("rc_detector", "driver", "clamp")
+    p = blocks.profile("nildar_3v3")
+    assert p.leaves == ("rc_detector_3v3", "driver_3v3", "clamp_3v3") and p.net["ramp"][0] == 3.63
+    assert p.net["held"][0] == model.MACROS["nildar_3v3"]["v_held"]   # the held rail's table is where the model asks
+    assert blocks.profile("nildar").net["held"][0] == model.MACROS["nildar"]["v_held"]
+    with pytest.raises(blocks.BlockError):
+        blocks.profile("nildar_9v9")

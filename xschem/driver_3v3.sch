@@ -6,7 +6,7 @@ S {}
 E {}
 T {mf: follower with no pfet and no feedback, so nothing latches
 400 um charges the clamp's gate and ch within the tlp edge (notes/driver-3v3.md)} -420 -120 0 0 0.2 0.2 {}
-T {rpd: 43 um, about 45 kohm untrimmed, tau_g about 1 us on the clamp's gate and ch
+T {rpd: 43 um, about 44 kohm untrimmed, tau_g about 1 us on the clamp's gate and ch
 holds the hbm tail at res low and lets go within 3 us at res high (notes/driver-3v3.md)} 190 90 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}

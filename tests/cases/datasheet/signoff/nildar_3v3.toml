@@ -1,0 +1,51 @@
+# the form of signoff/nildar_3v3.toml, cut down for the datasheet's tests
+kind = "models"
+kit = "sky130"
+name = "nildar_3v3"
+
+[models]
+no_liberty = "test"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 3.0
+temp = -40
+res = "high"
+cap = "high"
+
+[library]
+cells = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+schematic = "build/netlist/{cell}.spice"
+
+[[bench]]
+name = "tlp"
+command = "python3 -m nildar.trimrun tlp --macro nildar_3v3"
+cell = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+
+[[bench]]
+name = "standby"
+command = "python3 -m nildar.trimrun standby --macro nildar_3v3"
+cell = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+
+[[spec]]
+name = "tlp_peak"
+about = "Peak rail during a 100 ns TLP pulse of 1.33 A"
+figure = "tlp.rail_peak_v"
+max = 6.0
+unit = "V"
+at = { itlp = 1.33 }
+
+[[spec]]
+name = "standby"
+about = "Standby supply current at 3.3 V, 27 C, typical"
+figure = "standby.idd_ua"
+max = 1.0
+unit = "uA"
+corners = ["tt"]

@@ -4,7 +4,9 @@ Nildar is a trimmed, latch-up-free ESD power clamp for the 1.8 V rail of a power
 domain, in SKY130, delivered as IP. It sits between the domain's VDD and VSS and carries the
 current of an ESD event on that rail while the rail stays at or below 4.0 V, and it stays off
 through a legal 2 us power-up. The macro ships as the top cell `nildar` with its GDS (made by
-`make layout`), its LEF abstract and its netlists. The integrator's reference is the datasheet,
+`make layout`), its LEF abstract and its netlists. A second macro of the same topology,
+`nildar_3v3`, guards the domain's 3.3 V I/O rail at or below 6.0 V on the kit's g5v0d10v5 devices;
+it is built as schematics and not drawn yet. The integrator's reference is the datasheet,
 doc/datasheet.md.
 
 ## Block diagram
@@ -33,6 +35,10 @@ doc/datasheet.md.
 | `rc_detector` | xschem schematic, drawn | C_rc (two 30 x 30 um MIM units), the 17-unit R_rc chain with a dummy at each end, S2 to S0 | 100.2 x 34.3 |
 | `driver` | xschem schematic, drawn | M_f, M_d and R_pd | 79.6 x 22.3 |
 | `clamp` | xschem schematic, drawn | M_c, 300 fingers in one row, with its bars | 161.0 x 34.0 |
+| `nildar_3v3` | top netlist `netlist/nildar_3v3.spice`, not drawn | the variant's three cells | - |
+| `rc_detector_3v3` | xschem schematic | C_rc (two pfet_g5v0d10v5 gates of 195.2/6 um in accumulation), the 17-unit chain of 3.14 kohm units, S2 to S0 of 56/0.5 um | - |
+| `driver_3v3` | xschem schematic | M_f 400/0.5 um, M_d 2 x 10/0.5 um (enhancement), R_pd 44 kohm, C_h 6.7 pF on GATE | - |
+| `clamp_3v3` | xschem schematic | M_c, 240 fingers of nfet_g5v0d10v5 50/0.5 um (12000 um) | - |
 
 ## Results
 

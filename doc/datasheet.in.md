@@ -209,6 +209,54 @@ trim picks, are plotted against corner.
 The idle supply current against temperature is shown from the model and its block runs at each
 corner, with the transistor rows standby and leak_hot.
 
+## nildar_3v3, the 3.3 V variant
+
+nildar_3v3 is the same clamp for the domain's 3.3 V I/O rail (3.0 to 3.6 V, -40 to 105 C), with
+every device that sees the rail a g5v0d10v5 part. It carries the same events (2 kV HBM, 1.33 A
+TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows are the project's own and
+are judged on the three leaves' schematics, because the variant is not drawn yet. It has no GDS
+and no LEF, and it is delivered as the netlist netlist/nildar_3v3.spice over the leaves
+xschem/rc_detector_3v3.sch, driver_3v3.sch and clamp_3v3.sch.
+
+| device | as built | why |
+|---|---|---|
+| C_rc | two pfet_g5v0d10v5 gates of 195.2/6 um, gate on VDD, source, drain and n-well on TRIG (3.36 pF each at 3 V) | no kit document on this machine rates cap_mim_m3_1 for a 3.3 V rail; VDD at or above TRIG accumulates the well, so it holds 46 % of its value at 0 V and 94 % from 0.5 V |
+| R_rc | 17 units of res_high_po 0.69 x 5.55 um (3.14 kohm), 10 fixed and 4, 2, 1 across S2 to S0 | the 1.8 V trim, at twice the detector's charge for the tester's fit (notes/trim-fit-3v3.md) |
+| S2 to S0 | nfet_g5v0d10v5 56/0.5 um | Ron under 2 % of Ru at every corner |
+| M_f | nfet_g5v0d10v5 400/0.5 um | charges the clamp's gate and C_h within the TLP edge |
+| R_pd | res_high_po 0.35 x 43 um (44 kohm), not trimmed | tau_g of about 1 us between the HBM tail and the powered recovery |
+| M_d | nfet_g5v0d10v5 2 x 10/0.5 um, diode from GATE to TRIG | an enhancement device, 0.70 V threshold at ff, 105 C, so it stays off while the clamp fires |
+| C_h | two pfet_g5v0d10v5 gates of 195.2/6 um on GATE, well on VSS (about 6.7 pF) | shunts the clamp's gate-drain charge in the wake ramp (notes/ramp-gate-coupling-3v3.md) |
+| M_c | 240 x nfet_g5v0d10v5 50/0.5 um (12000 um) | the rail equation with the thick oxide's current (notes/clamp-3v3-sizing.md) |
+
+Device figures are from the notes' schematic hand runs. The pins are those of nildar, in the same
+order (VDD, VSS, TRIM2, TRIM1, TRIM0), with the same strap duty, and VDD is the 3.3 V rail. The
+TRIM pins drive g5v0d10v5 gates, which the kit names for 5.0 V, so a strap to the rail at 3.6 V
+stays below that.
+
+| parameter | range | notes |
+|---|---|---|
+| supply VDD | 3.0 to 3.6 V | the powered rows run at 3.63 V |
+| temperature | -40 to 105 C | |
+| domain decoupling on the rail | 20 pF to 10 nF | TLP, HBM, ramp, loop and standby rows run at both ends; the powered spike at 100 pF only |
+| decoupling during the tester's step | at most 300 pF | `make trim-decoupling-3v3`, notes/trim-3v3.md |
+
+**Production trim.** The tester steps the supply from 3.0 to 3.3 V at code 4 and 27 C, and the same
+procedure picks the code nearest 297.4 ns (the variant's temperature centre is 297.7 ns,
+notes/detector-3v3.md). The follower's gate loads TRIG, so tau(4) on the macro reads about 5 %
+above the detector alone, and the code picked at tt is 5.
+
+<!-- variant characteristics -->
+
+What is not covered for the variant, beyond the list below: no cell is drawn, so there is no
+extracted figure, and the n-well's load on TRIG (440 fF) and TRIG's wire load are estimates in the
+schematic. The powered spike is judged at 130 V and 100 pF. A larger spike holds the clamp on
+longer, and at ff, 105 C, res high, 3.6 V a 200 V spike takes 3.10 us (signoff/pending,
+spike_level_3v3 and spike_decoupling_3v3). Reverse stress is not run for the variant. The kit's
+cap corner moves only the fixture's decoupling for the variant (its capacitors are MOS gates), so
+its corners cross res against the process and need no hand-run crossings. The model runs for the
+variant (model_trim), without an agreement row.
+
 ## What is not covered
 
 - Every cell is extracted with capacitance only, and the metal's resistance is a hand figure
@@ -237,4 +285,4 @@ corner, with the transistor rows standby and leak_hot.
   20000 drawn dies, but only for the chain's segments, the fit and res x cap.
 - CDM, latch-up and system-level (IEC 61000-4-2) events were not run. The metal's heating under a
   pulse is an adiabatic estimate by hand at 2.0 A and 100 ns, with no kit rating to hold it to.
-- The 3.3 V I/O variant on g5v0d10v5 devices is not part of this macro.
+- The 3.3 V variant nildar_3v3 is a separate macro with its own section above.

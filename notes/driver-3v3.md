@@ -9,7 +9,7 @@ As built:
 | device | kit device | size | why |
 |---|---|---|---|
 | M_f | nfet_g5v0d10v5 | 20 x 20 / 0.5 um (400 um) | charges the clamp's gate and C_h within the TLP edge |
-| R_pd | res_high_po_0p35 | L = 43 um, about 45 kohm (tt, 27 C) | tau_g about 1 us on the clamp's gate and C_h, centred in its window |
+| R_pd | res_high_po_0p35 | L = 43 um, about 44 kohm (tt, 27 C) | tau_g about 1 us on the clamp's gate and C_h, centred in its window |
 | M_d | nfet_g5v0d10v5 | 2 x 10 / 0.5 um | enhancement diode, 0.70 V threshold at ff, 105 C; middle strip on TRIG |
 | C_h | pfet_g5v0d10v5 | 2 x 195.2 / 6 um, gate on GATE, source, drain and well on VSS | about 6.7 pF that shunts the clamp's gate-drain charge |
 

@@ -11,3 +11,7 @@ Text after the table.
 <!-- strap table -->
 
 <!-- model table -->
+
+## The 3.3 V variant
+
+<!-- variant characteristics -->
