@@ -98,7 +98,7 @@ def header_at(header, temp_c):
 def simulate(folder, deck_path, code, params, header, netlist, note, macro="nildar", need_macro=True):
     """Write and run one deck; return its printed figures. Any ngspice error fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {deck_path.stem}: {note}, code {code}, {macro}", f'.include "{header}"', f'.include "{netlist}"',
+    lines = [f"* {deck_path.stem}: {note}, {macro}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{MACROS[macro].top}"', *body(deck_path, code, params, macro, need_macro)]
     if deck_path.stem in ("ramp", "spike"):
         lines = with_probes(lines, MACROS[macro].probes, deck_path.name)

@@ -72,6 +72,10 @@ def test_a_failing_simulation_raises(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(RunError, match="ngspice failed"):
         trimrun.simulate(tmp_path / "run", CASES / "trimrun_deck.sp", 4, {}, header, netlist, "test")
+    # the plots read the code back from the title that ngspice prints as its circuit line
+    from nildar import plots
+    title = (tmp_path / "run" / "run.sp").read_text().splitlines()[0]
+    assert plots.RUN_CODE.findall("Circuit: " + title) == ["4"]
 
 
 def test_main_without_signoff_variables_fails(monkeypatch, capsys):
