@@ -401,8 +401,8 @@ def render(lines, corners, read, title="## Electrical characteristics"):
            "of its `at` values, where the cell says so); - where the row does not run at tt. "
            "Source: model, the Python model; transistors, the macro's three cells each extracted "
            "(capacitance only) in every bench; extracted cells, a drawn cell alone; extracted macro, "
-           "the top cell drawn and extracted whole; schematic, the three leaves' schematics with no wire "
-           "load.", "",
+           "the top cell drawn and extracted whole; schematic, the three leaves' schematics, not "
+           "extracted (wire and well loads only where a leaf estimates them).", "",
            "| Row | Condition | Min | Typ | Max | Limit | Unit | Status | Source |",
            "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:

@@ -43,13 +43,14 @@ doc/datasheet.md.
 ## Results
 
 Every row of the specification and of the project's own configurations, at each corner, from
-`.ci/run` on a clean clone of commit 4ae69d2 with an empty HOME. The whole CI took 13 min 19 s on
+`.ci/run` on a clean clone of commit b602140 with an empty HOME. The whole CI took 16 min 20 s on
 8 cores. `signoff run` ended SIGNOFF PASS on signoff/nildar.toml (21 of 21 rows, 3 of 3 faults),
-signoff/nildar_core.toml and signoff/nildar_macro.toml, and `make test` gave 132 passed and 1
-xfailed (the listed miss). Every transistor figure below simulates all three cells extracted
-(Magic, capacitance only, each of the 300 clamp fingers and the 17 chain units its own device).
-Rows whose name starts with model are the Python model's. A range is the least and greatest of a
-row's variants or mismatch samples.
+signoff/nildar_3v3.toml (15 of 15 rows, 1 of 1 fault), signoff/nildar_core.toml and
+signoff/nildar_macro.toml, and `make test` gave 143 passed and 1 xfailed (the listed miss). Every
+transistor figure of the 1.8 V macro below simulates all three cells extracted (Magic, capacitance
+only, each of the 300 clamp fingers and the 17 chain units its own device). Rows whose name starts
+with model are the Python model's. A range is the least and greatest of a row's variants or
+mismatch samples.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
 |---|---|---|---|---|---|---|---|---|
@@ -105,6 +106,93 @@ plots come from the same run (`make datasheet` in that clone).
 The extraction holds about 164 fF from TRIG to VDD over the MIM units' top plates, which the kit's
 MIM model already counts, so every extracted tau reads about 4.6 % high and the code picked at tt
 is 5, not 4. The trim absorbs it (pending row detector_mim_coupling, notes/detector-layout.md).
+
+### nildar_3v3 beside nildar
+
+The variant's rows are the project's own (signoff/nildar_3v3.toml, the 6.0 V rail limit and the
+1.8 V macro's others) and run on the three leaves' schematics, with the n-well's load on TRIG and
+TRIG's wire load estimated in rc_detector_3v3, because the variant is not drawn. Each figure is the
+worst over the five corners of each configuration, from the same CI run of b602140; the margin is
+the distance to the limit and its share of the limit.
+
+| row | unit | nildar limit | nildar worst (corner) | margin | nildar_3v3 limit | nildar_3v3 worst (corner) | margin |
+|---|---|---|---|---|---|---|---|
+| tlp_peak | V | <= 4 | 2.689 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.403 (ss_cold_rlow) | 1.60 (27 %) |
+| hbm_rail | V | <= 4 | 2.846 (ss_cold_rlow) | 1.15 (29 %) | <= 6 | 4.966 (ss_cold_rlow) | 1.03 (17 %) |
+| hbm_rail_4us | V | <= 4 | 3.282 (ss_cold_rlow) | 0.718 (18 %) | <= 6 | 5.507 (ss_cold_rlow) | 0.493 (8 %) |
+| ramp_false_trigger | mA | <= 2 | 0.03149 (ff_hot_rhigh) | 1.97 (98 %) | <= 2 | 0.1836 (ff_hot_rhigh) | 1.82 (91 %) |
+| spike_recovery | us | <= 3 | 2.079 (ff_hot_rhigh) | 0.921 (31 %) | <= 3 | 2.850 (ff_hot_rhigh) | 0.150 (5 %) |
+| standby | uA | <= 1 | 0.002444 (tt) | 0.998 (100 %) | <= 1 | 0.008711 (tt) | 0.991 (99 %) |
+| loop_stability | deg | >= 45 | 96.93 (ff_hot_rhigh) | 51.9 (115 %) | >= 45 | 107.8 (ss_cold) | 62.8 (140 %) |
+| tau_trim | % | <= 15 | 6.006 (ff_hot) | 8.99 (60 %) | <= 15 | 4.501 (ss_cold) | 10.5 (70 %) |
+| trim_fit | % | <= 2 | 1.612 (ff_hot) | 0.388 (19 %) | <= 2 | 1.472 (ff_hot) | 0.528 (26 %) |
+| tau_pretrim | % | printed | 42.67 (ff_hot_rhigh) | - | printed | 25.83 (ff_hot_rhigh) | - |
+| rc_tau_code4 | ns | printed | 227.1 to 419.6 | - | printed | 244.5 to 356.5 | - |
+| hbm_rail_decoupling | V | <= 4 | 2.866 (ss_cold_rlow) | 1.13 (28 %) | <= 6 | 5.422 (ss_cold_rlow) | 0.578 (10 %) |
+| tlp_peak_decoupling | V | <= 4 | 2.694 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.411 (ss_cold_rlow) | 1.59 (26 %) |
+| loop_stability_decoupling | deg | >= 45 | 63.76 (ff_hot_rhigh) | 18.8 (42 %) | >= 45 | 85.28 (ss_cold) | 40.3 (90 %) |
+| ramp_false_trigger_decoupling | mA | <= 2 | 0.03149 (ff_hot_rhigh) | 1.97 (98 %) | <= 2 | 0.1836 (ff_hot_rhigh) | 1.82 (91 %) |
+| spike_recovery_decoupling | us | <= 3 | 2.058 (ff_hot_rhigh) | 0.942 (31 %) | - | pending (spike_decoupling_3v3) | - |
+| spike_recovery_10nf | us | <= 3 | 2.170 (ff_hot_rhigh) | 0.830 (28 %) | - | pending (spike_decoupling_3v3) | - |
+| standby_decoupling | uA | <= 1 | 0.002444 (tt) | 0.998 (100 %) | <= 1 | 0.008711 (tt) | 0.991 (99 %) |
+| model_trim | % | <= 15 | 11.18 (ss_cold) | 3.82 (25 %) | <= 15 | 10.18 (ss_cold) | 4.82 (32 %) |
+| model_trim_3sigma | % | <= 15 | 10.18 (ff_hot_rhigh) | 4.82 (32 %) | <= 15 | 9.495 (ss_cold_rlow) | 5.51 (37 %) |
+| tlp_2a | V | <= 4 | 2.944 (ss_cold_rlow) | 1.06 (26 %) | <= 6 | 4.878 (ss_cold_rlow) | 1.12 (19 %) |
+| leak_hot | uA | <= 5 | 0.2264 (ff_hot) | 4.77 (95 %) | <= 5 | 1.538 (ff_hot) | 3.46 (69 %) |
+| model_agreement | % | <= 10 | 4.900 (ss_cold_rlow) | 5.10 (51 %) | - | not built for the variant | - |
+| reverse_rail | V | <= 1.5 | 1.135 (ss_cold_rlow) | 0.365 (24 %) | - | not run for the variant | - |
+| md_peak_spike (M_d's peak current, 3.63 V spike) | uA | - | not a row | - | printed | 521.4 (ff_hot), 559.8 (ff_hot_rhigh) | - |
+| md_peak_ramp (M_d's peak current, 3.63 V ramp) | uA | - | not a row | - | printed | 0.000498 (ff_hot), 0.00134 (ff_hot_rhigh) | - |
+
+The variant's thinnest margins are the powered recovery (0.15 us at ff_hot_rhigh) and the HBM rail
+over 4 us (0.49 V at ss_cold_rlow). Both hang on R_pd, which sets tau_g between them. In the
+length sweep of notes/driver-3v3.md (the other leaves as built, after trim) the HBM row reaches
+6.0 V at about 40.3 um and the recovery 3 us at about 45.5 um, so the drawn 43 um sits 6 % from
+either end of its window. The corners already hold R_pd's sheet and temperature spread, so the
+window is what remains for its mismatch and the layout's contacts. M_d's peak current in the spike,
+521 to 560 uA, flows from GATE to TRIG 2 ns after the spike's falling edge, when the clamp is
+already under 7 mA: it is M_d taking GATE down after TRIG. While the spike lasts it carries at most
+0.39 nA, and in the ramp at most 0.0013 uA (notes/driver-3v3.md, design review H3).
+
+nildar_3v3 at each corner (schematic, from the same run):
+
+| row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
+|---|---|---|---|---|---|---|---|---|
+| tlp_peak (TLP 1.33 A) | <= 6.0 | V | 4.060 | 4.194 | 3.967 | 3.797 | 4.403 | met |
+| hbm_rail (2 kV HBM, 1 us, after trim) | <= 6.0 | V | 4.557 | 4.578 | 4.576 | 4.572 | 4.966 | met |
+| hbm_rail_4us (the discharge drained) | <= 6.0 | V | 4.557 | 4.578 | 4.576 | 4.572 | 5.507 | met |
+| ramp_false_trigger (0 to 3.63 V in 2 us, after trim) | <= 2.0 | mA | 0.02177 | 0.02119 | 0.09057 | 0.1836 | 0.02068 | met |
+| spike_recovery (3.63 V, 130 V spike, 100 pF) | <= 3.0 | us | 1.192 | 1.073 | 2.161 | 2.850 | 0.990 | met |
+| standby (3.3 V, 27 C) | <= 1.0 | uA | 0.008711 | - | - | - | - | met |
+| md_peak_spike (printed) | - | uA | - | - | 521.4 | 559.8 | - | printed |
+| md_peak_ramp (printed) | - | uA | - | - | 0.000498 | 0.00134 | - | printed |
+| loop_stability (1.33 A, 100 pF) | >= 45 | deg | 109.7 | 107.8 | 112.1 | 111.6 | 108.0 | met |
+| tau_trim (8 mismatch samples) | <= 15 | % | 3.09-4.23 | 3.26-4.50 | 1.61-2.63 | - | - | met |
+| trim_fit (fit against tau(4) on TRIG, 8 samples) | <= 2.0 | % | 0.13-1.28 | 0.10-1.07 | 0.17-1.47 | - | - | met |
+| tau_pretrim (stretch, code 4) | printed | % | 4.33 | 13.61 | 5.32 | 25.83 | 14.49 | printed |
+| rc_tau_code4 (printed, detector alone) | printed | ns | 297.2 | 324.7 | 268.4 | 356.5 | 244.5 | printed |
+| hbm_rail_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.29-4.40 | 3.42-4.57 | 3.20-4.23 | 3.15-4.27 | 3.95-5.42 | met |
+| tlp_peak_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.87-4.07 | 4.01-4.20 | 3.77-3.97 | 3.68-3.81 | 4.16-4.41 | met |
+| loop_stability_decoupling (20 pF, 1 nF, 10 nF) | >= 45 | deg | 89.6-109.8 | 85.3-107.8 | 94.7-112.3 | 94.0-111.7 | 85.4-108.0 | met |
+| ramp_false_trigger_decoupling (20 pF, 10 nF) | <= 2.0 | mA | 0.0218 | 0.0212 | 0.0900-0.0906 | 0.1814-0.1836 | 0.0207 | met |
+| standby_decoupling (20 pF, 10 nF) | <= 1.0 | uA | 0.008711 | - | - | - | - | met |
+| model_trim (model) | <= 15 | % | 10.17 | 10.18 | 10.17 | 10.17 | 10.18 | met |
+| model_trim_3sigma (model, printed) | <= 15 | % | 9.41 | 9.49 | 9.41 | 9.42 | 9.49 | printed |
+| tlp_2a (stretch, 2.0 A) | <= 6.0 | V | 4.611 | 4.674 | 4.606 | 4.420 | 4.878 | met |
+| leak_hot (stretch, 3.63 V, 105 C) | <= 5.0 | uA | - | - | 1.538 | - | - | met |
+
+| corner | process | supply | temperature | res and cap | code picked at nominal |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | nominal | 5 |
+| ss_cold | ss | 3.0 V | -40 C | high | 6 |
+| ff_hot | ff | 3.6 V | 105 C | low | 3 |
+| ff_hot_rhigh (the project's) | ff | 3.6 V | 105 C | high | 6 |
+| ss_cold_rlow (the project's) | ss | 3.0 V | -40 C | low | 2 |
+
+The variant's capacitors are MOS gates, so the kit's cap corner moves only the fixture's
+decoupling. Its powered rows run at 3.63 V at every corner. The model's rail at 1.33 A reads 6 to
+11 % below the schematic's (3.72 against 4.06 V at tt), and its tau(4) at 27 C is within 1.3 % of
+the tester's (313.8 against 315.3 ns at tt); the variant has no model agreement row yet.
 
 ## Design
 
@@ -203,7 +291,7 @@ parameters from block runs that the model bench makes at each corner with every 
 the kit's res/cap sections, the follower's curve and R_pd, GATE's capacitance, the clamp's
 I(V_GATE, V_D), the macro's leakage and the kit's mismatch spreads. The same command runs the
 extracted tlp at 1.33 A. The table gives each model figure beside its transistor figure from CI's
-run of 4ae69d2.
+run of b602140.
 
 | corner | code | rail at 1.33 A: model / extracted (V) | tau(4) at 27 C: model / tester on TRIG (ns) | ramp 0 to 1.98 V: model / transistors (mA) | idle current: model / transistors (uA) |
 |---|---|---|---|---|---|
@@ -240,7 +328,7 @@ measured). That die is 11.14 % off at tt, against the transistors' tau_trim of 6
 | nildar_macro | the TRIG route between detector and driver left open | tests/faults/trig_route_open.patch | lvs |
 | nildar_3v3 | R_pd ten times too large in driver_3v3's schematic | tests/faults/rpd_3v3_tenfold.patch | spike_recovery |
 
-Each was caught in CI's run of 4ae69d2.
+Each was caught in CI's run of b602140.
 
 ## Open items and runs outside CI
 
@@ -289,13 +377,42 @@ schematic.
 
 ## CI time
 
-| configuration | what it runs | time in CI's run of 4ae69d2 |
+| configuration | what it runs | time in CI's run of b602140 |
 |---|---|---|
-| build and `make test` | netlists, layout, 133 tests | under 1 min |
-| signoff/nildar.toml | every bench at five corners, mismatch, 3 faults | spec 468 s, faults 245 s |
-| signoff/nildar_core.toml | DRC, LVS, extraction of three cells, two rows, 1 fault | about 1 min |
-| signoff/nildar_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | about 1 min |
-| the whole of `.ci/run` | | 13 min 19 s on 8 cores |
+| install, build and `make test` | apt and pip, netlists, layout, 144 tests | not timed alone (the rest of the whole run) |
+| signoff/nildar.toml | every bench at five corners with the cells extracted, mismatch, 3 faults | spec 569 s, faults 267 s |
+| signoff/nildar_3v3.toml | every bench at five corners on the schematics, mismatch, 1 fault | spec 48 s, faults 5 s |
+| signoff/nildar_core.toml | DRC, LVS, extraction of three cells, two rows, 1 fault | checks of 10 to 18 s each |
+| signoff/nildar_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | checks of 2 to 19 s each |
+| the whole of `.ci/run` | both macros | 16 min 20 s on 8 cores |
+
+The same spec check took 449 s in the run of e87f993 and 468 s in the run of 4ae69d2, on the same
+1.8 V cells, so its time moves by about a quarter from run to run on this machine.
+
+Each bench's time, measured once at tt with one core and every row variant that the bench serves
+at tt, mismatch samples left out (`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`). The
+1.8 V macro's were taken on its extracted cells, which have not changed since commit da9640f, and
+the variant's on the schematics of commit b602140.
+
+| bench | nildar: runs at tt | nildar: time (s) | nildar_3v3: runs at tt | nildar_3v3: time (s) |
+|---|---|---|---|---|
+| tlp | 4 | 75.4 | 4 | 11.4 |
+| hbm | 4 | 99.8 | 4 | 9.6 |
+| ramp | 3 | 45.4 | 3 | 6.7 |
+| spike | 3 | 153.3 | 1 | 3.8 |
+| trim | 1 | 29.1 | 1 | 4.0 |
+| standby | 3 | 17.3 | 4 | 3.4 |
+| tester | 1 | 14.1 | - | - |
+| loop | 4 | 221.3 | 4 | 6.2 |
+| rc_tau | 1 | 1.6 | 1 | 1.5 |
+| model | 1 | 75.0 | 1 | 15.8 |
+| reverse | 1 | 17.4 | - | - |
+| sum at tt | | 749.7 | | 62.4 |
+
+Five corners of these sums on 8 cores come to about 470 s for nildar and 39 s for nildar_3v3,
+and the mismatch samples (8 trimmed dies at each of three corners) add the rest of the spec checks'
+times above, an estimate by hand. The variant's benches run on its schematics, where the 1.8 V macro's run on 300 extracted
+fingers and 17 extracted chain units. The drawn variant's benches are not timed yet.
 
 ## Tools the project needs
 

@@ -145,6 +145,24 @@ M_d's width was chosen on the stand-in leaves with the first sizing (M_f 200 um,
 by the recovery at ff_hot_rhigh after spikes of 130 and 300 V: no M_d 2.70 and 3.50 us, 2 um 2.65
 and 3.28 us, 10 um 2.60 and 3.22 us, 20 um 2.57 and 3.20 us, 40 um 2.54 and 3.16 us. The gain flattens above 20 um, and M_d's HBM cost was under 12 mV at every width.
 
+## M_d in the powered spike
+M_d's drain and gate are on GATE and its source on TRIG, so a positive drain current flows from
+GATE to TRIG; a native device's hazard (H3) is the reverse, TRIG into R_pd while the clamp fires.
+The spike deck that `signoff run` wrote for ff_hot and ff_hot_rhigh (3.63 V, 130 V, picked codes 3
+and 6, CI's run of b602140), run again by hand with M_d's signed current and the two nodes measured:
+
+| corner | M_d's current, least (A) | greatest (uA) | at | GATE there (V) | TRIG there (V) | clamp current there (mA) |
+|---|---|---|---|---|---|---|
+| ff_hot | 9.3e-13 | 499.3 | 2.0080 us | 0.841 | -0.181 | 6.6 |
+| ff_hot_rhigh | 5.2e-13 | 537.8 | 2.0082 us | 0.859 | -0.181 | 6.8 |
+
+The current never reverses. Its peak comes 2 ns after the spike's falling edge (2.005 to
+2.006 us), which pulls TRIG 0.18 V below VSS through C_rc, while GATE is still at 0.85 V and the
+clamp is already down from its peak (0.38 A at ff_hot, 0.42 A at ff_hot_rhigh) to under 7 mA.
+That is the discharge M_d is there for. While the spike lasts (2.000 to 2.0055 us) GATE stands at
+most 2.5 mV above TRIG and M_d carries at most 0.39 nA. The peaks that the rows print (521.4 and 559.8 uA) are the worse of the picked code and
+code 4.
+
 ## Figures of the first cut
 Hand runs as above, the first cut's driver, schematic leaves, the picked code.
 
