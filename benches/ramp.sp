@@ -15,7 +15,7 @@ Rsup sup vdd_pin 1
 .tran 2n 4u
 
 * measures
-* the macro current includes the detector's C dV/dt (about 4 uA), so it bounds the clamp's from above
+* the macro current includes the detector's C dV/dt (about 4 uA, 12 uA in nildar_3v3), so it bounds the clamp's from above
 .meas tran imax max i(vmacro) from=1u to=4u
 .meas tran iclamp_peak_ma param='imax*1000'
 .control

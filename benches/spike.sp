@@ -28,7 +28,7 @@ tran 1n 9u
 meas tran ipk max i(vmacro) from=2u to=2.1u
 let ipeak_a = ipk
 print ipeak_a
-* nildar.measure gives no recovery time unless the macro current passed 0.5 A
+* nildar.measure gives no recovery time unless the macro current passed the macro's arm (nildar.trimrun: 0.5 A, 0.2 A in nildar_3v3)
 wrdata spike_trace.txt i(vmacro)
 .endc
 .end

@@ -277,7 +277,8 @@ def characterise(spec, config, entries, entry, specdir):
     for where, value, unit, netlist in entries:
         if spec.get("unit") and unit != spec["unit"]:
             raise DatasheetError(f"values.csv: {name} at {where}: unit {unit!r}, the row's is {spec['unit']!r}")
-        allowed = {TRANSISTORS: ("layout", "configured"), SCHEMATIC: ("schematic", "configured")}.get(label, ("layout",))
+        # the variant's rows are labelled schematic, so a configured netlist (its extraction, once drawn) fails
+        allowed = {TRANSISTORS: ("layout", "configured"), SCHEMATIC: ("schematic",)}.get(label, ("layout",))
         if label != "model" and netlist not in allowed:
             raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the "
                                  f"{'schematic' if label == SCHEMATIC else 'extracted layout'}")

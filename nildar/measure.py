@@ -112,6 +112,14 @@ def phase_margin(f, tre, tim):
     return float(min(margins)), crossings
 
 
+def margin_figures(trace):
+    """The loop bench's figures from its wrdata trace of f, Re T, Im T: phase_margin_deg, n_cross and
+    f_cross_hi_mhz (the highest crossing)."""
+    f, (tre, tim) = read_wrdata(trace, 2)
+    margin, crossings = phase_margin(f, tre, tim)
+    return {"phase_margin_deg": margin, "n_cross": len(crossings), "f_cross_hi_mhz": crossings[-1] / 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nildar.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="what", required=True)
@@ -132,11 +140,8 @@ def main(argv=None):
             print(f"recovery_us = {t_rec * 1e6:.6g}")
             print(f"ipre_ua = {i_pre * 1e6:.6g}")
         else:
-            f, (tre, tim) = read_wrdata(args.trace, 2)
-            margin, crossings = phase_margin(f, tre, tim)
-            print(f"phase_margin_deg = {margin:.6g}")
-            print(f"n_cross = {len(crossings)}")
-            print(f"f_cross_hi_mhz = {crossings[-1] / 1e6:.6g}")
+            for name, value in margin_figures(args.trace).items():
+                print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"Error: {args.what}: {error}", file=sys.stderr)
         return 2

@@ -11,17 +11,20 @@ from nildar import blocks, trim, trimrun
 
 K_B = 8.617333e-5                 # eV/K
 T_TLP_S = 100e-9 - 12.5e-9 / 2    # the tlp deck: 100 ns between 50 % points, 12.5 ns linear rise
-TLP_LINE_V = 50 * 1.33 + 4.0      # the tlp deck's line at itlp = 1.33 A
+TLP_LINE_V = 50 * 1.33 + trimrun.MACROS["nildar"].params["vhold"]   # the tlp deck's line at itlp = 1.33 A
 R_LINE = 50.0 + 2 * (0.05 + 0.0285)   # 50 ohm, and the fixture's bond wires and pad squares
 R_BUS = 5.7e-3 + 13.6e-3          # drawn VDD and VSS, mean over the fingers, pins strapped (notes/bus-resistance.md)
 I_OFF = 1e-3                      # the clamp is off below 1 mA
-V_HELD = 2.5                      # a rail held at 2.5 V for the on-time (the HBM's rail, roughly)
-RAMP_V, RAMP_S = 1.98, 2e-6       # the specification's ramp: 0 to 1.98 V in 2 us
+V_HELD = blocks.PROFILES["nildar"].net["held"][0]   # a rail held at 2.5 V for the on-time (the HBM's rail, roughly)
+RAMP_V = blocks.PROFILES["nildar"].net["ramp"][0]   # the specification's ramp: 0 to 1.98 V
+RAMP_S = 2e-6                                       # in 2 us
 FIT_PCT = 2.0                     # the trim fit's budget (nildar.trim.SIGMA_MAX_PCT, trim_fit row)
-# each macro's tlp line at 1.33 A, drawn bus, held rail and ramp; the variant is not drawn, so no bus,
-# and its rail is held near its hbm level (nildar.blocks runs its driver there)
-MACROS = {"nildar": dict(line_v=TLP_LINE_V, r_bus=R_BUS, v_held=V_HELD, ramp_v=RAMP_V),
-          "nildar_3v3": dict(line_v=50 * 1.33 + 6.0, r_bus=0.0, v_held=4.5, ramp_v=3.63)}
+# each macro's tlp line at 1.33 A (the tlp deck's hold voltage in nildar.trimrun), drawn bus, and the held
+# rail and ramp top at which nildar.blocks runs its driver; the variant is not drawn, so it has no bus
+MACROS = {name: dict(line_v=50 * 1.33 + trimrun.MACROS[name].params["vhold"],
+                     r_bus=R_BUS if name == "nildar" else 0.0,
+                     v_held=blocks.PROFILES[name].net["held"][0], ramp_v=blocks.PROFILES[name].net["ramp"][0])
+          for name in blocks.PROFILES}
 MC_DIES, MC_SEED = 20000, 1
 TRIM_TEMPS = (-40.0, 27.0, 105.0)
 SEGMENTS = np.array([10, 4, 2, 1])   # units of Ru: fixed, then the segments TRIM2, TRIM1, TRIM0 short

@@ -249,9 +249,7 @@ def plain(bench, folder, header, netlist, params, macro):
     out = simulate(folder / bench, BENCHES / f"{bench}.sp", 4, params, header, netlist, "plain deck", macro,
                    need_macro=False)
     if bench == "loop":
-        f, (tre, tim) = measure.read_wrdata(folder / bench / "loop_ac.txt", 2)
-        margin, crossings = measure.phase_margin(f, tre, tim)
-        out |= {"phase_margin_deg": margin, "n_cross": len(crossings), "f_cross_hi_mhz": crossings[-1] / 1e6}
+        out |= measure.margin_figures(folder / bench / "loop_ac.txt")
     return out
 
 

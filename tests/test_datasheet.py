@@ -230,6 +230,20 @@ def test_a_variant_row_off_the_schematic_fails(tmp_path, capsys):
     assert "tlp_peak at ss_cold itlp=1.33: netlist 'layout', not the schematic" in capsys.readouterr().err
 
 
+def test_a_variant_row_on_a_configured_netlist_fails(tmp_path, capsys):
+    """A configured netlist may be the variant's extraction, which its section would call a schematic."""
+    import shutil
+    spec = tmp_path / "variant_spec"
+    shutil.copytree(CASES / "variant_spec", spec)
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", "ss_cold itlp=1.33,4.4,V,configured"))
+    out = tmp_path / "datasheet.md"
+    code = main(["spec", "core_spec", "--variant", str(spec), "--template", "datasheet.in.md", "--out", str(out),
+                 "--run", "a test run"])
+    assert code == 1 and not out.exists()
+    assert "tlp_peak at ss_cold itlp=1.33: netlist 'configured', not the schematic" in capsys.readouterr().err
+
+
 def test_variant_sources():
     from nildar.datasheet import SCHEMATIC, source
     assert source("nildar_3v3", "tlp") == SCHEMATIC and source("nildar_3v3", "model") == "model"

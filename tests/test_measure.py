@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nildar.measure import MeasureError, phase_margin, read_wrdata, recovery
+from nildar.measure import MeasureError, margin_figures, phase_margin, read_wrdata, recovery
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -165,3 +165,19 @@ def test_command_line_prints_the_figure(tmp_path):
     assert done.returncode == 0
     figure = float(done.stdout.split("recovery_us =")[1].split()[0])
     assert figure == pytest.approx(expected_recovery() * 1e6, rel=2e-3)
+
+
+def test_margin_figures_read_a_trace(tmp_path):
+    """The loop bench's three figures from a wrdata file (f, Re T, f, Im T), as trimrun and the CLI print them."""
+    f, tre, tim = loop_trace(100.0, [1e6, 10e6], hp_hz=1e3, f=np.logspace(0, 11, 2201))
+    trace = tmp_path / "loop_ac.txt"
+    trace.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(f, tre, tim)))
+    out = margin_figures(trace)
+    assert out["phase_margin_deg"] == pytest.approx(phase_margin(f, tre, tim)[0], abs=1e-3)
+    assert 18 < out["phase_margin_deg"] < 22 and out["n_cross"] == 2
+    assert out["f_cross_hi_mhz"] == pytest.approx(30.7, rel=0.02)
+    trace.write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(f, tre)))
+    with pytest.raises(MeasureError):
+        margin_figures(trace)   # one column pair: no Im T
+    with pytest.raises(MeasureError):
+        margin_figures(tmp_path / "absent.txt")

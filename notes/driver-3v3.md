@@ -163,6 +163,16 @@ That is the discharge M_d is there for. While the spike lasts (2.000 to 2.0055 u
 most 2.5 mV above TRIG and M_d carries at most 0.39 nA. The peaks that the rows print (521.4 and 559.8 uA) are the worse of the picked code and
 code 4.
 
+## The spike bench's arm
+nildar.measure gives a recovery time only after the macro current has passed the arm, the check
+that the spike fired the clamp. The variant's clamp takes 0.38 to 0.45 A of the 130 V spike at
+100 pF (the five corners' ipeak_a in CI's run of b602140), under the 1.8 V macro's 0.5 A arm, so
+its arm is 0.2 A (nildar.trimrun, spike_arm_a). The decks of tt, ss_cold and ff_hot_rhigh with the clamp's gate
+tied to VSS in a what-if top (the clamp cannot fire) peak at 26.6 mA at ff_hot_rhigh, 28.2 mA at ss_cold and
+28.8 mA at tt, the macro's own displacement current. 0.2 A stands 7 times above what a clamp that
+never fired draws and half the least fired peak. At 20 pF the displacement reaches 0.17 A, which is
+one reason the spike is judged at 100 pF only (spike_decoupling_3v3 in signoff/pending).
+
 ## Figures of the first cut
 Hand runs as above, the first cut's driver, schematic leaves, the picked code.
 
