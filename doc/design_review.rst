@@ -240,7 +240,7 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - Each bench's time per macro is measured once and kept in a budget table. The variant's
        clamp has wide fingers, no more devices than the 1.8 V clamp's 300.
-     - README, CI time (each bench's time per macro, and the whole CI with both macros: 16 min 20 s on 8 cores in CI's run of b602140);
+     - README, CI time (each bench's time per macro, and the whole CI with both macros: 17 min 37 s on 8 cores in CI's run of 901b740);
        clamp_3v3 is 240 fingers of 50 um
      - fixed for the schematic variant; its drawn core is still to be timed
    * - H6

@@ -43,10 +43,10 @@ doc/datasheet.md.
 ## Results
 
 Every row of the specification and of the project's own configurations, at each corner, from
-`.ci/run` on a clean clone of commit b602140 with an empty HOME. The whole CI took 16 min 20 s on
+`.ci/run` on a clean clone of commit 901b740 with an empty HOME. The whole CI took 17 min 37 s on
 8 cores. `signoff run` ended SIGNOFF PASS on signoff/nildar.toml (21 of 21 rows, 3 of 3 faults),
 signoff/nildar_3v3.toml (15 of 15 rows, 1 of 1 fault), signoff/nildar_core.toml and
-signoff/nildar_macro.toml, and `make test` gave 143 passed and 1 xfailed (the listed miss). Every
+signoff/nildar_macro.toml, and `make test` gave 145 passed and 1 xfailed (the listed miss). Every
 transistor figure of the 1.8 V macro below simulates all three cells extracted (Magic, capacitance
 only, each of the 300 clamp fingers and the 17 chain units its own device). Rows whose name starts
 with model are the Python model's. A range is the least and greatest of a row's variants or
@@ -112,7 +112,7 @@ is 5, not 4. The trim absorbs it (pending row detector_mim_coupling, notes/detec
 The variant's rows are the project's own (signoff/nildar_3v3.toml, the 6.0 V rail limit and the
 1.8 V macro's others) and run on the three leaves' schematics, with the n-well's load on TRIG and
 TRIG's wire load estimated in rc_detector_3v3, because the variant is not drawn. Each figure is the
-worst over the five corners of each configuration, from the same CI run of b602140; the margin is
+worst over the five corners of each configuration, from the same CI run of 901b740; the margin is
 the distance to the limit and its share of the limit.
 
 | row | unit | nildar limit | nildar worst (corner) | margin | nildar_3v3 limit | nildar_3v3 worst (corner) | margin |
@@ -291,7 +291,7 @@ parameters from block runs that the model bench makes at each corner with every 
 the kit's res/cap sections, the follower's curve and R_pd, GATE's capacitance, the clamp's
 I(V_GATE, V_D), the macro's leakage and the kit's mismatch spreads. The same command runs the
 extracted tlp at 1.33 A. The table gives each model figure beside its transistor figure from CI's
-run of b602140.
+run of 901b740.
 
 | corner | code | rail at 1.33 A: model / extracted (V) | tau(4) at 27 C: model / tester on TRIG (ns) | ramp 0 to 1.98 V: model / transistors (mA) | idle current: model / transistors (uA) |
 |---|---|---|---|---|---|
@@ -328,7 +328,7 @@ measured). That die is 11.14 % off at tt, against the transistors' tau_trim of 6
 | nildar_macro | the TRIG route between detector and driver left open | tests/faults/trig_route_open.patch | lvs |
 | nildar_3v3 | R_pd ten times too large in driver_3v3's schematic | tests/faults/rpd_3v3_tenfold.patch | spike_recovery |
 
-Each was caught in CI's run of b602140.
+Each was caught in CI's run of 901b740.
 
 ## Open items and runs outside CI
 
@@ -377,17 +377,17 @@ schematic.
 
 ## CI time
 
-| configuration | what it runs | time in CI's run of b602140 |
+| configuration | what it runs | time in CI's run of 901b740 |
 |---|---|---|
-| install, build and `make test` | apt and pip, netlists, layout, 144 tests | not timed alone (the rest of the whole run) |
-| signoff/nildar.toml | every bench at five corners with the cells extracted, mismatch, 3 faults | spec 569 s, faults 267 s |
-| signoff/nildar_3v3.toml | every bench at five corners on the schematics, mismatch, 1 fault | spec 48 s, faults 5 s |
+| install, build and `make test` | apt and pip, netlists, layout, 146 tests | not timed alone (the rest of the whole run) |
+| signoff/nildar.toml | every bench at five corners with the cells extracted, mismatch, 3 faults | spec 562 s, faults 328 s |
+| signoff/nildar_3v3.toml | every bench at five corners on the schematics, mismatch, 1 fault | spec 54 s, faults 8 s |
 | signoff/nildar_core.toml | DRC, LVS, extraction of three cells, two rows, 1 fault | checks of 10 to 18 s each |
 | signoff/nildar_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | checks of 2 to 19 s each |
-| the whole of `.ci/run` | both macros | 16 min 20 s on 8 cores |
+| the whole of `.ci/run` | both macros | 17 min 37 s on 8 cores |
 
-The same spec check took 449 s in the run of e87f993 and 468 s in the run of 4ae69d2, on the same
-1.8 V cells, so its time moves by about a quarter from run to run on this machine.
+The same spec check took 569 s in the run of b602140, 449 s in the run of e87f993 and 468 s in the
+run of 4ae69d2, on the same 1.8 V cells, so its time moves by about a quarter from run to run on this machine.
 
 Each bench's time, measured once at tt with one core and every row variant that the bench serves
 at tt, mismatch samples left out (`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`). The
