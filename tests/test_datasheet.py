@@ -217,31 +217,20 @@ def test_the_variant_gets_its_own_section(tmp_path):
     assert "were not read: no --variant" in out.read_text()
 
 
-def test_a_variant_row_off_the_schematic_fails(tmp_path, capsys):
+@pytest.mark.parametrize("netlist", ["layout", "configured"])
+def test_a_variant_row_off_the_schematic_fails(tmp_path, capsys, netlist):
+    """The variant's section calls its rows schematic: an extracted layout, or a configured netlist that may
+    be its extraction once drawn, fails."""
     import shutil
     spec = tmp_path / "variant_spec"
     shutil.copytree(CASES / "variant_spec", spec)
     values = spec / "values.csv"
-    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", "ss_cold itlp=1.33,4.4,V,layout"))
+    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", f"ss_cold itlp=1.33,4.4,V,{netlist}"))
     out = tmp_path / "datasheet.md"
     code = main(["spec", "core_spec", "--variant", str(spec), "--template", "datasheet.in.md", "--out", str(out),
                  "--run", "a test run"])
     assert code == 1 and not out.exists()
-    assert "tlp_peak at ss_cold itlp=1.33: netlist 'layout', not the schematic" in capsys.readouterr().err
-
-
-def test_a_variant_row_on_a_configured_netlist_fails(tmp_path, capsys):
-    """A configured netlist may be the variant's extraction, which its section would call a schematic."""
-    import shutil
-    spec = tmp_path / "variant_spec"
-    shutil.copytree(CASES / "variant_spec", spec)
-    values = spec / "values.csv"
-    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", "ss_cold itlp=1.33,4.4,V,configured"))
-    out = tmp_path / "datasheet.md"
-    code = main(["spec", "core_spec", "--variant", str(spec), "--template", "datasheet.in.md", "--out", str(out),
-                 "--run", "a test run"])
-    assert code == 1 and not out.exists()
-    assert "tlp_peak at ss_cold itlp=1.33: netlist 'configured', not the schematic" in capsys.readouterr().err
+    assert f"tlp_peak at ss_cold itlp=1.33: netlist '{netlist}', not the schematic" in capsys.readouterr().err
 
 
 def test_variant_sources():
