@@ -17,15 +17,17 @@ proc band {layer cx cy a b w} {
     r $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
 }
 
-# tap ring on met1: p+ in the substrate, or n+ in its own n-well
+# tap ring on met1: p+ in the substrate, or n+ in its own n-well; mvp and mvn are the thick-oxide
+# forms, whose n-well is wider so that its edge keeps the hv well's 2.0 um from a neighbour's
 proc tapring {type cx cy a b} {
-    if {$type eq "p"} {
-        band psd $cx $cy $a $b 1.0
-        band psc $cx $cy $a $b 0.5
+    set pre [expr {[string match mv* $type] ? "mv" : ""}]
+    if {$type in {p mvp}} {
+        band ${pre}psd $cx $cy $a $b 1.0
+        band ${pre}psc $cx $cy $a $b 0.5
     } else {
-        band nwell $cx $cy $a $b 2.0
-        band nsd $cx $cy $a $b 1.0
-        band nsc $cx $cy $a $b 0.5
+        band nwell $cx $cy $a $b [expr {$pre eq "mv" ? 2.5 : 2.0}]
+        band ${pre}nsd $cx $cy $a $b 1.0
+        band ${pre}nsc $cx $cy $a $b 0.5
     }
     band li $cx $cy $a $b 0.7
     band m1 $cx $cy $a $b 1.0
