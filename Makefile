@@ -5,8 +5,9 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
-CELLS := rc_detector driver clamp
-VARIANT_CELLS := $(CELLS:%=%_3v3)
+LEAVES := rc_detector driver clamp
+CELLS := $(LEAVES:%=nildar_%)
+VARIANT_CELLS := $(LEAVES:%=nildar_3v3_%)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -40,7 +41,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-LAYOUTS := rc_detector driver clamp nildar
+LAYOUTS := $(CELLS) nildar
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \

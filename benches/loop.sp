@@ -1,8 +1,8 @@
 Nildar loop
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rc_detector.spice
-.include ../build/netlist/driver.spice
-.include ../build/netlist/clamp.spice
+.include ../build/netlist/nildar_rc_detector.spice
+.include ../build/netlist/nildar_driver.spice
+.include ../build/netlist/nildar_clamp.spice
 .param vdd=1.8 vhold=4.0
 * the tlp level at 1.33 A, which the control block seeks (1.33 there too)
 .param vfeed={50*1.33+vhold}
@@ -10,10 +10,10 @@ Nildar loop
 .include fixture.spice
 
 * macro, as leaves, with the injection between trig and the follower gate
-Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die rc_detector
+Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die nildar_rc_detector
 Vinj trig_f trig dc 0 ac 1
-Xdrv vdd_mac vss_die trig_f gate driver
-Xcl vdd_mac vss_die gate clamp
+Xdrv vdd_mac vss_die trig_f gate nildar_driver
+Xcl vdd_mac vss_die gate nildar_clamp
 Vgnd vss_pin 0 0
 
 * feed

@@ -1,11 +1,11 @@
 Nildar rc_tau
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rc_detector.spice
+.include ../build/netlist/nildar_rc_detector.spice
 .param v_lo=1.62
 
 * stimulus
 Vdd vdd 0 pwl(0 {v_lo} 1u {v_lo} 1.001u {v_lo+0.3})
-Xdet vdd 0 trig vdd 0 0 rc_detector
+Xdet vdd 0 trig vdd 0 0 nildar_rc_detector
 .control
 set num_threads=1
 tran 0.5n 3u

@@ -1,8 +1,8 @@
 Nildar reverse
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rc_detector.spice
-.include ../build/netlist/driver.spice
-.include ../build/netlist/clamp.spice
+.include ../build/netlist/nildar_rc_detector.spice
+.include ../build/netlist/nildar_driver.spice
+.include ../build/netlist/nildar_clamp.spice
 .param itlp=1.33
 * the line is charged to 50 ohm x itlp + 1.5 V, so itlp is reached only while the reversed rail stays at or below 1.5 V
 .param vtlp={50*itlp+1.5}
@@ -11,11 +11,11 @@ Nildar reverse
 * macro, as leaves, each VDD port behind its own sense source
 * straps at code 4 as wires
 Vdet vdd_mac vdd_det 0
-Xdet vdd_det vss_die trig vdd_mac vss_die vss_die rc_detector
+Xdet vdd_det vss_die trig vdd_mac vss_die vss_die nildar_rc_detector
 Vdrv vdd_mac vdd_drv 0
-Xdrv vdd_drv vss_die trig gate driver
+Xdrv vdd_drv vss_die trig gate nildar_driver
 Vcl vdd_mac vdd_cl 0
-Xcl vdd_cl vss_die gate clamp
+Xcl vdd_cl vss_die gate nildar_clamp
 Vgnd vss_pin 0 0
 
 * stimulus

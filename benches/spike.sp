@@ -1,8 +1,8 @@
 Nildar spike
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rc_detector.spice
-.include ../build/netlist/driver.spice
-.include ../build/netlist/clamp.spice
+.include ../build/netlist/nildar_rc_detector.spice
+.include ../build/netlist/nildar_driver.spice
+.include ../build/netlist/nildar_clamp.spice
 .include ../netlist/nildar.spice
 .param vdd=1.8 vspk=130
 * a 1 uA band on a 1 A event needs reltol 1e-6 (notes/spike-reltol-tail.md), and gear because

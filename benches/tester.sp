@@ -1,8 +1,8 @@
 Nildar tester
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rc_detector.spice
-.include ../build/netlist/driver.spice
-.include ../build/netlist/clamp.spice
+.include ../build/netlist/nildar_rc_detector.spice
+.include ../build/netlist/nildar_driver.spice
+.include ../build/netlist/nildar_clamp.spice
 .include ../netlist/nildar.spice
 .param vdd=1.8 v_lo=1.62 r_load=16.2k tail_mv=3 n_avg=256
 .csparam n_avg={n_avg}

@@ -216,7 +216,7 @@ unless the cell names another run. Figures in a failing case are the plan's own 
        conducts from TRIG into R_pd while the clamp fires, and tau falls by a third or more.
      - medium
      - An enhancement g5v0d10v5 M_d with its threshold above 0.3 V at ff, 105 C.
-     - driver_3v3's M_d, nfet_g5v0d10v5 2 x 10/0.5 um: threshold 0.70 V at ff, 105 C (notes/driver-3v3.md);
+     - nildar_3v3_driver's M_d, nfet_g5v0d10v5 2 x 10/0.5 um: threshold 0.70 V at ff, 105 C (notes/driver-3v3.md);
        rows md_peak_spike and md_peak_ramp in signoff/nildar_3v3.toml print its peak channel current at
        ff_hot and ff_hot_rhigh (521.4 and 559.8 uA in the spike, 0.0005 and 0.0013 uA in the ramp,
        CI's run of b602140); a hand rerun of the spike deck puts the peak 2 ns after the spike's
@@ -241,7 +241,7 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - Each bench's time per macro is measured once and kept in a budget table. The variant's
        clamp has wide fingers, no more devices than the 1.8 V clamp's 300.
      - README, CI time (each bench's time per macro, and the whole CI with both macros: 17 min 37 s on 8 cores in CI's run of 901b740);
-       clamp_3v3 is 240 fingers of 50 um
+       nildar_3v3_clamp is 240 fingers of 50 um
      - fixed for the schematic variant; its drawn core is still to be timed
    * - H6
      - The kit's only current limits are DC electromigration figures at 90 C. Held to them, 2.0 A

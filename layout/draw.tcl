@@ -48,7 +48,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---- clamp: 300 fingers of 20/0.18 um in one row, strips 0.48 um apart; the even ones (ends too) are sources
-load clamp
+load nildar_clamp
 place sky130_fd_pr__nfet_01v8 0 0 0 w 20 l 0.18 nf 300 guard 0
 set xe 72.6
 # gate straps above and below the row, joined at both ends
@@ -96,7 +96,7 @@ pin GATE m2 -82 -0.5 -81 0.5
 # ---- driver: m_f 8 x 10/0.15 um, strips 0.48 um apart (even: source on gate; odd: drain on vdd);
 # r_pd folded in two segments of 69.51 um: 0.7 % less drawn length than one of 140 um pays for the
 # second head, the same resistance within 0.04 % over process and -40 to 105 c
-load driver
+load nildar_driver
 place sky130_fd_pr__nfet_01v8 0 0 0 w 10 l 0.15 nf 8 guard 0
 # gate straps joined on the left, trig lead out on met2; vdd bar above, gate bar below
 r m1 -2.7 5.16 2.4 5.75
@@ -155,12 +155,12 @@ pin GATE m2 -2.5 -8.0 2.5 -6.0
 pin TRIG m2 -6.5 -0.3 -6.0 0.3
 pin VSS m1 0 -12.5 60 -11.5
 
-# ---- rc_detector: the two mim units side by side on the right; the chain's 17 units and a dummy at
+# ---- nildar_rc_detector: the two mim units side by side on the right; the chain's 17 units and a dummy at
 # each end in one row of res_high_po 0.69 x 12.15 um left of them; s0..s2 stacked at the row's left.
 # row (19 units, 1.17 um pitch): d f f f f f t2 t2 t1 t0 t1 t2 t2 f f f f f d, each segment split
 # about the centre so that a gradient along the row leaves r(code) / r(4) unchanged to first order.
 # tracks run on met2 along x, risers on met1 along y, so any two cross.
-load rc_detector
+load nildar_rc_detector
 set pitch 1.17
 set xrow 8.6
 set yrow 2.0
@@ -291,8 +291,8 @@ proc via_stack {x1 y1 x2 y2} {
 }
 
 set bar 6.0
-lassign [extent rc_detector] dx1 dy1 dx2 dy2
-foreach name {VSS TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent rc_detector $name]}
+lassign [extent nildar_rc_detector] dx1 dy1 dx2 dy2
+foreach name {VSS TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_rc_detector $name]}
 set height [expr {max(2 * $bar + $dy2 - $dy1, 34.0)}]
 set ytop [expr {$height - $bar}]
 
@@ -307,7 +307,7 @@ set width [expr {$cl_x + 79.0}]
 set cl_left [expr {$cl_x - 79.0}]
 
 load nildar
-foreach {cell x y} [list rc_detector $det_x $det_y driver $drv_x $drv_y clamp $cl_x $cl_y] {
+foreach {cell x y} [list nildar_rc_detector $det_x $det_y nildar_driver $drv_x $drv_y nildar_clamp $cl_x $cl_y] {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell 0 child 0 0
 }

@@ -1,6 +1,6 @@
 * top cell
 .subckt nildar VDD VSS TRIM2 TRIM1 TRIM0
-Xdet VDD VSS TRIG TRIM2 TRIM1 TRIM0 rc_detector
-Xdrv VDD VSS TRIG GATE driver
-Xcl VDD VSS GATE clamp
+Xdet VDD VSS TRIG TRIM2 TRIM1 TRIM0 nildar_rc_detector
+Xdrv VDD VSS TRIG GATE nildar_driver
+Xcl VDD VSS GATE nildar_clamp
 .ends nildar

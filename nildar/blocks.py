@@ -23,7 +23,7 @@ NET = {"ramp": (1.98, tuple(round(0.01 * k, 2) for k in range(61)), 1.0, 0.005),
 CLAMP_VD = (0.5, 1.0, 1.62, 1.8, 1.98, 2.2, 2.5, 2.8, 3.1, 3.5, 4.0)
 GATE_V = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0)
 N_SEG, N_MIM, N_SW = 32, 16, 16
-SEGMENT = "sky130_fd_pr__res_high_po_0p69 L=12.15"     # one unit segment of the trim chain (rc_detector.sch)
+SEGMENT = "sky130_fd_pr__res_high_po_0p69 L=12.15"     # one unit segment of the trim chain (nildar_rc_detector.sch)
 MIM = "sky130_fd_pr__cap_mim_m3_1 W=30 L=30"            # one plate of C_rc
 SWITCH = "sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"     # a trim switch
 CAP_LINE = "XC{k} c{k} 0 " + MIM                          # a plate between c{k} and ground, no bias
@@ -38,11 +38,11 @@ SECTIONS = {"nom": ("nom", "nom", "res_typical__cap_typical"),
 Profile = namedtuple("Profile", "leaves top driver_vd trig_top net clamp_vd clamp_vg_top gate_v driver_op_vd "
                                 "segment cap_line cap_bias switch")
 PROFILES = {
-    "nildar": Profile(("rc_detector", "driver", "clamp"), TOP, DRIVER_VD, 4.0, NET, CLAMP_VD, 3.0, GATE_V, 1.8,
+    "nildar": Profile(("nildar_rc_detector", "nildar_driver", "nildar_clamp"), TOP, DRIVER_VD, 4.0, NET, CLAMP_VD, 3.0, GATE_V, 1.8,
                       SEGMENT, CAP_LINE, 0.0, SWITCH),
-    # rc_detector_3v3.sch, driver_3v3.sch and clamp_3v3.sch; the held rail is the variant's hbm level
+    # nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch; the held rail is the variant's hbm level
     "nildar_3v3": Profile(
-        ("rc_detector_3v3", "driver_3v3", "clamp_3v3"), ROOT / "netlist" / "nildar_3v3.spice",
+        ("nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"), ROOT / "netlist" / "nildar_3v3.spice",
         (3.0, 3.3, 3.63, 4.0, 4.5, 5.0, 5.5, 6.0), 6.0,
         {"ramp": (3.63, tuple(round(0.01 * k, 2) for k in range(81)), 1.5, 0.005),
          "held": (4.5, tuple(round(0.03 * k, 2) for k in range(151)), 4.5, 0.015)},

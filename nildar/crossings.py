@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
-DRAWN = ("rc_detector", "driver", "clamp")
+DRAWN = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
 OUT = ROOT / "build" / "crossings"
-CELLS = ("rc_detector", "driver", "clamp")
+CELLS = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 COMPAT = "Compatibility modes selected: hs a"
 

@@ -21,7 +21,7 @@ MACRO_CONFIG = "signoff/nildar_macro.toml"
 VARIANT_CONFIG = "signoff/nildar_3v3.toml"
 VARIANT_MARKER = "<!-- variant characteristics -->"
 SCHEMATIC = "schematic: detector, driver and clamp"
-DRAWN = {"rc_detector", "driver", "clamp"}
+DRAWN = {"nildar_rc_detector", "nildar_driver", "nildar_clamp"}
 
 # Where a row's figures come from, by configuration name and bench (the figure's part before the
 # dot); the first line that matches wins, "*" matches anything.

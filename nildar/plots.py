@@ -23,6 +23,7 @@ TAU_TRIM_MAX_PCT = 15.0
 RAIL_MAX_V = 4.0
 FAST_NS = 30.0
 CELL_WORDS = {"rc_detector": "detector"}
+MACRO_PREFIX = re.compile(r"^nildar(_3v3)?_")
 CODE_LINE = re.compile(r"^code = (\S+)$", re.M)
 RUN_CODE = re.compile(r"^Circuit: \* \w+: .*, code (\d)\s*$", re.M)
 FOLDER = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_sample_(?P<sample>\d+))?$")
@@ -88,7 +89,8 @@ def netlists_of(folder):
         inside = (inside or low.startswith(".subckt")) and not low.startswith(".ends")
         m = None if inside else re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line.strip())
         if m:
-            (extracted if m[2] else schematic).append(CELL_WORDS.get(m[1], m[1]))
+            block = MACRO_PREFIX.sub("", m[1])
+            (extracted if m[2] else schematic).append(CELL_WORDS.get(block, block))
     if not extracted + schematic:
         raise PlotError(f"{path}: names no cell ('* CELL' or '* CELL, extracted by Magic' lines)")
     parts = [f"{words(cells)} {kind}" for cells, kind in ((extracted, "extracted"), (schematic, "schematic")) if cells]

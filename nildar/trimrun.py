@@ -18,10 +18,10 @@ TESTER_TEMP_C = 27
 # spike_arm_a is the clamp current that shows the spike fired the clamp: the variant's thick-oxide
 # clamp takes 0.37 to 0.43 A of the same 130 V spike (notes/driver-3v3.md).
 Macro = namedtuple("Macro", "top leaves params probes spike_arm_a")
-LEAVES = ("rc_detector", "driver", "clamp")
+LEAVES = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
 MACROS = {
     "nildar": Macro(TOP, LEAVES, {"vhold": 4.0, "v_lo": 1.62, "r_load": "16.2k"}, {}, 0.5),
-    "nildar_3v3": Macro(ROOT / "netlist" / "nildar_3v3.spice", tuple(f"{leaf}_3v3" for leaf in LEAVES),
+    "nildar_3v3": Macro(ROOT / "netlist" / "nildar_3v3.spice", tuple(leaf.replace("nildar_", "nildar_3v3_") for leaf in LEAVES),
                         {"vhold": 6.0, "v_lo": 3.0, "r_load": "30k"},
                         {"imd": "@m.xdut.xdrv.xmd.msky130_fd_pr__nfet_g5v0d10v5[id]"}, 0.2),
 }

@@ -170,13 +170,13 @@ def test_a_row_from_the_schematic_fails(tmp_path, capsys):
 
 
 def test_a_configuration_without_the_detector_drawn_fails(tmp_path, monkeypatch):
-    """The case configuration with rc_detector's layout taken out: its rows are not all-extracted."""
+    """The case configuration with nildar_rc_detector's layout taken out: its rows are not all-extracted."""
     import shutil
     shutil.copytree(CASES, tmp_path / "cases")
     monkeypatch.chdir(tmp_path / "cases")
     config = tmp_path / "cases" / "signoff" / "nildar.toml"
-    config.write_text(config.read_text().replace('layout = "build/layout/rc_detector.gds"\n', ""))
-    with pytest.raises(DatasheetError, match="does not draw rc_detector"):
+    config.write_text(config.read_text().replace('layout = "build/layout/nildar_rc_detector.gds"\n', ""))
+    with pytest.raises(DatasheetError, match="does not draw nildar_rc_detector"):
         build([("spec", "signoff/nildar.toml")])
 
 

@@ -57,7 +57,7 @@ def test_drawn_power_pins_lie_over_the_clamp():
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "layout" / "nildar.gds"))
     top = layout.cell("nildar")
-    clamps = [inst for inst in top.each_inst() if inst.cell.name == "clamp"]
+    clamps = [inst for inst in top.each_inst() if inst.cell.name == "nildar_clamp"]
     assert len(clamps) == 1
     box = clamps[0].dbbox()
     _, pins = read_macro((ROOT / "build" / "layout" / "nildar.lef").read_text(), "nildar")

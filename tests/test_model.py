@@ -199,9 +199,9 @@ def test_the_variant_takes_its_own_line_bus_and_held_rail():
 
 
 def test_block_profiles_name_each_macros_cells():
-    assert blocks.profile("nildar").leaves == ("rc_detector", "driver", "clamp")
+    assert blocks.profile("nildar").leaves == ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
     p = blocks.profile("nildar_3v3")
-    assert p.leaves == ("rc_detector_3v3", "driver_3v3", "clamp_3v3") and p.net["ramp"][0] == 3.63
+    assert p.leaves == ("nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp") and p.net["ramp"][0] == 3.63
     assert p.net["held"][0] == model.MACROS["nildar_3v3"]["v_held"]   # the held rail's table is where the model asks
     assert blocks.profile("nildar").net["held"][0] == model.MACROS["nildar"]["v_held"]
     with pytest.raises(blocks.BlockError):

@@ -90,8 +90,8 @@ def test_body_renames_the_macro_and_sets_its_deck_parameters():
     assert "Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar_3v3" in lines
     assert ".param vdd=1.8 itlp=2.0" in lines
     leaves = trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, macro="nildar_3v3", need_macro=False)
-    assert "Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die rc_detector_3v3" in leaves
-    assert "Xdrv vdd_mac vss_die trig gate driver_3v3" in leaves and "Xcl vdd_mac vss_die gate clamp_3v3" in leaves
+    assert "Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die nildar_3v3_rc_detector" in leaves
+    assert "Xdrv vdd_mac vss_die trig gate nildar_3v3_driver" in leaves and "Xcl vdd_mac vss_die gate nildar_3v3_clamp" in leaves
     assert "Xother a b c clamp_spare" in leaves               # only the leaves' own names move
     assert ".param vdd=1.8 vhold=6.0" in leaves               # the variant's hold voltage
     assert ".param vdd=1.8 vhold=4.0" in trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, need_macro=False)

@@ -11,30 +11,30 @@ res = "high"
 cap = "high"
 
 [library]
-cells = ["rc_detector", "driver", "clamp"]
+cells = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
 schematic = "build/netlist/{cell}.spice"
 
 [[cell]]
-name = "rc_detector"
-layout = "build/layout/rc_detector.gds"
+name = "nildar_rc_detector"
+layout = "build/layout/nildar_rc_detector.gds"
 
 [[cell]]
-name = "driver"
-layout = "build/layout/driver.gds"
+name = "nildar_driver"
+layout = "build/layout/nildar_driver.gds"
 
 [[cell]]
-name = "clamp"
-layout = "build/layout/clamp.gds"
+name = "nildar_clamp"
+layout = "build/layout/nildar_clamp.gds"
 
 [[bench]]
 name = "tlp"
 command = "python3 -m nildar.trimrun tlp"
-cell = ["rc_detector", "driver", "clamp"]
+cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
 
 [[bench]]
 name = "trim"
 command = "python3 -m nildar.trimrun trim"
-cell = ["rc_detector", "driver", "clamp"]
+cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
 
 [[bench]]
 name = "standby"
@@ -66,7 +66,7 @@ at = { cdec_pf = [20, 10000] }
 
 [[spec]]
 name = "rc_tau_code4"
-about = "Detector time constant at code 4, rc_detector alone (printed)"
+about = "Detector time constant at code 4, nildar_rc_detector alone (printed)"
 figure = "rc_tau.tau_ns"
 unit = "ns"
 stretch = true

@@ -21,18 +21,18 @@ res = "high"
 cap = "high"
 
 [library]
-cells = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+cells = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
 schematic = "build/netlist/{cell}.spice"
 
 [[bench]]
 name = "tlp"
 command = "python3 -m nildar.trimrun tlp --macro nildar_3v3"
-cell = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
 
 [[bench]]
 name = "standby"
 command = "python3 -m nildar.trimrun standby --macro nildar_3v3"
-cell = ["rc_detector_3v3", "driver_3v3", "clamp_3v3"]
+cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
 
 [[spec]]
 name = "tlp_peak"

@@ -26,7 +26,7 @@ res = "low"
 cap = "low"
 
 [library]
-cells = ["driver", "clamp"]
+cells = ["nildar_driver", "nildar_clamp"]
 layout = "build/layout/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 

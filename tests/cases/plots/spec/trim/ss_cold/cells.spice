@@ -1,10 +1,10 @@
 * The cells of bench trim
-* driver, extracted by Magic
-.subckt driver VDD VSS TRIG GATE
-.ends driver
-* clamp, extracted by Magic
-.subckt clamp VDD VSS GATE
-.ends clamp
-* rc_detector
-.subckt rc_detector VDD VSS TRIG TRIM2 TRIM1 TRIM0
+* nildar_driver, extracted by Magic
+.subckt nildar_driver VDD VSS TRIG GATE
+.ends nildar_driver
+* nildar_clamp, extracted by Magic
+.subckt nildar_clamp VDD VSS GATE
+.ends nildar_clamp
+* nildar_rc_detector
+.subckt nildar_rc_detector VDD VSS TRIG TRIM2 TRIM1 TRIM0
 .ends

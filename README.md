@@ -32,13 +32,13 @@ doc/datasheet.md.
 | cell | view | contents | size (um) |
 |---|---|---|---|
 | `nildar` | top cell, drawn; netlist `netlist/nildar.spice` | the three cells, the VDD and VSS bars, TRIG and GATE | 348.5 x 46.0 |
-| `rc_detector` | xschem schematic, drawn | C_rc (two 30 x 30 um MIM units), the 17-unit R_rc chain with a dummy at each end, S2 to S0 | 100.2 x 34.3 |
-| `driver` | xschem schematic, drawn | M_f, M_d and R_pd | 79.6 x 22.3 |
-| `clamp` | xschem schematic, drawn | M_c, 300 fingers in one row, with its bars | 161.0 x 34.0 |
+| `nildar_rc_detector` | xschem schematic, drawn | C_rc (two 30 x 30 um MIM units), the 17-unit R_rc chain with a dummy at each end, S2 to S0 | 100.2 x 34.3 |
+| `nildar_driver` | xschem schematic, drawn | M_f, M_d and R_pd | 79.6 x 22.3 |
+| `nildar_clamp` | xschem schematic, drawn | M_c, 300 fingers in one row, with its bars | 161.0 x 34.0 |
 | `nildar_3v3` | top netlist `netlist/nildar_3v3.spice`, not drawn | the variant's three cells | - |
-| `rc_detector_3v3` | xschem schematic | C_rc (two pfet_g5v0d10v5 gates of 195.2/6 um in accumulation), the 17-unit chain of 3.14 kohm units, S2 to S0 of 56/0.5 um | - |
-| `driver_3v3` | xschem schematic | M_f 400/0.5 um, M_d 2 x 10/0.5 um (enhancement), R_pd 44 kohm, C_h 6.7 pF on GATE | - |
-| `clamp_3v3` | xschem schematic | M_c, 240 fingers of nfet_g5v0d10v5 50/0.5 um (12000 um) | - |
+| `nildar_3v3_rc_detector` | xschem schematic | C_rc (two pfet_g5v0d10v5 gates of 195.2/6 um in accumulation), the 17-unit chain of 3.14 kohm units, S2 to S0 of 56/0.5 um | - |
+| `nildar_3v3_driver` | xschem schematic | M_f 400/0.5 um, M_d 2 x 10/0.5 um (enhancement), R_pd 44 kohm, C_h 6.7 pF on GATE | - |
+| `nildar_3v3_clamp` | xschem schematic | M_c, 240 fingers of nfet_g5v0d10v5 50/0.5 um (12000 um) | - |
 
 ## Results
 
@@ -111,7 +111,7 @@ is 5, not 4. The trim absorbs it (pending row detector_mim_coupling, notes/detec
 
 The variant's rows are the project's own (signoff/nildar_3v3.toml, the 6.0 V rail limit and the
 1.8 V macro's others) and run on the three leaves' schematics, with the n-well's load on TRIG and
-TRIG's wire load estimated in rc_detector_3v3, because the variant is not drawn. Each figure is the
+TRIG's wire load estimated in nildar_3v3_rc_detector, because the variant is not drawn. Each figure is the
 worst over the five corners of each configuration, from the same CI run of 901b740; the margin is
 the distance to the limit and its share of the limit.
 
@@ -257,7 +257,7 @@ GDS). Each pin must be strapped to the domain's rail along its whole length.
 The detector's 17 chain units lie in one row at one pitch with a dummy at each end, each trimmed
 segment split about the row's centre so that a linear gradient leaves R(code) / R(4) unchanged
 (notes/detector-layout.md). The clamp is one row of 300 fingers with a p+ ring on VSS inside an
-n-well ring on VDD. Areas from signoff: rc_detector 3430 um2, driver 1772 um2, clamp 5474 um2,
+n-well ring on VDD. Areas from signoff: nildar_rc_detector 3430 um2, driver 1772 um2, clamp 5474 um2,
 nildar 16038 um2.
 
 ## Metal under ESD current
@@ -326,7 +326,7 @@ measured). That die is 11.14 % off at tt, against the transistors' tau_trim of 6
 | nildar | R_pd ten times too large in the schematic and the drawn segments | tests/faults/rpd_decimal.patch | spike_recovery |
 | nildar_core | one clamp finger's source off the VSS strap | tests/faults/finger_source_open.patch | lvs |
 | nildar_macro | the TRIG route between detector and driver left open | tests/faults/trig_route_open.patch | lvs |
-| nildar_3v3 | R_pd ten times too large in driver_3v3's schematic | tests/faults/rpd_3v3_tenfold.patch | spike_recovery |
+| nildar_3v3 | R_pd ten times too large in nildar_3v3_driver's schematic | tests/faults/rpd_3v3_tenfold.patch | spike_recovery |
 
 Each was caught in CI's run of 901b740.
 

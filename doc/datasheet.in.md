@@ -106,7 +106,7 @@ instance at wafer sort before the domain's decoupling is connected. The code bel
 | cell | width x height (um) | area (um2) | contents |
 |---|---|---|---|
 | nildar | 348.5 x 46.0 (LEF) | 16038 | the three cells, the VDD and VSS bars, TRIG and GATE |
-| rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
+| nildar_rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
 | driver | 79.6 x 22.3 | 1772 | M_f, M_d and R_pd |
 | clamp | 161.0 x 34.0 | 5474 | M_c, 300 fingers in one row, with its bars |
 
@@ -216,7 +216,7 @@ every device that sees the rail a g5v0d10v5 part. It carries the same events (2 
 TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows are the project's own and
 are judged on the three leaves' schematics, because the variant is not drawn yet. It has no GDS
 and no LEF, and it is delivered as the netlist netlist/nildar_3v3.spice over the leaves
-xschem/rc_detector_3v3.sch, driver_3v3.sch and clamp_3v3.sch.
+xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch.
 
 | device | as built | why |
 |---|---|---|

@@ -126,7 +126,7 @@ instance at wafer sort before the domain's decoupling is connected. The code bel
 | cell | width x height (um) | area (um2) | contents |
 |---|---|---|---|
 | nildar | 348.5 x 46.0 (LEF) | 16038 | the three cells, the VDD and VSS bars, TRIG and GATE |
-| rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
+| nildar_rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
 | driver | 79.6 x 22.3 | 1772 | M_f, M_d and R_pd |
 | clamp | 161.0 x 34.0 | 5474 | M_c, 300 fingers in one row, with its bars |
 
@@ -178,7 +178,7 @@ Generated from build/signoff/nildar/spec/table.md and values.csv (configuration 
 | hbm_rail_4us | Rail over the 2 kV HBM discharge observed for 4 us, until the discharge is drained, after trim; at t_obs_us = 4; all 5 corners | 2.581 | 2.649 | 3.282 | <= 4 | V | met | transistors: detector, driver and clamp extracted |
 | trim_fit | Trim procedure: tau(4) fitted from the tester's pin current against tau(4) on the macro's TRIG, same die, 27 C; corners tt, ss_cold, ff_hot; 8 mismatch samples at each | 0.02902 | 0.3358 (mean of 8 samples) | 1.612 | <= 2 | % | met | transistors: detector, driver and clamp extracted |
 | trim_same_draw | Second pass's tau(4) on the tester's own deck against the first pass's, same sample (printed); corners tt, ss_cold, ff_hot; 8 mismatch samples at each | 0 | 0 (mean of 8 samples) | 0 | <= 0.01 | % | met | transistors: detector, driver and clamp extracted |
-| rc_tau_code4 | Detector time constant at code 4, direct step on rc_detector alone (printed); all 5 corners | 227.1 | 311.7 | 419.6 | none (printed) | ns | stretch, no limit | transistors: detector, driver and clamp extracted |
+| rc_tau_code4 | Detector time constant at code 4, direct step on nildar_rc_detector alone (printed); all 5 corners | 227.1 | 311.7 | 419.6 | none (printed) | ns | stretch, no limit | transistors: detector, driver and clamp extracted |
 | hbm_rail_decoupling | Rail over the 2 kV HBM discharge, observed for 1 us, with 20 pF and 10 nF of decoupling, after trim (the worst counts); at cdec_pf = 20 and 10000; all 5 corners | 1.994 | 2.675 (worst, at cdec_pf = 20) | 2.866 | <= 4 | V | met | transistors: detector, driver and clamp extracted |
 | tlp_peak_decoupling | Peak rail during a 100 ns TLP pulse of 1.33 A with 20 pF and 10 nF of decoupling (the worst counts); at cdec_pf = 20 and 10000, itlp = 1.33; all 5 corners | 2.154 | 2.466 (worst, at cdec_pf = 20) | 2.694 | <= 4 | V | met | transistors: detector, driver and clamp extracted |
 | loop_stability_decoupling | Phase margin of the on-state loop at 1.33 A with 20 pF, 1 nF and 10 nF of decoupling (the worst counts); at cdec_pf = 20 and 1000 and 10000; all 5 corners | 63.76 | 68.81 (worst, at cdec_pf = 10000) | 102.5 | >= 45 | deg | met | transistors: detector, driver and clamp extracted |
@@ -281,7 +281,7 @@ every device that sees the rail a g5v0d10v5 part. It carries the same events (2 
 TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows are the project's own and
 are judged on the three leaves' schematics, because the variant is not drawn yet. It has no GDS
 and no LEF, and it is delivered as the netlist netlist/nildar_3v3.spice over the leaves
-xschem/rc_detector_3v3.sch, driver_3v3.sch and clamp_3v3.sch.
+xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch.
 
 | device | as built | why |
 |---|---|---|
@@ -329,7 +329,7 @@ Generated from build/signoff/nildar_3v3/spec/table.md and values.csv (configurat
 | tau_trim | Trimmed RC time constant on TRIG, error from 300 ns, over corners and a fixed-seed mismatch run; corners tt, ss_cold, ff_hot; 8 mismatch samples at each | 1.608 | 3.693 (mean of 8 samples) | 4.501 | <= 15 | % | met | schematic: detector, driver and clamp |
 | trim_fit | Trim procedure: tau(4) fitted from the tester's pin current (3.0 to 3.3 V step) against tau(4) on TRIG, same die, 27 C; corners tt, ss_cold, ff_hot; 8 mismatch samples at each | 0.1004 | 0.4533 (mean of 8 samples) | 1.472 | <= 2 | % | met | schematic: detector, driver and clamp |
 | tau_pretrim | RC time constant before trim, error from 300 ns at the strapped mid code (printed); all 5 corners | 4.33 | 4.33 | 25.83 | none (printed) | % | stretch, no limit | schematic: detector, driver and clamp |
-| rc_tau_code4 | Detector time constant at code 4, a direct 3.0 to 3.3 V step on rc_detector_3v3 alone (printed); all 5 corners | 244.5 | 297.2 | 356.5 | none (printed) | ns | stretch, no limit | schematic: detector, driver and clamp |
+| rc_tau_code4 | Detector time constant at code 4, a direct 3.0 to 3.3 V step on nildar_3v3_rc_detector alone (printed); all 5 corners | 244.5 | 297.2 | 356.5 | none (printed) | ns | stretch, no limit | schematic: detector, driver and clamp |
 | hbm_rail_decoupling | Rail over the 2 kV HBM discharge, observed for 1 us, with 20 pF and 10 nF of decoupling, after trim (the worst counts); at cdec_pf = 20 and 10000; all 5 corners | 3.153 | 4.404 (worst, at cdec_pf = 20) | 5.422 | <= 6 | V | met | schematic: detector, driver and clamp |
 | tlp_peak_decoupling | Peak rail during a 100 ns TLP pulse of 1.33 A with 20 pF and 10 nF of decoupling (the worst counts); at cdec_pf = 20 and 10000, itlp = 1.33; all 5 corners | 3.68 | 4.067 (worst, at cdec_pf = 20) | 4.411 | <= 6 | V | met | schematic: detector, driver and clamp |
 | loop_stability_decoupling | Phase margin of the on-state loop at 1.33 A with 20 pF, 1 nF and 10 nF of decoupling (the worst counts); at cdec_pf = 20 and 1000 and 10000; all 5 corners | 85.28 | 89.63 (worst, at cdec_pf = 10000) | 112.3 | >= 45 | deg | met | schematic: detector, driver and clamp |

@@ -2,7 +2,7 @@
 
 The extraction is C only, so the resistance of the clamp's supply metal and its heating under a
 pulse are counted here, from the squares that layout/draw.tcl draws and the cuts in
-build/layout/clamp.gds (counted with klayout.db, drawn from the clamp section of layout/draw.tcl
+build/layout/nildar_clamp.gds (counted with klayout.db, drawn from the clamp section of layout/draw.tcl
 as it stands at commit a4b3c9c). Sheet resistance, thickness, the resistance of a cut and the
 current limits are the kit's. The technology LEF (libs.ref/sky130_fd_sc_hd/techlef/
 sky130_fd_sc_hd__nom.tlef) gives met1 and met2 0.125 ohm/sq and 0.35 um, met3 and met4 0.047

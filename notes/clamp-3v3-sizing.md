@@ -1,7 +1,7 @@
-# First-cut sizing of the 3.3 V clamp M_c (clamp_3v3)
+# First-cut sizing of the 3.3 V clamp M_c (nildar_3v3_clamp)
 
 M_c of nildar_3v3 is one nfet_g5v0d10v5 instance of 240 fingers of 50/0.5 um (12000 um), drain on
-VDD, gate on GATE, source and body on VSS (xschem/clamp_3v3.sch). Every figure below is from a
+VDD, gate on GATE, source and body on VSS (xschem/nildar_3v3_clamp.sch). Every figure below is from a
 schematic hand run in build/h_clamp3v3/ (not committed), ngspice-45 with the kit's compatibility
 settings (benches/.spiceinit), one thread. The real detector and driver were not used. Where a run
 needs them, they are stand-ins: an ideal 3.6 pF from VDD to TRIG, an ideal resistor from TRIG to
@@ -63,7 +63,7 @@ fingers are one instance with mult = m = 240, so they share one mismatch draw.
 
 ## TLP hand runs with stand-ins
 `tlp.py`, the stimulus of benches/tlp.sp with the line charged to 50 ohm x itlp + 6.0 V, and
-build/netlist/clamp_3v3.spice. At tt the stand-in is 82 kohm (tau about 295 ns) and R_pd
+build/netlist/nildar_3v3_clamp.spice. At tt the stand-in is 82 kohm (tau about 295 ns) and R_pd
 150 kohm, 27 C. At ss_cold_rlow the models are the kit's section files composed for fet ss,
 res low and cap low (they move the fixture's pad metal and decoupling), at -40 C, with 59.4 kohm
 for a tau of 216 ns and R_pd at 0.83 of its value. R_pd of 70 kohm (58.1 kohm at ss_cold_rlow)

@@ -1,6 +1,6 @@
-# rc_detector_3v3: sizing and hand runs
+# nildar_3v3_rc_detector: sizing and hand runs
 
-The 3.3 V detector keeps the trim of rc_detector: 17 equal res_high_po units, 10 fixed, then
+The 3.3 V detector keeps the trim of nildar_rc_detector: 17 equal res_high_po units, 10 fixed, then
 segments of 4, 2 and 1 units across S2, S1 and S0, so R(code) = (17 - code) Ru and tau(4) =
 13 Ru C_trig. As built, Ru is 0.69 x 5.55 um (3140 ohm at tt, 27 C), C_rc is two pfet_g5v0d10v5
 gates of 195.2/6 um (3.36 pF each at 3 V), and S2 to S0 are nfet_g5v0d10v5 56/0.5 um. The first
@@ -10,7 +10,7 @@ detector's charge was doubled at the same tau (notes/trim-fit-3v3.md). Figures b
 they come from.
 
 Every figure is from a schematic hand run of the detector alone (the netlist that `make
-build/netlist/rc_detector_3v3.spice` writes), with the kit's own .lib sections or, where res and cap
+build/netlist/nildar_3v3_rc_detector.spice` writes), with the kit's own .lib sections or, where res and cap
 are set apart from the process, its files composed as nildar/crossings.py composes them, ngspice 45
 with the kit's spinit settings (benches/.spiceinit), one thread. The decks are not committed. No
 layout exists.
@@ -62,7 +62,7 @@ follower gate on TRIG):
 | pfet accumulation, well on TRIG (chosen) | 4.516 | 4.449 | 170 | 103 |
 | pfet inversion, well on VDD | 4.903 | 4.718 | 141 | 69 |
 | nfet inversion | 3.462 | 3.418 | 112 | 22 |
-| rc_detector's MIM (1.8 V cell, for reference) | 4.987 | 4.913 | 205 | 138 |
+| nildar_rc_detector's MIM (1.8 V cell, for reference) | 4.987 | 4.913 | 205 | 138 |
 
 With the built cell (C and Cnw both doubled) the same edge reads 4.533 V (1 ns) and 4.466 V
 (10 ns), and TRIG reaches 2.5 V 172 ns after the 1 ns edge (a hand run of edge.sp on the built
@@ -144,7 +144,7 @@ trimsweep table in notes/trim-3v3.md), so the tester picks code 5 there.
 
 First cut: a direct step of the supply at 1 us (1 ns edge) with the straps at code 4, tau taken where TRIG falls
 to 1/e of its peak above the pre-step level, as benches/rc_tau.sp measures it (tau_*.sp). The
-same deck reads 296.72 ns for the 1.8 V rc_detector on its 1.62 to 1.92 V step. TRIG takes
+same deck reads 296.72 ns for the 1.8 V nildar_rc_detector on its 1.62 to 1.92 V step. TRIG takes
 93.1 % of the 0.3 V step at every corner (99.7 % in the 1.8 V cell), the rest being Cnw.
 
 | corner | res and cap | step (V) | tau(4) at the corner's temperature (ns) | tau(4) at 27 C (ns) |

@@ -1,7 +1,7 @@
-# rc_detector layout
+# nildar_rc_detector layout
 
-The detector is drawn by the rc_detector section of layout/draw.tcl (`make layout`, which writes
-build/layout/rc_detector.gds). The cell is 99.9 x 34.0 um inside its p+ ring (100.15 x 34.25 um
+The detector is drawn by the nildar_rc_detector section of layout/draw.tcl (`make layout`, which writes
+build/layout/nildar_rc_detector.gds). The cell is 99.9 x 34.0 um inside its p+ ring (100.15 x 34.25 um
 with the ring's implant, 3430 um2 as signoff reads it), so it fits the macro's 40 um row.
 
 ## Floorplan
@@ -56,7 +56,7 @@ the extracted netlist (17 resistors and the 2 dummies).
 
 | check | result | run |
 |---|---|---|
-| Magic DRC, full rules | 0 errors | `drc style drc(full); drc check; drc catchup; drc listall why` on build/layout/rc_detector.gds, scratch run |
+| Magic DRC, full rules | 0 errors | `drc style drc(full); drc check; drc catchup; drc listall why` on build/layout/nildar_rc_detector.gds, scratch run |
 | signoff drc (KLayout deck and Magic full rules) | pass | `signoff run signoff/nildar_core.toml --only drc,lvs,pex` |
 | signoff lvs | match | same run |
 | signoff pex | pass | same run |

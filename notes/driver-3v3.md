@@ -1,6 +1,6 @@
-# driver_3v3: sizing of the 3.3 V driver
+# nildar_3v3_driver: sizing of the 3.3 V driver
 
-driver_3v3 (xschem/driver_3v3.sch) is the 1.8 V driver's topology on g5v0d10v5 devices. The
+nildar_3v3_driver (xschem/nildar_3v3_driver.sch) is the 1.8 V driver's topology on g5v0d10v5 devices. The
 follower M_f lifts GATE from TRIG, R_pd holds the clamp's gate through the HBM tail and lets it go
 after a powered spike, and M_d takes GATE down with TRIG after a powered spike.
 
@@ -47,9 +47,9 @@ The sections below are the first cut's sizing runs, with the first cut's devices
 ## How the figures were made
 Every figure here is a schematic hand run, from decks in build/h_driver3v3/ (not committed), ngspice
 with benches/.spiceinit and one thread. The driver is netlisted from its schematic (`make
-build/netlist/driver_3v3.spice`) and simulated with the other two leaves netlisted from their own
-schematics as they stood during this work (clamp_3v3: 240 devices of 50 / 0.5 um by mult;
-rc_detector_3v3: a g5v0d10v5 gate capacitor and the 17-unit chain) and with the top cell
+build/netlist/nildar_3v3_driver.spice`) and simulated with the other two leaves netlisted from their own
+schematics as they stood during this work (nildar_3v3_clamp: 240 devices of 50 / 0.5 um by mult;
+nildar_3v3_rc_detector: a g5v0d10v5 gate capacitor and the 17-unit chain) and with the top cell
 netlist/nildar_3v3.spice. The decks are the fixture and the stimulus and measures of benches/tlp.sp,
 hbm.sp, spike.sp, ramp.sp and standby.sp copied into scratch decks, with the kit's sections
 composed file by file as nildar.crossings composes them. The TLP line is charged to 50 ohm x itlp
@@ -68,7 +68,7 @@ res_high_po_0p35. The real clamp has about 1.5 times the gate and the leakage, w
 window down and narrowed it, so those figures are superseded.
 
 ## M_f
-TRIG is stepped from 0 to 3.5 V in 0.1 ns with VDD at 4.5 V and clamp_3v3 on GATE. The time to
+TRIG is stepped from 0 to 3.5 V in 0.1 ns with VDD at 4.5 V and nildar_3v3_clamp on GATE. The time to
 90 % of GATE's value at 30 ns is:
 
 | M_f width | tt | ff_hot_rhigh |
@@ -85,7 +85,7 @@ first-cut driver, and the code stayed 5.
 
 ## R_pd and its window
 tau_g = R_pd x C_gate is 58.2 kohm (op of res_high_po_0p35, L = 57.5 um, tt, 27 C) x 16.9 pF
-(clamp_3v3's gate at 0.5 V, tt, AC), about 0.98 us. R_pd is 46.6 kohm at ss_cold_rlow and
+(nildar_3v3_clamp's gate at 0.5 V, tt, AC), about 0.98 us. R_pd is 46.6 kohm at ss_cold_rlow and
 71.7 kohm at ff_hot_rhigh (x0.80 and x1.23).
 
 R_pd scaled by its length. The HBM figure is at ss, -40 C, res and cap low, code 3. The recovery is

@@ -13,4 +13,4 @@ after.
 Cause: the generator draws 0.23 um of met1 on each diffusion strip; a via1 0.26 um wide over it
 left 72 places where met1 did not overlap the via by 0.03 um in either direction.
 Fix: met1 as wide as the via under every strap, at least 0.05 um longer than the via at each end (clamp and
-driver alike). Run: Magic's `drc check` on build/layout/driver.gds, 72 errors before, none after.
+driver alike). Run: Magic's `drc check` on build/layout/nildar_driver.gds, 72 errors before, none after.

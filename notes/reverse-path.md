@@ -30,7 +30,7 @@ the junctions of M_f's drains.
 
 The kit's junction models carry no substrate or well resistance, so the extracted figure leaves
 out the p-well between the taps and the drains. The clamp's only tap is its p+ ring. In
-build/layout/clamp.gds (layout/draw.tcl) the ring's inner edge lies at y = +-11.5 um and
+build/layout/nildar_clamp.gds (layout/draw.tcl) the ring's inner edge lies at y = +-11.5 um and
 x = +-74.2 um, and the 150 drain strips fill |y| <= 10 um over 144 um of x. The holes that the
 forward-biased drains take in must come from the ring's two long sides, across up to 10 um of
 fingers and the 1.5 um between the diffusion and the ring. The short sides add a path of about

@@ -50,7 +50,7 @@ the bench; 200 V / 400 V): nfet_01v8 2/0.15 2.697 / 3.315 us; nfet_01v8 10/0.15 
 lvt 4/0.15 2.569 / 3.129 us; lvt 20/0.15 2.664 / 2.959 us (against 2.999 / 3.934 us without). A wider
 M_d lowers V_d, but TRIG (3.6 pF) takes the dumped charge and rises to 0.5-0.6 V at 400 V, so the
 gain flattens. Taken: lvt 2 x 10/0.15 um.
-Change: Md in xschem/driver.sch, drawn right of M_f in layout/draw.tcl (middle strip and both gates
+Change: Md in xschem/nildar_driver.sch, drawn right of M_f in layout/draw.tcl (middle strip and both gates
 on the gate bar, outer strips to TRIG on met3 over M_f). `signoff run signoff/nildar_core.toml`:
 DRC and LVS pass, core_tlp_peak met, planted layout fault caught.
 
@@ -159,6 +159,6 @@ left; keeping R_pd at 140 kohm would hold the tail but lengthen tau_g by 39 %, a
 Best: attempt 1 (M_d, drawn), ff_hot_rhigh, 100 pF: 425 V behind 50 ohm, 3.71 A peak, recovered in
 2.981 us (code 4; 2.818 us at code 7), Gear; main: 200 V, 1.36 A, 2.999 us (sign-off). With the
 bench as it stands (trapezoidal, 1 ns) attempt 1 reads 3.114 us at 200 V (code 7): the figure needs
-the bench's Gear fix. Both are in the design and the bench now (xschem/driver.sch, layout/draw.tcl,
+the bench's Gear fix. Both are in the design and the bench now (xschem/nildar_driver.sch, layout/draw.tcl,
 benches/spike.sp); the README's CI run gives the rows with them. The row stays open: the recovery still grows with the spike's size, and a
 spike above about 3.7 A at ff, 105 C, res high keeps the clamp on past 3 us.

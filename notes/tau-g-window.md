@@ -1,6 +1,6 @@
 # The gate hold time tau_g = R_pd x C_gate: its window from both ends
 
-R_pd is one untrimmed res_high_po resistor (xschem/driver.sch). The trim sets R_rc x C_mim, while
+R_pd is one untrimmed res_high_po resistor (xschem/nildar_driver.sch). The trim sets R_rc x C_mim, while
 tau_g is R_pd x C_gate, so a trimmed R_pd would trade the resistor's spread for the MIM's (design
 review G1); R_pd's own spread (x0.83 at res low to x1.19 at res high, with temperature) must fit
 between the HBM tail and the powered recovery.

@@ -1,4 +1,4 @@
-## Trim switches too resistive against the unit segment (rc_detector, tt)
+## Trim switches too resistive against the unit segment (nildar_rc_detector, tt)
 Cause: the first switches, nfet_01v8 W = 6 um (2 fingers) L = 0.15 um, have Ron = 181 ohm at
 Vgs = 1.5 V, 2.9% of the unit segment Ru = 6.25 kohm, over the budget of 2% (architecture,
 trim switches); a shorted segment then leaves part of its weight in, and the code steps are
