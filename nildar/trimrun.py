@@ -17,13 +17,17 @@ TESTER_TEMP_C = 27
 # follow its rail (the tlp line's and loop feed's hold voltage, the tester's step and idle load).
 # spike_arm_a is the clamp current that shows the spike fired the clamp: the variant's thick-oxide
 # clamp takes 0.37 to 0.43 A of the same 130 V spike (notes/driver-3v3.md).
+# A probe names a device of a leaf by its model and nets (its gate, and the two ends of its channel), not
+# by instance, since an extracted cell names each finger its own way.
 Macro = namedtuple("Macro", "top leaves params probes spike_arm_a")
+Probe = namedtuple("Probe", "cell path model gate ends")
 LEAVES = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
 MACROS = {
     "nildar": Macro(TOP, LEAVES, {"vhold": 4.0, "v_lo": 1.62, "r_load": "16.2k"}, {}, 0.5),
     "nildar_3v3": Macro(ROOT / "netlist" / "nildar_3v3.spice", tuple(leaf.replace("nildar_", "nildar_3v3_") for leaf in LEAVES),
                         {"vhold": 6.0, "v_lo": 3.0, "r_load": "30k"},
-                        {"imd": "@m.xdut.xdrv.xmd.msky130_fd_pr__nfet_g5v0d10v5[id]"}, 0.2),
+                        {"imd": Probe("nildar_3v3_driver", "xdut.xdrv", "sky130_fd_pr__nfet_g5v0d10v5", "GATE",
+                                       ("GATE", "TRIG"))}, 0.2),
 }
 PLAIN = ("standby", "loop", "rc_tau", "tester")
 TRIM_CDEC_LIMIT_PF = trim.CDEC_LIMIT_PF
@@ -101,8 +105,38 @@ def simulate(folder, deck_path, code, params, header, netlist, note, macro="nild
     lines = [f"* {deck_path.stem}: {note}, {macro}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{MACROS[macro].top}"', *body(deck_path, code, params, macro, need_macro)]
     if deck_path.stem in ("ramp", "spike"):
-        lines = with_probes(lines, MACROS[macro].probes, deck_path.name)
+        probes = {name: probe_vector(Path(netlist).read_text(), probe) for name, probe in MACROS[macro].probes.items()}
+        lines = with_probes(lines, probes, deck_path.name)
     return run_deck(folder, lines)
+
+
+def subckt_devices(text, cell):
+    """(instance, nets, model) of every X line in `cell`'s .subckt of a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
+    if not found:
+        raise RunError(f"no .subckt {cell} in the netlist")
+    devices = []
+    for line in found[1].splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if words and words[0][:1].lower() == "x":
+            devices.append((words[0].lower(), words[1:-1], words[-1]))
+    return devices
+
+
+def probe_vector(text, probe):
+    """The probed current as one ngspice expression: the sum of [id] over every device of probe.model in
+    probe.cell whose gate is on probe.gate and whose channel joins the two nets of probe.ends. ngspice's
+    [id] of a BSIM4 device is its channel current in its own forward direction, so a finger drawn with
+    drain and source the other way round reads the same sign and no term is negated."""
+    terms = []
+    for name, nets, model in subckt_devices(text, probe.cell):
+        if model == probe.model and len(nets) == 4 and nets[1] == probe.gate and {nets[0], nets[2]} == set(probe.ends):
+            terms.append(f"@m.{probe.path}.{name}.m{probe.model}[id]")
+    if not terms:
+        raise RunError(f"no {probe.model} in {probe.cell} with its gate on {probe.gate} between "
+                       f"{' and '.join(probe.ends)}")
+    return "(" + " + ".join(terms) + ")"
 
 
 def with_probes(lines, probes, where):
@@ -121,7 +155,8 @@ def with_probes(lines, probes, where):
     for name, probe in probes.items():
         printed += [f"let {name}_abs = abs({probe})", f"meas tran {name}_peak max {name}_abs",
                     f"let {name}_peak_ua = {name}_peak*1e6", f"print {name}_peak_ua"]
-    return (lines[:start] + [".save all " + " ".join(probes.values())] + lines[start:runs[0] + 1] + printed
+    vectors = sorted({v for probe in probes.values() for v in re.findall(r"@[^\s()+-]+\[\w+\]", probe)})
+    return (lines[:start] + [".save all " + " ".join(vectors)] + lines[start:runs[0] + 1] + printed
             + lines[runs[0] + 1:])
 
 

@@ -2,15 +2,40 @@
 import argparse
 import os
 import sys
+import tomllib
+from pathlib import Path
 
 from nildar import crossings, measure, trim, trimrun
 
 OUT = crossings.ROOT / "build" / "trimsweep"
-CORNERS = {"tt": ("tt", "nom", "nom"), "ss_cold": ("ss", "high", "high"), "ff_hot": ("ff", "low", "low"),
-           "ff_hot_rhigh": ("ff", "high", "high"), "ss_cold_rlow": ("ss", "low", "low")}
 CDEC_PF = (20, 100, 300, 1000, 10000)
 BUDGET_PCT = 2.0
-NOMINAL_V = {"nildar": 1.8, "nildar_3v3": 3.3}
+
+
+def corners_of(config, seen=None):
+    """{corner name: (process, res, cap, vdd)} of a sign-off configuration, its included files' corners
+    first, res and cap "nom" where a corner leaves them out."""
+    config, seen = Path(config), set() if seen is None else seen
+    if config in seen:
+        return {}
+    seen.add(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise crossings.CrossingError(f"{config}: {error}") from None
+    includes = data.get("include", [])
+    corners = {}
+    for name in [includes] if isinstance(includes, str) else includes:
+        corners |= corners_of(crossings.ROOT / name, seen)
+    for corner in data.get("corner", []):
+        try:
+            corners[corner["name"]] = (corner["process"], corner.get("res", "nom"), corner.get("cap", "nom"),
+                                       float(corner["vdd"]))
+        except (KeyError, TypeError, ValueError):
+            raise crossings.CrossingError(f"{config}: a corner without a name, process or vdd: {corner}") from None
+    if not seen - {config} and "tt" not in corners:
+        raise crossings.CrossingError(f"{config}: no tt corner, so no nominal supply")
+    return corners
 
 
 def schematic_cells(macro):
@@ -24,12 +49,11 @@ def schematic_cells(macro):
     return "\n".join(parts) + "\n"
 
 
-def one(name, cdec_pf, folder, cells, macro="nildar"):
-    """fit_err (%) or the procedure's refusal for one corner and decoupling."""
-    process, res, cap = CORNERS[name]
+def one(name, corner, vdd, cdec_pf, folder, cells, macro="nildar"):
+    """fit_err (%) or the procedure's refusal for one corner and decoupling, at the macro's nominal vdd."""
+    process, res, cap, _ = corner
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    vdd = NOMINAL_V[macro]
     header.write_text(crossings.header_text(name, process, trimrun.TESTER_TEMP_C, vdd, res, cap, crossings.kit_folder()))
     params = {"vdd": vdd, "cdec_pf": cdec_pf}
     trimrun.simulate(folder / "tester", trimrun.BENCHES / "tester.sp", 4, params, header, cells, "sweep, 27 C", macro)
@@ -58,7 +82,7 @@ def main(argv=None):
     outcome, recorded with its reason, and a failed simulation exits 1. The figure is the largest
     decoupling at which every corner gives a code with fit_err <= 2% (nildar.trim.CDEC_LIMIT_PF)."""
     parser = argparse.ArgumentParser(prog="python3 -m nildar.trimsweep", description=__doc__.split("\n")[0])
-    parser.add_argument("--macro", default="nildar", choices=sorted(NOMINAL_V))
+    parser.add_argument("--macro", default="nildar", choices=sorted(trimrun.MACROS))
     macro = parser.parse_args(argv).macro
     os.environ.setdefault("SPICE_USERINIT_DIR", str(crossings.BENCHES))
     out = OUT if macro == "nildar" else OUT.with_name(f"trimsweep_{macro.split('_')[-1]}")
@@ -68,10 +92,12 @@ def main(argv=None):
              "|---|---|---|---|---|---|---|---|"]
     holds = {cdec: True for cdec in CDEC_PF}
     try:
+        corners = corners_of(crossings.ROOT / "signoff" / f"{macro}.toml")
         cells.write_text(crossings.cells_text() if macro == "nildar" else schematic_cells(macro))
-        for name in CORNERS:
+        for name, corner in corners.items():
             for cdec in CDEC_PF:
-                true, result, refusal = one(name, cdec, out / f"{name}_{cdec}pF", cells, macro)
+                true, result, refusal = one(name, corner, corners["tt"][3], cdec, out / f"{name}_{cdec}pF", cells,
+                                            macro)
                 if result is None:
                     holds[cdec] = False
                     lines.append(f"| {name} | {cdec} | {true:.2f} | - | - | - | - | refused: {refusal} |")

@@ -42,3 +42,19 @@ def test_largest_holding_decoupling_in_both_orders():
     # a pass above a failure does not count: the limit is the top of an unbroken run from the least
     assert trimsweep.largest_holding({20: True, 100: False, 300: True}) == 20
     assert trimsweep.largest_holding({20: False, 100: True}) is None
+
+
+def test_nominal_supply_and_corners_come_from_each_configuration():
+    corners = trimsweep.corners_of(crossings.ROOT / "signoff" / "nildar.toml")
+    assert corners["tt"] == ("tt", "nom", "nom", 1.8)                         # from the included limits
+    assert corners["ss_cold_rlow"] == ("ss", "low", "low", 1.62)              # the project's own
+    assert list(corners)[:3] == ["tt", "ss_cold", "ff_hot"]
+    variant = trimsweep.corners_of(crossings.ROOT / "signoff" / "nildar_3v3.toml")
+    assert variant["tt"][3] == 3.3 and variant["ff_hot_rhigh"] == ("ff", "high", "high", 3.6)
+
+
+@pytest.mark.parametrize("case, message", [("no_tt", "no tt corner"), ("no_vdd", "without a name, process or vdd"),
+                                           ("garbled", "garbled"), ("absent", "absent")])
+def test_a_configuration_without_a_nominal_supply_fails(case, message):
+    with pytest.raises(crossings.CrossingError, match=message if case in ("no_tt", "no_vdd") else case):
+        trimsweep.corners_of(Path(__file__).parent / "cases" / "trimsweep" / f"{case}.toml")

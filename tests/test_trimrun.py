@@ -132,3 +132,38 @@ def test_main_refuses_a_bad_macro_argument(monkeypatch, capsys):
         monkeypatch.setenv(f"SIGNOFF_{key}", "/tmp/x")
     assert trimrun.main(["tlp", "--macro", "nildar_9v9"]) == 2
     assert "no macro" in capsys.readouterr().err
+
+
+MD = trimrun.MACROS["nildar_3v3"].probes["imd"]
+MD_VECTOR = "@m.xdut.xdrv.{}.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+
+def test_md_is_found_by_its_nets_in_either_orientation():
+    two = trimrun.probe_vector((CASES / "probe" / "md_two_fingers.spice").read_text(), MD)
+    assert two == f"({MD_VECTOR.format('x1')} + {MD_VECTOR.format('x2')})"
+    one = trimrun.probe_vector((CASES / "probe" / "md_one_finger.spice").read_text(), MD)
+    assert one == f"({MD_VECTOR.format('x1')})"
+
+
+def test_a_driver_without_md_or_without_the_cell_fails():
+    with pytest.raises(RunError, match="gate on GATE"):
+        trimrun.probe_vector((CASES / "probe" / "md_none.spice").read_text(), MD)
+    with pytest.raises(RunError, match="no .subckt nildar_3v3_driver"):
+        trimrun.probe_vector(".subckt nildar_driver VDD VSS TRIG GATE\n.ends\n", MD)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_two_fingers_carry_twice_one_finger(tmp_path):
+    """GATE held 1.5 V above TRIG: the summed [id] of the two-finger M_d is twice the one finger's."""
+    lib = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    peaks = {}
+    for case in ("md_one_finger", "md_two_fingers"):
+        netlist = CASES / "probe" / f"{case}.spice"
+        lines = [f"* {case}", f'.lib "{lib}" tt', f'.include "{netlist}"',
+                 ".subckt top GATE TRIG", "Xdrv vdd 0 TRIG GATE nildar_3v3_driver", "Vdd vdd 0 0", ".ends",
+                 "Xdut gate trig top", "Vg gate 0 pwl(0 0 10n 1.5)", "Vt trig 0 0",
+                 ".control", "set num_threads=1", "tran 1n 20n", ".endc"]
+        probes = {"imd": trimrun.probe_vector(netlist.read_text(), MD)}
+        peaks[case] = trimrun.run_deck(tmp_path / case, trimrun.with_probes(lines, probes, case))["imd_peak_ua"]
+    assert peaks["md_one_finger"] > 1.0
+    assert peaks["md_two_fingers"] == pytest.approx(2 * peaks["md_one_finger"], rel=0.01)

@@ -1,0 +1,8 @@
+* a driver with m_d in two fingers, the second drawn with drain and source the other way round
+.subckt nildar_3v3_driver VDD VSS TRIG GATE
+X0 VDD TRIG GATE VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3 pd=21 as=3 ps=21 w=20 l=0.5
+X1 GATE GATE TRIG VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.58 as=1.45
++ ps=10.29 w=10 l=0.5
+X2 TRIG GATE GATE VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=0.5
+X3 GATE VSS VSS sky130_fd_pr__res_high_po_0p35 l=43
+.ends nildar_3v3_driver

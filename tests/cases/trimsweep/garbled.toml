@@ -1,0 +1,3 @@
+name = "nokit_macro"
+[[corner]
+name = "tt"

@@ -1,0 +1,6 @@
+name = "nokit_macro"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
