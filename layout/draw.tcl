@@ -274,6 +274,123 @@ foreach {name k} {TRIM2 2 TRIM1 1 TRIM0 0} {
     pin $name m2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
 }
 
+# ---- nildar_3v3_rc_detector: s0..s2 stacked at the left, the chain's row of 19 res_high_po 0.69 x 5.55 um
+# in the 1.8 v cell's order and routing, then c1 and c2 side by side in one n-well on trig; mv p+ ring on vss
+load nildar_3v3_rc_detector
+set pitch 1.17
+set xrow 12.2
+set yrow 2.0
+set ytop [expr {$yrow + 3.77}]
+set ybottom [expr {$yrow - 3.77}]
+set t1 7.7
+set t2 8.7
+set t3 9.7
+set b1 -3.7
+set b2 -4.7
+
+# resistor row
+place sky130_fd_pr__res_high_po_0p69 0 [ux 9] $yrow l 5.55 nx 19 guard 0
+
+# chain, as in rc_detector
+foreach {k y} [list 15 $ytop 13 $ytop 4 $ytop 2 $ytop 8 $ytop 10 $ytop 16 $ybottom 14 $ybottom 3 $ybottom 1 $ybottom 6 $ybottom 11 $ybottom] {
+    r m1 [expr {[ux $k] - 0.295}] [expr {$y - 0.6}] [expr {[ux [expr {$k + 1}]] + 0.295}] [expr {$y + 0.6}]
+}
+foreach {k y} [list 1 $t1 6 $t1 7 $t1 12 $t1 17 $t1 8 $t2 11 $t3] {
+    riser [ux $k] $ytop [expr {$y + 0.2}]
+    via1 [ux $k] $y
+}
+foreach {k y} [list 8 $b1 10 $b1 5 $b2 13 $b2] {
+    riser [ux $k] [expr {$y - 0.2}] $ybottom
+    via1 [ux $k] $y
+}
+track [ux 7] [ux 12] $t1
+track [ux 8] [ux 10] $b1
+track [ux 5] [ux 13] $b2
+
+# dummies: both heads to the ring; t0's lower head to the ring
+foreach k {0 18} {
+    riser [ux $k] $ytop 16.05
+    riser [ux $k] -15.55 $ybottom
+}
+riser [ux 9] -15.55 $ybottom
+
+# switches, trim0 lowest, 8 fingers of 7/0.5 um; even strips (source) down to the bar below, odd
+# strips (drain) up to the bar above: vss, n1, n2, n3. gates strapped in met1, lead out to the left
+set xs 5.5
+set ys {-10.8 -2.2 6.4}
+foreach y $ys {
+    place sky130_fd_pr__nfet_g5v0d10v5 0 $xs $y w 7 l 0.5 nf 8 guard 0
+    r m1 [expr {$xs - 3.95}] [expr {$y + 3.66}] [expr {$xs + 3.0}] [expr {$y + 4.06}]
+    r m1 [expr {$xs - 3.95}] [expr {$y - 4.06}] [expr {$xs + 3.0}] [expr {$y - 3.66}]
+    r m1 [expr {$xs - 3.95}] [expr {$y - 4.06}] [expr {$xs - 3.55}] [expr {$y + 4.06}]
+    r via1 [expr {$xs - 3.88}] [expr {$y - 0.13}] [expr {$xs - 3.62}] [expr {$y + 0.13}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$xs + ($k - 4) * 0.79}]
+        r m1 [expr {$x - 0.13}] [expr {$y - 3.5}] [expr {$x + 0.13}] [expr {$y + 3.5}]
+        r via1 [expr {$x - 0.13}] [expr {$y - 3.45}] [expr {$x + 0.13}] [expr {$y + 3.45}]
+        if {$k % 2} {
+            r m2 [expr {$x - 0.17}] [expr {$y - 3.45}] [expr {$x + 0.17}] [expr {$y + 4.3}]
+        } else {
+            r m2 [expr {$x - 0.17}] [expr {$y - 4.3}] [expr {$x + 0.17}] [expr {$y + 3.45}]
+        }
+    }
+}
+r m2 [expr {$xs - 3.4}] -16.55 [expr {$xs + 3.4}] [expr {[lindex $ys 0] - 3.9}]
+
+# n1, n2 and n3 bars between and above the switches, each up a riser to its track
+foreach {y x t top} [list -6.5 11.2 $t2 [ux 8] 2.1 10.4 $t3 [ux 11] 10.7 9.6 $t1 [ux 6]] {
+    r m2 [expr {$xs - 3.4}] [expr {$y - 0.4}] [expr {$x + 0.25}] [expr {$y + 0.4}]
+    via1 $x $y
+    riser $x $y $t
+    via1 $x $t
+    track $x $top $t
+}
+track [ux 1] [ux 6] $t1
+
+# c1 and c2, gate contacts on top only: the strips run down into the n-well ring's lower side
+# (trig), the gates join in one met1 strap, up on met2 and met3 to the vdd bar
+set xc1 62.755
+set xc2 [expr {$xc1 + 51.61}]
+foreach x [list $xc1 $xc2] {
+    place sky130_fd_pr__pfet_g5v0d10v5 0 $x 0 w 24.4 l 6 nf 8 guard 0 botc 0
+    for {set k 0} {$k <= 8} {incr k} {
+        set xk [expr {$x + ($k - 4) * 6.29}]
+        r m1 [expr {$xk - 0.13}] -13.3 [expr {$xk + 0.13}] 12.02
+    }
+}
+r m1 [expr {$xc1 - 25.0}] 12.225 [expr {$xc2 + 25.0}] 12.72
+r via1 [expr {$xc1 - 24.9}] 12.34 [expr {$xc2 + 24.9}] 12.6
+r m2 [expr {$xc1 - 25.0}] 12.22 [expr {$xc2 + 25.0}] 17.05
+r via2 [expr {$xc1 - 24.8}] 14.6 [expr {$xc2 + 24.8}] 16.85
+r m3 [expr {$xc1 - 25.0}] 14.4 [expr {$xc2 + 25.0}] 17.05
+
+# n-well on trig with its mv n+ ring, its edge 2.0 um inside the cell's so that no neighbour's well comes
+# nearer (nwell.8); trig from the row's unit 17 on t1, out to the right edge
+set xwl [expr {$xc1 - 26.405}]
+set xwr [expr {$xc2 + 26.405}]
+set width [expr {$xwr + 3.25}]
+r nwell [expr {$xwl - 1.25}] -14.55 [expr {$xwr + 1.25}] 15.05
+tapring mvn [expr {($xwl + $xwr) / 2.0}] 0.25 [expr {($xwr - $xwl) / 2.0}] 13.55
+track [ux 17] $xwl $t1
+via1 $xwl $t1
+via1 $xwr 0
+track $xwr [expr {$width - 0.25}] 0
+
+# trim leads to the left edge; mv p+ ring with the vss bar over its lower side
+foreach y $ys { r m2 0 [expr {$y - 0.25}] [expr {$xs - 3.55}] [expr {$y + 0.25}] }
+tapring mvp [expr {$width / 2.0}] 0.25 [expr {$width / 2.0 - 0.5}] 16.3
+r m2 0 -16.55 $width -15.55
+r via1 0.3 -16.35 [expr {$width - 0.3}] -15.75
+
+# ports in the schematic's order; trimN labels the lead of sN
+pin VDD m3 [expr {$xc1 - 25.0}] 16.05 [expr {$xc2 + 25.0}] 17.05
+pin VSS m2 0 -16.55 $width -15.55
+pin TRIG m2 [expr {$width - 0.5}] -0.25 $width 0.25
+foreach {name k} {TRIM2 2 TRIM1 1 TRIM0 0} {
+    set y [lindex $ys $k]
+    pin $name m2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
+}
+
 # ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
 # (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
 

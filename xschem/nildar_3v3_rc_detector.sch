@@ -48,22 +48,6 @@ C {lab_pin.sym} -140 -400 2 0 {name=lC2b sig_type=std_logic lab=TRIG}
 C {lab_pin.sym} -140 -370 2 0 {name=lC2d sig_type=std_logic lab=TRIG}
 T {c1, c2: 195.2/6 um in 8 fingers, 3.36 pf at 3 v each, two draws: tau(4) = 297 ns with the charge the tester's fit needs
 gate on vdd, well on trig: vdd above trig accumulates the well, c(0 v) 46 % and c(0.5 v) 94 % of c(3 v)} -340 -320 0 0 0.25 0.25 {}
-C {capa.sym} 40 -400 0 0 {name=Cnw
-m=1
-value=440f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 40 -430 0 0 {name=lnwp sig_type=std_logic lab=TRIG}
-C {lab_pin.sym} 40 -370 0 0 {name=lnwm sig_type=std_logic lab=VSS}
-C {capa.sym} 200 -400 0 0 {name=Cw_trig
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 200 -430 0 0 {name=l17 sig_type=std_logic lab=TRIG}
-C {lab_pin.sym} 200 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {cnw: estimated n-well to substrate load of c1 and c2 (the kit has no model for it), cw_trig:
-estimated wire load of trig, both kept while the cell is schematic} 0 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 0 2 0 {name=Rt1
 L=5.55
 model=res_high_po_0p69
