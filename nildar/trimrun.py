@@ -30,6 +30,7 @@ MACROS = {
                                        ("GATE", "TRIG"))}, 0.2),
 }
 PLAIN = ("standby", "loop", "rc_tau", "tester")
+FIXED = ("tlp", "hbm", "ramp")
 TRIM_CDEC_LIMIT_PF = trim.CDEC_LIMIT_PF
 SPIKE = dict(start=2e-6, pre=(1.5e-6, 1.95e-6), band=1e-6, bound_after=6e-6)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -101,13 +102,20 @@ def header_at(header, temp_c):
 
 def simulate(folder, deck_path, code, params, header, netlist, note, macro="nildar", need_macro=True):
     """Write and run one deck; return its printed figures. Any ngspice error fails the run."""
-    folder.mkdir(parents=True, exist_ok=True)
+    return run_deck(folder, deck_lines(deck_path, code, params, header, netlist, note, macro, need_macro))
+
+
+def deck_lines(deck_path, code, params, header, netlist, note, macro="nildar", need_macro=True):
+    """The deck as run: title, the corner's header, the cells, the macro's top and the bench's own lines."""
+    cells = Path(netlist).read_text()
+    # a drawn top cell extracted whole comes in the netlist itself, in place of the hand-written top
+    top = [] if re.search(rf"(?im)^\.subckt\s+{macro}\s", cells) else [f'.include "{MACROS[macro].top}"']
     lines = [f"* {deck_path.stem}: {note}, {macro}, code {code}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{MACROS[macro].top}"', *body(deck_path, code, params, macro, need_macro)]
+             *top, *body(deck_path, code, params, macro, need_macro)]
     if deck_path.stem in ("ramp", "spike"):
-        probes = {name: probe_vector(Path(netlist).read_text(), probe) for name, probe in MACROS[macro].probes.items()}
+        probes = {name: probe_vector(cells, probe) for name, probe in MACROS[macro].probes.items()}
         lines = with_probes(lines, probes, deck_path.name)
-    return run_deck(folder, lines)
+    return lines
 
 
 def subckt_devices(text, cell):
@@ -216,7 +224,7 @@ def recheck(folder, params, netlist, header27, cdec_tester, macro="nildar"):
     return {"tau4_recheck_ns": need(values, "tau_trig_ns", "recheck")}
 
 
-def run(bench, folder, header, netlist, params, macro="nildar"):
+def run(bench, folder, header, netlist, params, macro="nildar", code=None):
     """The figures of one die, in two passes:
 
         pass 1   the tester deck at code 4, 27 C (the wafer tester's temperature): trace -> nildar.trim -> code
@@ -238,6 +246,10 @@ def run(bench, folder, header, netlist, params, macro="nildar"):
     folder.mkdir(parents=True, exist_ok=True)
     if bench in PLAIN:
         return plain(bench, folder, header, netlist, params, macro)
+    if code is not None:
+        if bench not in FIXED:
+            raise RunError(f"a run at a fixed code serves {', '.join(FIXED)}, not {bench!r}")
+        return simulate(folder / bench, BENCHES / f"{bench}.sp", code, params, header, netlist, "fixed code", macro)
     header27 = folder / "header_27c.spice"
     header27.write_text(header_at(header, TESTER_TEMP_C))
     code, out = tester_pass(folder, params, netlist, header27, macro)
@@ -289,24 +301,27 @@ def plain(bench, folder, header, netlist, params, macro):
 
 
 def main(argv=None):
-    """python3 -m nildar.trimrun BENCH [--macro NAME], a signoff command bench: $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST in every deck, $SIGNOFF_DIR as the folder, a row's `at` values from SIGNOFF_<PARAM>.
-    BENCH is trim, hbm, ramp, tlp or spike (trimmed), or a plain deck (standby, loop, rc_tau, tester).
+    """python3 -m nildar.trimrun BENCH [--macro NAME] [--code N], a signoff command bench: $SIGNOFF_HEADER
+    and $SIGNOFF_NETLIST in every deck, $SIGNOFF_DIR as the folder, a row's `at` values from SIGNOFF_<PARAM>.
+    BENCH is trim, hbm, ramp, tlp or spike (trimmed), or a plain deck (standby, loop, rc_tau, tester);
+    --code runs tlp, hbm or ramp once with the straps at that code and no tester pass.
     Prints `name = number` lines, and exits 2 when any simulation or measurement fails."""
     argv = sys.argv[1:] if argv is None else list(argv)
-    macro = "nildar"
-    if len(argv) == 3 and argv[1] == "--macro":
-        argv, macro = argv[:1], argv[2]
-    if len(argv) != 1:
+    options = {"--macro": "nildar", "--code": None}
+    while len(argv) >= 3 and argv[-2] in options:
+        options[argv[-2]], argv = argv[-1], argv[:-2]
+    macro, code = options["--macro"], options["--code"]
+    if len(argv) != 1 or (code is not None and not code.isdigit()):
         print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike,standby,loop,rc_tau,tester} "
-              "[--macro NAME]", file=sys.stderr)
+              "[--macro NAME] [--code 0..7]", file=sys.stderr)
         return 2
     try:
         env = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
         missing = [name for name, value in env.items() if not value]
         if missing:
             raise RunError("SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set: run under signoff, or set them")
-        out = run(argv[0], env["DIR"], env["HEADER"], env["NETLIST"], environment_params(), macro)
+        out = run(argv[0], env["DIR"], env["HEADER"], env["NETLIST"], environment_params(), macro,
+                  None if code is None else int(code))
     except (RunError, measure.MeasureError, OSError) as error:
         print(f"Error: trimrun {argv[0]}: {error}", file=sys.stderr)
         return 2

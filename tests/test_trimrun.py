@@ -167,3 +167,26 @@ def test_two_fingers_carry_twice_one_finger(tmp_path):
         peaks[case] = trimrun.run_deck(tmp_path / case, trimrun.with_probes(lines, probes, case))["imd_peak_ua"]
     assert peaks["md_one_finger"] > 1.0
     assert peaks["md_two_fingers"] == pytest.approx(2 * peaks["md_one_finger"], rel=0.01)
+
+
+def test_a_top_cell_in_the_netlist_replaces_the_hand_written_top(tmp_path):
+    leaves, whole = tmp_path / "leaves.spice", tmp_path / "whole.spice"
+    leaves.write_text(".subckt nildar_3v3_clamp VDD VSS GATE\n.ends\n")
+    whole.write_text(".subckt nildar_3v3 VDD VSS TRIM2 TRIM1 TRIM0\n.ends\n")
+    deck = trimrun.BENCHES / "tlp.sp"
+    top = f'.include "{trimrun.MACROS["nildar_3v3"].top}"'
+    assert top in trimrun.deck_lines(deck, 4, {}, "h.spice", leaves, "n", "nildar_3v3")
+    assert top not in trimrun.deck_lines(deck, 4, {}, "h.spice", whole, "n", "nildar_3v3")
+
+
+def test_a_fixed_code_serves_tlp_hbm_and_ramp_only(tmp_path, monkeypatch, capsys):
+    with pytest.raises(RunError, match="fixed code"):
+        trimrun.run("spike", tmp_path, "h.spice", "n.spice", {}, "nildar_3v3", code=4)
+    for name in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path))
+    assert trimrun.main(["tlp", "--macro", "nildar_3v3", "--code", "four"]) == 2
+    assert "usage" in capsys.readouterr().err
+    (tmp_path / "cells.spice").write_text(".subckt nildar_clamp VDD VSS GATE\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert trimrun.main(["tlp", "--code", "8"]) == 2
+    assert "code 8 is not 0..7" in capsys.readouterr().err
