@@ -391,6 +391,71 @@ foreach {name k} {TRIM2 2 TRIM1 1 TRIM0 0} {
     pin $name m2 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
 }
 
+# ---- nildar_3v3_clamp: 240 fingers of 50/0.5 um in one row of eight devices of 30, strips 0.79 um
+# apart; the even ones (ends too) are sources. a 50 um strip's middle lies 25 um from the ring, so a
+# p+ column between the devices keeps every n+ point within lu.2's 15 um of a tap
+load nildar_3v3_clamp
+set device_pitch 27.23
+set xe 107.8
+for {set g 0} {$g < 8} {incr g} {
+    place sky130_fd_pr__nfet_g5v0d10v5 0 [expr {($g - 3.5) * $device_pitch}] 0 w 50 l 0.5 nf 30 guard 0
+}
+# gate straps above and below the row, joined at both ends
+r m1 -108.4 25.16 108.4 25.75
+r m1 -108.4 -25.75 108.4 -25.16
+r m1 -108.4 -25.75 -$xe 25.75
+r m1 $xe -25.75 108.4 25.75
+# vss bar (met2 to met4) over the p+ ring's lower side; vdd plate (met3) over the row, vdd bar above it
+r m2 -114 -32 114 -25.25
+r m3 -114 -32 114 -25.65
+r m4 -114 -32 114 -25.65
+r m3 -$xe -25.05 $xe 32
+r m3 -114 26 114 32
+r m4 -114 26 114 32
+# gate lead out to the left on met2
+r m2 -117 -0.5 -$xe 0.5
+tapring mvp 0 0 109.4 27.0
+tapring mvn 0 0 112.4 30.0
+for {set g 0} {$g < 8} {incr g} {
+    for {set k 0} {$k <= 30} {incr k} {
+        set x [expr {($g - 3.5) * $device_pitch + ($k - 15) * 0.79}]
+        if {$k % 2 == 0} {
+            # source: two via1 columns to a wide met2 strap down into the vss bar, since the far end
+            # of a 50 um strip sets the vss bus
+            r m2 [expr {$x - 0.46}] -25.25 [expr {$x + 0.46}] 25.0
+            r m1 [expr {$x - 0.29}] -25.0 [expr {$x + 0.29}] 25.0
+            r via1 [expr {$x - 0.29}] -24.95 [expr {$x + 0.29}] 24.95
+        } else {
+            # drain: met2 and a via stack up to the vdd plate
+            r m2 [expr {$x - 0.15}] -24.6 [expr {$x + 0.15}] 24.95
+            r m1 [expr {$x - 0.15}] -25.0 [expr {$x + 0.15}] 25.0
+            r via1 [expr {$x - 0.15}] -24.55 [expr {$x + 0.15}] 24.9
+            r via2 [expr {$x - 0.15}] -24.55 [expr {$x + 0.15}] 24.9
+        }
+    }
+}
+# p+ columns between the devices, strapped down into the vss bar like a source
+for {set g 0} {$g < 7} {incr g} {
+    set x [expr {($g - 3) * $device_pitch}]
+    r mvpsd [expr {$x - 0.5}] -25.0 [expr {$x + 0.5}] 25.0
+    r li [expr {$x - 0.35}] -24.9 [expr {$x + 0.35}] 24.9
+    r m1 [expr {$x - 0.5}] -25.0 [expr {$x + 0.5}] 25.0
+    r m2 [expr {$x - 0.5}] -25.25 [expr {$x + 0.5}] 25.0
+    r mvpsc [expr {$x - 0.25}] -24.75 [expr {$x + 0.25}] 24.75
+    r mcon [expr {$x - 0.25}] -24.75 [expr {$x + 0.25}] 24.75
+    r via1 [expr {$x - 0.29}] -24.95 [expr {$x + 0.29}] 24.95
+}
+r via1 -108.4 -0.25 -$xe 0.25
+r via1 -108.9 -27.45 108.9 -26.55
+r via2 -113.7 -31.8 113.7 -25.85
+r via3 -113.7 -31.8 113.7 -25.85
+r via1 -111.4 29.55 111.4 30.45
+r via2 -111.4 29.55 111.4 30.45
+r via3 -113.7 26.2 113.7 31.8
+pin VDD m4 -114 26 114 32
+pin VSS m4 -114 -32 114 -25.65
+pin GATE m2 -117 -0.5 -116 0.5
+
 # ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
 # (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
 
