@@ -41,7 +41,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-LAYOUTS := $(CELLS) nildar nildar_3v3_rc_detector nildar_3v3_clamp
+LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS)
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \

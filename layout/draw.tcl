@@ -456,6 +456,93 @@ pin VDD m4 -114 26 114 32
 pin VSS m4 -114 -32 114 -25.65
 pin GATE m2 -117 -0.5 -116 0.5
 
+# ---- nildar_3v3_driver: m_f 20 x 20/0.5 um, strips 0.79 um apart (even: drain on vdd; odd: source on
+# gate, so gate has the ten inner strips); m_d 2 x 10/0.5 um left of m_f; r_pd straight up the ring's
+# right side; c_h right of the p+ ring in its own n-well ring, as two columns of 2 x 4 x 24.4/6 um
+# either side of an n-tap strip that keeps every p+ strip within 15 um of a tap (lu.3)
+load nildar_3v3_driver
+place sky130_fd_pr__nfet_g5v0d10v5 0 0 0 w 20 l 0.5 nf 20 guard 0
+# gate straps joined on the left; vdd bar above, gate bar below over the ring's lower side
+r m1 -8.65 10.16 7.8 10.75
+r m1 -8.65 -10.75 7.8 -10.16
+r m1 -8.65 -10.75 -8.2 10.75
+r m2 -8.1 11.0 8.1 13.0
+r m2 -10.7 -12.3 11.85 -10.9
+for {set k 0} {$k <= 20} {incr k} {
+    set x [expr {($k - 10) * 0.79}]
+    if {$k % 2 == 0} {
+        r m2 [expr {$x - 0.2}] -10.0 [expr {$x + 0.2}] 11.5
+    } else {
+        r m2 [expr {$x - 0.2}] -11.0 [expr {$x + 0.2}] 10.0
+    }
+    r m1 [expr {$x - 0.13}] -10.0 [expr {$x + 0.13}] 10.0
+    r via1 [expr {$x - 0.13}] -9.95 [expr {$x + 0.13}] 9.95
+}
+
+# m_d: outer strips and both gates joined below and dropped to the gate bar, middle strip on the
+# trig lead, which runs on to m_f's gate straps
+set xd -10.1
+place sky130_fd_pr__nfet_g5v0d10v5 0 $xd 0 w 10 l 0.5 nf 2 guard 0
+r m1 [expr {$xd - 0.92}] -6.2 [expr {$xd + 0.92}] -5.16
+foreach k {-1 0 1} {
+    set x [expr {$xd + $k * 0.79}]
+    r m1 [expr {$x - 0.13}] [expr {$k == 0 ? -5.0 : -5.16}] [expr {$x + 0.13}] 5.0
+}
+r via1 [expr {$xd - 0.5}] -6.1 [expr {$xd + 0.5}] -5.7
+r m2 [expr {$xd - 0.6}] -12.3 [expr {$xd + 0.6}] -5.6
+r via1 [expr {$xd - 0.13}] -0.25 [expr {$xd + 0.13}] 0.25
+r m2 -13.95 -0.3 -8.26 0.3
+r via1 -8.58 -0.25 -8.32 0.25
+
+# r_pd: lower head up from the gate bar, upper head to the ring
+place sky130_fd_pr__res_high_po_0p35 0 9.1 12.8 l 43 guard 0
+r m1 8.8 -10.75 9.4 -8.645
+r via1 8.97 -10.6 9.23 -8.8
+r m2 8.8 -12.3 9.4 -8.75
+r m1 8.975 36.3 9.225 40.0
+
+# c_h: each column's gates joined by a met1 bar between its two rows, the bars fed on met2 from a gate
+# riser over the rings; source and drain strips up and down to the n-well ring's sides
+set xc 39.15
+set yc 14.3
+set d 13.395
+r nwell [expr {$xc - 26.95}] [expr {$yc - 26.1}] [expr {$xc + 26.95}] [expr {$yc + 26.1}]
+foreach c {-1 1} {
+    place sky130_fd_pr__pfet_g5v0d10v5 0 [expr {$xc + $c * $d}] $yc w 24.4 l 6 nf 4 m 2 guard 0
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xc + $c * $d + ($k - 2) * 6.29}]
+        foreach {y1 y2} {0.59 24.99 -24.99 -0.59} {
+            r m1 [expr {$x - 0.13}] [expr {$yc + $y1}] [expr {$x + 0.13}] [expr {$yc + $y2}]
+            r via1 [expr {$x - 0.13}] [expr {$yc + $y1 + 0.05}] [expr {$x + 0.13}] [expr {$yc + $y2 - 0.05}]
+        }
+        r m2 [expr {$x - 0.2}] [expr {$yc + 0.59}] [expr {$x + 0.2}] [expr {$yc + 26.6}]
+        r m2 [expr {$x - 0.2}] [expr {$yc - 26.6}] [expr {$x + 0.2}] [expr {$yc - 0.59}]
+    }
+}
+r m1 [expr {$xc - 25.81}] [expr {$yc - 0.385}] [expr {$xc + 25.81}] [expr {$yc + 0.385}]
+
+# n-tap strip between the columns, into the ring's upper and lower sides; vss bars over those sides
+r mvnsd [expr {$xc - 0.4}] [expr {$yc - 26.1}] [expr {$xc + 0.4}] [expr {$yc + 26.1}]
+r mvnsc [expr {$xc - 0.15}] [expr {$yc - 25.3}] [expr {$xc + 0.15}] [expr {$yc + 25.3}]
+r li [expr {$xc - 0.25}] [expr {$yc - 26.1}] [expr {$xc + 0.25}] [expr {$yc + 26.1}]
+foreach y {-26.1 26.1} {
+    r m2 [expr {$xc - 26.3}] [expr {$yc + $y - 0.5}] [expr {$xc + 26.3}] [expr {$yc + $y + 0.5}]
+    r via1 [expr {$xc - 26.2}] [expr {$yc + $y - 0.3}] [expr {$xc + 26.2}] [expr {$yc + $y + 0.3}]
+}
+r m2 10.65 -12.3 11.85 [expr {$yc + 0.3}]
+r m2 10.65 [expr {$yc - 0.3}] [expr {$xc - 24.6}] [expr {$yc + 0.3}]
+r via1 [expr {$xc - 25.5}] [expr {$yc - 0.2}] [expr {$xc - 24.7}] [expr {$yc + 0.2}]
+
+# p+ ring round m_f, m_d and r_pd; n-well ring round c_h, the two joined in met1
+tapring mvp -0.825 $yc 11.125 26.1
+tapring mvn $xc $yc 26.95 26.1
+r m1 10.3 -12.3 12.2 40.9
+
+pin VDD m2 -8.1 11.0 8.1 13.0
+pin VSS m1 -12.45 -12.3 66.6 -11.3
+pin TRIG m2 -13.95 -0.3 -13.45 0.3
+pin GATE m2 -10.7 -12.3 11.85 -10.9
+
 # ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
 # (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
 
