@@ -22,10 +22,13 @@ all: deps netlists signoff
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS) $(VARIANT_CELLS:%=build/netlist/%.spice) build/netlist/nildar.spice
+netlists: $(NETLISTS) $(VARIANT_CELLS:%=build/netlist/%.spice) build/netlist/nildar.spice build/netlist/nildar_3v3.spice
 
-# The macro's schematic for its own sign-off: the leaves and the hand-written top in one file.
+# Each macro's schematic for its own sign-off: the leaves and the hand-written top in one file.
 build/netlist/nildar.spice: $(NETLISTS) netlist/nildar.spice
+	cat $^ > $@
+
+build/netlist/nildar_3v3.spice: $(VARIANT_CELLS:%=build/netlist/%.spice) netlist/nildar_3v3.spice
 	cat $^ > $@
 
 # xschem writes the top cell's .subckt and .ends as comments; restore them, and drop its .end, so
@@ -41,7 +44,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS)
+LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS) nildar_3v3
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \
@@ -49,7 +52,7 @@ layout:
 	  (cd build/layout && CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/draw.tcl > $$c.log 2>&1) & \
 	done; wait
 	@for c in $(LAYOUTS); do test -s build/layout/$$c.gds || { echo "no layout of $$c (build/layout/$$c.log)"; exit 1; }; done
-	@test -s build/layout/nildar.lef || { echo "no lef of nildar (build/layout/nildar.log)"; exit 1; }
+	@for m in nildar nildar_3v3; do test -s build/layout/$$m.lef || { echo "no lef of $$m (build/layout/$$m.log)"; exit 1; }; done
 
 # The committed picture of the drawn macro, in the kit's KLayout colours ($PYTHON_EXE has klayout).
 layout-png: layout

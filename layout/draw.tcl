@@ -495,11 +495,12 @@ r m2 -13.95 -0.3 -8.26 0.3
 r via1 -8.58 -0.25 -8.32 0.25
 
 # r_pd: lower head up from the gate bar, upper head to the ring
-place sky130_fd_pr__res_high_po_0p35 0 9.1 12.8 l 43 guard 0
+set rl 43
+place sky130_fd_pr__res_high_po_0p35 0 9.1 [expr {12.8 - (43 - $rl) / 2.0}] l $rl guard 0
 r m1 8.8 -10.75 9.4 -8.645
 r via1 8.97 -10.6 9.23 -8.8
 r m2 8.8 -12.3 9.4 -8.75
-r m1 8.975 36.3 9.225 40.0
+r m1 8.975 [expr {36.3 - (43 - $rl)}] 9.225 40.0
 
 # c_h: each column's gates joined by a met1 bar between its two rows, the bars fed on met2 from a gate
 # riser over the rings; source and drain strips up and down to the n-well ring's sides
@@ -546,9 +547,11 @@ pin GATE m2 -10.7 -12.3 11.85 -10.9
 # ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
 # (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
 
+# a label's box, or the cell's: findlabel finds nothing in a cell just loaded until something is selected there
 proc extent {cell {name ""}} {
     load $cell
-    if {$name eq ""} {select top cell} else {findlabel $name}
+    select top cell
+    if {$name ne ""} {findlabel $name}
     set scale [cif scale out]
     set b [lmap v [box values] {expr {round($v * $scale * 1000) / 1000.0}}]
     select clear
@@ -630,9 +633,89 @@ foreach name {TRIM2 TRIM1 TRIM0} {
     pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
 }
 
+# ---- nildar_3v3: the variant's detector, driver and clamp in a row between its vss and vdd bars, as
+# nildar's; the clamp's n-well keeps 2.5 um from c_h's (nwell.8), and its bars join the macro's
+lassign [extent nildar_3v3_rc_detector] dx1 dy1 dx2 dy2
+lassign [extent nildar_3v3_driver] rx1 ry1 rx2 ry2
+lassign [extent nildar_3v3_clamp] cx1 cy1 cx2 cy2
+foreach name {VSS VDD TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_3v3_rc_detector $name]}
+foreach name {VDD GATE} {set drv($name) [extent nildar_3v3_driver $name]}
+
+# cell origins: detector at the left edge on the vss bar, driver 0.5 um over it, clamp's vss bar on the macro's
+set det_x [expr {-$dx1}]
+set det_y [expr {$bar - $dy1}]
+set drv_x [expr {$dx2 - $dx1 + 3.0 - $rx1}]
+set drv_y [expr {$bar + 0.5 - $ry1}]
+set cl_x [expr {$drv_x + $rx2 + 2.5 + 113.65}]
+set cl_y [expr {-$cy1}]
+set height [expr {max($drv_y + $ry2 + 0.3 + $bar, $cy2 - $cy1)}]
+set ytop [expr {$height - $bar}]
+set cl_left [expr {$cl_x - 114.0}]
+set width [expr {$cl_x + $cx2}]
+
+load nildar_3v3
+foreach {cell x y} [list nildar_3v3_rc_detector $det_x $det_y nildar_3v3_driver $drv_x $drv_y nildar_3v3_clamp $cl_x $cl_y] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell 0 child 0 0
+}
+
+# vss bar, and its joins to the detector's ring and the driver's
+r m2 0 0 $cl_left $bar
+r m3 0 0 $width $bar
+r m4 0 0 $width $bar
+via_stack 0.3 0.3 [expr {$cl_left - 0.3}] [expr {$bar - 0.3}]
+lassign $lead(VSS) x1 y1 x2 y2
+r m2 [expr {$det_x + $x1}] [expr {$bar - 0.5}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+r m1 [expr {$drv_x - 12.45}] [expr {$bar - 1.2}] [expr {$drv_x + 66.6}] [expr {$drv_y - 12.0}]
+r via1 [expr {$drv_x - 12.15}] [expr {$bar - 1.0}] [expr {$drv_x + 66.3}] [expr {$bar - 0.3}]
+
+# vdd bar, widened over the clamp down to its own vdd bar; the detector's met3 and the driver's vdd
+# strap up into it
+r m3 0 $ytop $width $height
+r m4 0 $ytop $width $height
+r via3 0.3 [expr {$ytop + 0.3}] [expr {$cl_left - 0.3}] [expr {$height - 0.3}]
+r m3 $cl_left [expr {$cl_y + 26.0}] $width $height
+r m4 $cl_left [expr {$cl_y + 26.0}] $width $height
+r via3 [expr {$cl_left + 0.3}] [expr {$cl_y + 32.3}] [expr {$width - 0.3}] [expr {$height - 0.3}]
+lassign $lead(VDD) x1 y1 x2 y2
+r m3 [expr {$det_x + $x1}] [expr {$det_y + $y1}] [expr {$det_x + $x2}] $ytop
+lassign $drv(VDD) x1 y1 x2 y2
+r m2 [expr {$drv_x + $x1}] [expr {$drv_y + $y1}] [expr {$drv_x + $x1 + 5.0}] [expr {$height - 0.3}]
+r via2 [expr {$drv_x + $x1 + 0.3}] [expr {$ytop + 0.3}] [expr {$drv_x + $x1 + 4.7}] [expr {$height - 0.6}]
+
+# trig: detector's lead to the driver's, on met2 with one jog in the gap
+lassign $lead(TRIG) x1 y1 x2 y2
+set yt [expr {$det_y + ($y1 + $y2) / 2.0}]
+set xr [expr {$det_x + $x2}]
+set xj [expr {$xr + 1.5}]
+r m2 [expr {$xr - 0.3}] [expr {$yt - 0.3}] [expr {$xj + 0.3}] [expr {$yt + 0.3}]
+r m2 [expr {$xj - 0.3}] [expr {min($yt, $drv_y) - 0.3}] [expr {$xj + 0.3}] [expr {max($yt, $drv_y) + 0.3}]
+r m2 [expr {$xj - 0.3}] [expr {$drv_y - 0.3}] [expr {$drv_x + $rx1 + 0.5}] [expr {$drv_y + 0.3}]
+box values ${xj}um ${drv_y}um ${xj}um ${drv_y}um
+label TRIG c metal2
+
+# gate: the driver's gate bar up on met3 at its right end, then over c_h to the clamp's gate lead
+lassign $drv(GATE) x1 y1 x2 y2
+set xg [expr {$drv_x + $x2 - 2.0}]
+r via2 [expr {$xg + 0.3}] [expr {$drv_y + $y1 + 0.3}] [expr {$xg + 1.7}] [expr {$drv_y + $y2 - 0.3}]
+r m3 $xg [expr {$drv_y + $y1}] [expr {$xg + 2.0}] [expr {$cl_y + 1.0}]
+r m3 $xg [expr {$cl_y - 1.0}] [expr {$cl_x - 115.5}] [expr {$cl_y + 1.0}]
+r via2 [expr {$cl_x - 116.9}] [expr {$cl_y - 0.4}] [expr {$cl_x - 116.1}] [expr {$cl_y + 0.4}]
+box values [expr {$xg + 1.0}]um ${cl_y}um [expr {$xg + 1.0}]um ${cl_y}um
+label GATE c metal3
+
+# pins: vdd and vss over the clamp's length of the bars, the straps at the detector's edge
+pin VDD m4 $cl_left $ytop $width $height
+pin VSS m4 $cl_left 0 $width $bar
+foreach name {TRIM2 TRIM1 TRIM0} {
+    lassign $lead($name) x1 y1 x2 y2
+    r m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+}
+
 # one cell a run (make layout sets CELL): magic writes the kit's rpm marker only the first time a
 # resistor's cell is written in a session, so a second gds of the same resistor would lose it
 load $::env(CELL)
 gds write $::env(CELL).gds
-if {$::env(CELL) eq "nildar"} {lef write nildar.lef -pinonly}
+if {$::env(CELL) in {nildar nildar_3v3}} {lef write $::env(CELL).lef -pinonly}
 quit -noprompt
