@@ -495,7 +495,7 @@ r m2 -13.95 -0.3 -8.26 0.3
 r via1 -8.58 -0.25 -8.32 0.25
 
 # r_pd: lower head up from the gate bar, upper head to the ring
-set rl 43
+set rl 39.5
 place sky130_fd_pr__res_high_po_0p35 0 9.1 [expr {12.8 - (43 - $rl) / 2.0}] l $rl guard 0
 r m1 8.8 -10.75 9.4 -8.645
 r via1 8.97 -10.6 9.23 -8.8
@@ -666,8 +666,11 @@ r m4 0 0 $width $bar
 via_stack 0.3 0.3 [expr {$cl_left - 0.3}] [expr {$bar - 0.3}]
 lassign $lead(VSS) x1 y1 x2 y2
 r m2 [expr {$det_x + $x1}] [expr {$bar - 0.5}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
-r m1 [expr {$drv_x - 12.45}] [expr {$bar - 1.2}] [expr {$drv_x + 66.6}] [expr {$drv_y - 12.0}]
-r via1 [expr {$drv_x - 12.15}] [expr {$bar - 1.0}] [expr {$drv_x + 66.3}] [expr {$bar - 0.3}]
+# the driver's vss strap joins the bar in 2 um fingers: a strap over 3 um wide takes met1.3b's wide spacing
+for {set x [expr {$drv_x - 12.45}]} {$x + 2.0 <= $drv_x + 66.6} {set x [expr {$x + 4.0}]} {
+    r m1 $x [expr {$bar - 1.2}] [expr {$x + 2.0}] [expr {$drv_y - 12.0}]
+    r via1 [expr {$x + 0.3}] [expr {$bar - 1.0}] [expr {$x + 1.7}] [expr {$bar - 0.3}]
+}
 
 # vdd bar, widened over the clamp down to its own vdd bar; the detector's met3 and the driver's vdd
 # strap up into it

@@ -51,14 +51,16 @@ def test_missing_macro_fails():
         read_macro((CASES / "block.lef").read_text(), "nokit")
 
 
-def test_drawn_power_pins_lie_over_the_clamp():
-    """The macro's VDD and VSS pins lie within the clamp's span, so that no integrator feeds the clamp
+@pytest.mark.parametrize("macro", ["nildar", "nildar_3v3"])
+def test_drawn_power_pins_lie_over_the_clamp(macro):
+    """Each macro's VDD and VSS pins lie within its clamp's span, so that no integrator feeds the clamp
     from the detector's end (make layout writes the LEF and GDS; without them this fails)."""
     layout = db.Layout()
-    layout.read(str(ROOT / "build" / "layout" / "nildar.gds"))
-    top = layout.cell("nildar")
-    clamps = [inst for inst in top.each_inst() if inst.cell.name == "nildar_clamp"]
+    layout.read(str(ROOT / "build" / "layout" / f"{macro}.gds"))
+    top = layout.cell(macro)
+    clamps = [inst for inst in top.each_inst() if inst.cell.name == f"{macro}_clamp"]
     assert len(clamps) == 1
     box = clamps[0].dbbox()
-    _, pins = read_macro((ROOT / "build" / "layout" / "nildar.lef").read_text(), "nildar")
+    _, pins = read_macro((ROOT / "build" / "layout" / f"{macro}.lef").read_text(), macro)
     assert outside(pins, ["VDD", "VSS"], box.left, box.right) == []
+    assert [pin.name for pin in pins] == ["VDD", "VSS", "TRIM2", "TRIM1", "TRIM0"]

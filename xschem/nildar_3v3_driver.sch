@@ -6,7 +6,7 @@ S {}
 E {}
 T {mf: follower with no pfet and no feedback, so nothing latches
 400 um charges the clamp's gate and ch within the tlp edge (notes/driver-3v3.md)} -420 -120 0 0 0.2 0.2 {}
-T {rpd: 43 um, about 44 kohm untrimmed, tau_g about 1 us on the clamp's gate and ch
+T {rpd: 39.5 um, about 40 kohm, tau_g about 0.9 us on the clamp's gate and ch
 holds the hbm tail at res low and lets go within 3 us at res high (notes/driver-3v3.md)} 190 90 0 0 0.2 0.2 {}
 N 20 -30 80 -30 {lab=VDD}
 N 20 0 80 0 {lab=VSS}
@@ -29,7 +29,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 30 0 0 {name=Rpd
-L=43
+L=39.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
