@@ -15,7 +15,7 @@ BENCH ?= tlp
 CORNER ?= tt
 CONFIG ?= signoff/nildar.toml
 
-.PHONY: all deps netlists layout layout-png extracted signoff test sim crossings trim-decoupling trim-decoupling-3v3 datasheet clean
+.PHONY: all deps netlists layout layout-png extracted merged signoff test sim crossings trim-decoupling trim-decoupling-3v3 datasheet clean
 
 all: deps netlists signoff
 
@@ -58,7 +58,16 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/macro.png
 
-signoff: netlists layout
+# The clamps' extracted netlists with their identical parallel fingers merged into one instance each
+# (nildar.merge), which nildar.toml and nildar_3v3.toml simulate: exact in a capacitance-only extraction,
+# where every finger sits on the same three nets. Needs make layout and make netlists first.
+MERGED := nildar_clamp nildar_3v3_clamp
+merged:
+	signoff extract signoff/nildar_core.toml nildar_clamp
+	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_clamp
+	@for c in $(MERGED); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+
+signoff: netlists layout merged
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: deps netlists layout

@@ -261,3 +261,52 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - drc and lvs of the top cell nildar in signoff/nildar_macro.toml (SIGNOFF PASS in CI's run
        of 4ae69d2)
      - fixed
+   * - J1
+     - The model reads the variant's rail at 1.33 A 6 to 11 % below its schematic (3.72 against
+       4.06 V at tt), low where the 1.8 V model reads high, so a 10 % agreement row on the
+       extracted variant fails at its worst corner.
+     - high
+     - The thick-oxide term that the model misses is to be found and shown within 10 % at every
+       corner before the variant's agreement row is added.
+     - the variant's model bench at five corners, with an agreement row against the extracted
+       rail (not built yet)
+     - open: not built; the variant carries no agreement row
+   * - J2
+     - With a tap beside every source strip, the variant's drains see about 0.31 ohm of p-well in
+       reverse, 1.46 V at tt and 1.54 V at ss_cold_rlow against 1.5 V, and the thick-oxide channel
+       with GATE at VSS cannot take over. The extracted row passes regardless.
+     - medium
+     - A reverse diode leaf beside the clamp of each macro (the kit's diode_pw2nd_05v5), sized
+       from its model's series resistance, whose share the reverse bench prints.
+     - the reverse row on both macros with the estimated silicon figure beside it (not built yet)
+     - open: no reverse diode is drawn; the 1.8 V macro's figure is listed (reverse_silicon)
+   * - J3
+     - Extracted, the variant holds about as many devices as the 1.8 V macro, so its sign-off
+       grows from about 1 to about 10 minutes, and CI with two more configurations nears
+       30 minutes while the spec check alone moves by a quarter from run to run.
+     - medium
+     - Each bench's time per macro is measured at tt before the variant's extracted rows land,
+       and CI is held within 30 minutes on 8 cores with no row or corner dropped.
+     - README, CI time (each bench's time per macro, and the whole of .ci/run)
+     - fixed
+   * - J4
+     - The variant's ramp and spike decks probed M_d by its schematic instance name. Extracted,
+       M_d is two fingers under Magic's names, so ngspice finds no such vector and every row
+       that reads M_d fails.
+     - medium
+     - nildar.trimrun finds M_d's devices in the netlist being run by their nets (gate on GATE,
+       channel between GATE and TRIG) and sums their currents.
+     - tests/test_trimrun.py (a two-finger netlist reads twice one finger in ngspice, a netlist
+       without M_d fails); rows md_peak_spike and md_peak_ramp of signoff/nildar_3v3.toml on
+       the extracted cells
+     - fixed
+   * - J5
+     - The 1.8 V script's only ring procedure paints thin-oxide taps. Beside thick-oxide strips
+       these break diff/tap.3 and diff/tap.21, and high-voltage n-wells need 2.0 um from other
+       wells.
+     - low
+     - An MV form of the ring procedure (mvpsd and mvnsd with their well overlap), butted MV taps
+       of at least 0.7 um, high-voltage wells at least 2.0 um apart (2.5 um as drawn between
+       C_h's and the clamp's wells).
+     - drc of signoff/nildar_3v3_core.toml and signoff/nildar_3v3_macro.toml
+     - fixed

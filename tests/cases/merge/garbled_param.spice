@@ -1,0 +1,3 @@
+.subckt pair VDD VSS GATE
+X0 VDD GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=7.25 pd= w=50 l=0.5
+.ends pair

@@ -224,7 +224,7 @@ xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sc
 | R_rc | 17 units of res_high_po 0.69 x 5.55 um (3.14 kohm), 10 fixed and 4, 2, 1 across S2 to S0 | the 1.8 V trim, at twice the detector's charge for the tester's fit (notes/trim-fit-3v3.md) |
 | S2 to S0 | nfet_g5v0d10v5 56/0.5 um | Ron under 2 % of Ru at every corner |
 | M_f | nfet_g5v0d10v5 400/0.5 um | charges the clamp's gate and C_h within the TLP edge |
-| R_pd | res_high_po 0.35 x 43 um (44 kohm), not trimmed | tau_g of about 1 us between the HBM tail and the powered recovery |
+| R_pd | res_high_po 0.35 x 39.5 um (40 kohm), not trimmed | tau_g of about 0.9 us between the HBM tail and the powered recovery |
 | M_d | nfet_g5v0d10v5 2 x 10/0.5 um, diode from GATE to TRIG | an enhancement device, 0.70 V threshold at ff, 105 C, so it stays off while the clamp fires |
 | C_h | two pfet_g5v0d10v5 gates of 195.2/6 um on GATE, well on VSS (about 6.7 pF) | shunts the clamp's gate-drain charge in the wake ramp (notes/ramp-gate-coupling-3v3.md) |
 | M_c | 240 x nfet_g5v0d10v5 50/0.5 um (12000 um) | the rail equation with the thick oxide's current (notes/clamp-3v3-sizing.md) |

@@ -9,7 +9,7 @@ As built:
 | device | kit device | size | why |
 |---|---|---|---|
 | M_f | nfet_g5v0d10v5 | 20 x 20 / 0.5 um (400 um) | charges the clamp's gate and C_h within the TLP edge |
-| R_pd | res_high_po_0p35 | L = 43 um, about 44 kohm (tt, 27 C) | tau_g about 1 us on the clamp's gate and C_h, centred in its window |
+| R_pd | res_high_po_0p35 | L = 39.5 um, about 40 kohm (tt, 27 C) | tau_g about 0.9 us on the clamp's gate and C_h, centred in its window on the extracted cells |
 | M_d | nfet_g5v0d10v5 | 2 x 10 / 0.5 um | enhancement diode, 0.70 V threshold at ff, 105 C; middle strip on TRIG |
 | C_h | pfet_g5v0d10v5 | 2 x 195.2 / 6 um, gate on GATE, source, drain and well on VSS | about 6.7 pF that shunts the clamp's gate-drain charge |
 
@@ -31,10 +31,32 @@ other leaves as built, after trim, schematic):
 | spike recovery, ff_hot_rhigh (us) | 2.275 | 2.532 | 2.789 | 3.045 | 3.300 |
 | ramp peak, ff_hot_rhigh (mA) | 0.104 | 0.134 | 0.173 | 0.221 | 0.280 |
 
-The HBM row reaches 6.0 V at about 40.3 um and the recovery 3 us at about 45.5 um, so 43 um sits
-6 % above the one end and 6 % below the other. The sheet and temperature spread of R_pd is inside
-these figures, because the two corners are its extremes. The whole configuration's figures at
-43 um are in the README's results table.
+On the schematics the HBM row reaches 6.0 V at about 40.3 um and the recovery 3 us at about
+45.5 um, so 43 um, the length first drawn, sat 6 % above the one end and 6 % below the other. The
+sheet and temperature spread of R_pd is inside these figures, because the two corners are its
+extremes. The whole configuration's figures at the drawn length are in the README's results table.
+
+### The window on the drawn cells
+
+Drawing moved the window down. The extraction puts 255 fF of wiring on GATE and 54 fF on TRIG in
+nildar_3v3_driver, and the clamp's gate lead and the detector's TRIG add their own, so GATE decays
+more slowly after a powered spike. With R_pd drawn at 43 um, the spike at ff_hot_rhigh read
+3.056 us on the three extracted cells and missed its row (design failure, mended by the length
+below). The sweep was repeated on the extracted cells: R_pd's length changed in both
+xschem/nildar_3v3_driver.sch and layout/draw.tcl in scratch clones of commit f0d8322, then
+`signoff sim signoff/nildar_3v3.toml hbm --corner ss_cold_rlow` and `spike --corner
+ff_hot_rhigh`, after trim, every cell extracted (Magic, capacitance only). The 39.5 um column is the
+drawn cell of commit 9a6d0e8, run the same way.
+
+| R_pd length (um) | 36 | 39 | 39.5 | 41 | 43 |
+|---|---|---|---|---|---|
+| HBM rail over 4 us, ss_cold_rlow (V) | 6.144 | 5.567 | 5.476 | 5.216 | 4.890 |
+| spike recovery, ff_hot_rhigh (us) | 2.597 | 2.794 | 2.827 | 2.925 | 3.056 |
+
+The HBM row reaches 6.0 V at about 36.8 um and the recovery 3 us at about 42.1 um. The window is
+narrower than on the schematics (40.3 to 45.5 um there) and its centre is at about 39.4 um, so
+R_pd is drawn at 39.5 um, 7 % above the one end and 7 % below the other. The margins that remain
+are 0.52 V on the HBM tail and 0.17 us on the recovery.
 
 Two hold capacitors were tried before this one. Five gates (about 17 pF) with M_f at 300 um and
 R_pd at 28.75 um put the ramp at 0.07 mA, but M_f charged the larger gate too slowly and the HBM

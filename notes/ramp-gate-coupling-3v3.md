@@ -15,6 +15,7 @@ reasoning (TRIG lifted by tau x dV/dt) does not see this path.
 
 ## Fix
 A hold capacitor C_h on GATE, 2 x 195.2/6 um of pfet_g5v0d10v5 in accumulation (about 6.7 pF), with
-R_pd shortened from 57.5 to 43 um to keep tau_g and M_f widened from 300 to 400 um to charge it.
+R_pd shortened from 57.5 to 43 um to keep tau_g (39.5 um as drawn, notes/driver-3v3.md) and M_f widened
+from 300 to 400 um to charge it.
 The ramp now reads 0.184 mA at ff_hot_rhigh. The trials that led to this size are in
 notes/driver-3v3.md.
