@@ -54,9 +54,10 @@ layout:
 	@for c in $(LAYOUTS); do test -s build/layout/$$c.gds || { echo "no layout of $$c (build/layout/$$c.log)"; exit 1; }; done
 	@for m in nildar nildar_3v3; do test -s build/layout/$$m.lef || { echo "no lef of $$m (build/layout/$$m.log)"; exit 1; }; done
 
-# The committed picture of the drawn macro, in the kit's KLayout colours ($PYTHON_EXE has klayout).
+# The committed pictures of the drawn macros, in the kit's KLayout colours ($PYTHON_EXE has klayout).
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/macro.png
+	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/macro.png nildar
+	$${PYTHON_EXE:-python3} layout/plot.py $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp doc/macro_3v3.png nildar_3v3
 
 # The clamps' extracted netlists with their identical parallel fingers merged into one instance each
 # (nildar.merge), which nildar.toml and nildar_3v3.toml simulate: exact in a capacitance-only extraction,

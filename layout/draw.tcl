@@ -568,10 +568,11 @@ foreach name {VSS TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_rc_det
 set height [expr {max(2 * $bar + $dy2 - $dy1, 34.0)}]
 set ytop [expr {$height - $bar}]
 
-# cell origins: detector at the left edge on the vss bar, clamp's vss bar on the macro's
-set det_x [expr {-$dx1}]
+# cell origins: detector at the left edge on the vss bar, clamp's vss bar on the macro's; the detector
+# keeps 0.3 um from the edge because the implants that magic grows on output reach past its box
+set det_x [expr {0.3 - $dx1}]
 set det_y [expr {$bar - $dy1}]
-set drv_x [expr {$dx2 - $dx1 + 4.0 + 6.5}]
+set drv_x [expr {$det_x + $dx2 + 4.0 + 6.5}]
 set drv_y 20.0
 set cl_x [expr {$drv_x + 73.13 + 4.0 + 82.0}]
 set cl_y 17.0
@@ -641,10 +642,10 @@ lassign [extent nildar_3v3_clamp] cx1 cy1 cx2 cy2
 foreach name {VSS VDD TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_3v3_rc_detector $name]}
 foreach name {VDD GATE} {set drv($name) [extent nildar_3v3_driver $name]}
 
-# cell origins: detector at the left edge on the vss bar, driver 0.5 um over it, clamp's vss bar on the macro's
-set det_x [expr {-$dx1}]
+# cell origins: as nildar's, the detector 0.3 um from the edge, the driver 0.5 um over the vss bar
+set det_x [expr {0.3 - $dx1}]
 set det_y [expr {$bar - $dy1}]
-set drv_x [expr {$dx2 - $dx1 + 3.0 - $rx1}]
+set drv_x [expr {$det_x + $dx2 + 3.0 - $rx1}]
 set drv_y [expr {$bar + 0.5 - $ry1}]
 set cl_x [expr {$drv_x + $rx2 + 2.5 + 113.65}]
 set cl_y [expr {-$cy1}]

@@ -82,6 +82,18 @@ VSS together from the pins to the farthest finger, adds 32.9 mV and 49.4 mV, 2.5
 that margin. With the contacts below (42.5 mohm) it adds 89 mV and 134 mV, under 13 % of the
 margin.
 
+## Recount with the variant's sheets
+
+The variant's count (notes/bus-resistance-3v3.md) solves the bars and the plate as two-dimensional
+sheets of the drawn squares. The same solver on build/layout/nildar_clamp.gds reproduces the strip,
+cut and drain figures above, but reads the VSS bar at 2.9 to 3.1 mohm, not 1.55 mohm (a
+one-dimensional check of the bar gives 3.0 mohm), because the current must cross the via2 rows from
+the met2 edge where the straps enter. That puts VSS, strapped, at about 19.3 mohm, and joined at
+one end only at about 274 mohm (VDD about 161 mohm). The top cell also widens the VDD bar over the
+clamp: the pin lies on the macro's bar at y = 40 to 46 um, above the clamp's own bar at 28 to 34 um,
+joined by met3 and met4 filled between them. A rough recount with that geometry puts VDD, strapped,
+at about 8.3 mohm. Both stay within the 50 mohm budget, and the tables above keep the first count.
+
 ## Pulse heating at 2.0 A for 100 ns
 
 The kit's only current limits are electromigration figures at 90 C in the technology LEF above
