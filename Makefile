@@ -95,7 +95,8 @@ SPEC := build/signoff/nildar/spec
 RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
 datasheet: deps
 	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv build/signoff/nildar_macro/spec/values.csv \
-	  build/signoff/nildar_3v3/spec/values.csv build/layout/nildar.lef; do \
+	  build/signoff/nildar_3v3/spec/values.csv build/signoff/nildar_3v3_core/spec/values.csv \
+	  build/signoff/nildar_3v3_macro/spec/values.csv build/layout/nildar.lef build/layout/nildar_3v3.lef; do \
 	  test -s $$f || { echo "make datasheet reads a whole sign-off run: no $$f (make signoff)"; exit 1; }; done
 	signoff sim signoff/nildar.toml tlp --corner tt,ss_cold_rlow --at itlp=0.5,1.0,1.5 -j 3 --out build/datasheet/tlp_iv
 	$(PYTHON) -m nildar.plots tlp_iv $(SPEC) --more build/datasheet/tlp_iv/spec --run "$(RUN)" --out doc
@@ -104,7 +105,8 @@ datasheet: deps
 	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec build/signoff/nildar_macro/spec \
-	  --lef build/layout/nildar.lef --variant build/signoff/nildar_3v3/spec --template doc/datasheet.in.md \
+	  --lef build/layout/nildar.lef --variant build/signoff/nildar_3v3/spec --variant-core build/signoff/nildar_3v3_core/spec \
+	  --variant-macro build/signoff/nildar_3v3_macro/spec --variant-lef build/layout/nildar_3v3.lef --template doc/datasheet.in.md \
 	  --out doc/datasheet.md --run "$(RUN)"
 
 # The drawn cells' extracted netlists for the hand runs, as the sign-off extracts them (build/extracted/).

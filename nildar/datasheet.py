@@ -19,19 +19,28 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 TRANSISTORS = "transistors: detector, driver and clamp extracted"
 MACRO_CONFIG = "signoff/nildar_macro.toml"
 VARIANT_CONFIG = "signoff/nildar_3v3.toml"
+VARIANT_CORE_CONFIG = "signoff/nildar_3v3_core.toml"
+VARIANT_MACRO_CONFIG = "signoff/nildar_3v3_macro.toml"
 VARIANT_MARKER = "<!-- variant characteristics -->"
-SCHEMATIC = "schematic: detector, driver and clamp"
-DRAWN = {"nildar_rc_detector", "nildar_driver", "nildar_clamp"}
+VARIANT_PINS = "<!-- variant pin table -->"
+LEAVES = ("rc_detector", "driver", "clamp")
 
 # Where a row's figures come from, by configuration name and bench (the figure's part before the
 # dot); the first line that matches wins, "*" matches anything.
 SOURCES = (
-    ("nildar_macro", "*", "extracted macro"),  # the top cell, drawn and extracted whole
-    ("nildar_core", "*", "extracted cells"),   # the three drawn cells alone, extracted
-    ("*", "model", "model"),                   # the Python model
-    ("nildar_3v3", "*", SCHEMATIC),             # the 3.3 V variant, not drawn
-    ("*", "*", TRANSISTORS),                   # the macro: every cell extracted in every bench
+    ("nildar_macro", "*", "extracted macro"),       # the top cell, drawn and extracted whole
+    ("nildar_3v3_macro", "*", "extracted macro"),
+    ("nildar_core", "*", "extracted cells"),        # the three drawn cells alone, extracted
+    ("nildar_3v3_core", "*", "extracted cells"),
+    ("*", "model", "model"),                        # the Python model
+    ("*", "*", TRANSISTORS),                        # the macro: every cell extracted in every bench
 )
+
+
+def drawn_leaves(config_name):
+    """The leaves that a macro's configuration must draw for its rows to be the transistors': the
+    configuration's name is its macro's."""
+    return {f"{config_name}_{leaf}" for leaf in LEAVES}
 
 
 class DatasheetError(Exception):
@@ -270,18 +279,17 @@ def characterise(spec, config, entries, entry, specdir):
     if bench != "model" and bench not in config["benches"]:
         raise DatasheetError(f"{name}: figure {spec['figure']} names no bench of {config['path']}, "
                              f"so its source is unknown")
-    if label == TRANSISTORS and not DRAWN <= config["drawn"]:
-        raise DatasheetError(f"{name}: {config['path']} does not draw {', '.join(sorted(DRAWN - config['drawn']))}, "
+    missing = drawn_leaves(config["name"]) - config["drawn"]
+    if label == TRANSISTORS and missing:
+        raise DatasheetError(f"{name}: {config['path']} does not draw {', '.join(sorted(missing))}, "
                              f"so the row is not '{TRANSISTORS}'")
     runs = {}
     for where, value, unit, netlist in entries:
         if spec.get("unit") and unit != spec["unit"]:
             raise DatasheetError(f"values.csv: {name} at {where}: unit {unit!r}, the row's is {spec['unit']!r}")
-        # the variant's rows are labelled schematic, so a configured netlist (its extraction, once drawn) fails
-        allowed = {TRANSISTORS: ("layout", "configured"), SCHEMATIC: ("schematic",)}.get(label, ("layout",))
+        allowed = ("layout", "configured") if label == TRANSISTORS else ("layout",)
         if label != "model" and netlist not in allowed:
-            raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the "
-                                 f"{'schematic' if label == SCHEMATIC else 'extracted layout'}")
+            raise DatasheetError(f"values.csv: {name} at {where}: netlist {netlist!r}, not the extracted layout")
         corner, at, sample = parse_where(where, name, corners)
         run = (corner, tuple(sorted(at.items())), sample)
         if run in runs:
@@ -401,9 +409,9 @@ def render(lines, corners, read, title="## Electrical characteristics"):
            "mismatch samples; typ is the tt corner's nominal value (the mean of its samples, or the worst "
            "of its `at` values, where the cell says so); - where the row does not run at tt. "
            "Source: model, the Python model; transistors, the macro's three cells each extracted "
-           "(capacitance only) in every bench; extracted cells, a drawn cell alone; extracted macro, "
-           "the top cell drawn and extracted whole; schematic, the three leaves' schematics, not "
-           "extracted (wire and well loads only where a leaf estimates them).", "",
+           "(capacitance only) in every bench, the clamp's identical fingers merged into one instance "
+           "(nildar.merge); extracted cells, a drawn cell alone; extracted macro, "
+           "the top cell drawn and extracted whole.", "",
            "| Row | Condition | Min | Typ | Max | Limit | Unit | Status | Source |",
            "|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
@@ -538,6 +546,11 @@ def main(argv=None):
     parser.add_argument("--lef", help="the macro's LEF, for the pin table (build/layout/nildar.lef)")
     parser.add_argument("--variant", help="spec folder of signoff's run of --variant-config, for its own section")
     parser.add_argument("--variant-config", default=VARIANT_CONFIG)
+    parser.add_argument("--variant-core", help="spec folder of signoff's run of --variant-core-config")
+    parser.add_argument("--variant-core-config", default=VARIANT_CORE_CONFIG)
+    parser.add_argument("--variant-macro", help="spec folder of signoff's run of --variant-macro-config")
+    parser.add_argument("--variant-macro-config", default=VARIANT_MACRO_CONFIG)
+    parser.add_argument("--variant-lef", help="the variant's LEF, for its pin table (build/layout/nildar_3v3.lef)")
     parser.add_argument("--template", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--run", required=True, help="the run that made the spec folders, named in the datasheet")
@@ -564,13 +577,24 @@ def main(argv=None):
         if args.lef:
             extra["<!-- pin table -->"] = pin_table(args.lef)
         extra[VARIANT_MARKER] = [f"The variant's rows ({args.variant_config}) were not read: no --variant."]
+        extra[VARIANT_PINS] = [f"The variant's pins were not read: no --variant-lef."]
+        if args.variant_lef:
+            extra[VARIANT_PINS] = pin_table(args.variant_lef, macro=load_config(args.variant_config)["name"])
         if args.variant:
             variant = [(args.variant.rstrip("/"), args.variant_config)]
+            if args.variant_core:
+                variant.append((args.variant_core.rstrip("/"), args.variant_core_config))
+            if args.variant_macro:
+                variant.append((args.variant_macro.rstrip("/"), args.variant_macro_config))
             variant_lines, variant_corners = build(variant)
             extra[VARIANT_MARKER] = render(variant_lines, variant_corners, variant,
                                            f"### Electrical characteristics of {load_config(args.variant_config)['name']}")
+            if not args.variant_core:
+                extra[VARIANT_MARKER] += ["", f"The drawn cells' rows ({args.variant_core_config}) were not read: no --variant-core."]
+            if not args.variant_macro:
+                extra[VARIANT_MARKER] += ["", f"The drawn macro's rows ({args.variant_macro_config}) were not read: no --variant-macro."]
             lines = lines + variant_lines
-            folders += f" and {variant[0][0]}"
+            folders += "".join(f" and {specdir}" for specdir, _ in variant)
         text = head + "\n" + fill(args.template, section, extra)
         Path(args.out).write_text(text)
     except DatasheetError as error:

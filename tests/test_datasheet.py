@@ -204,36 +204,57 @@ def test_a_two_sided_limit_is_read_from_either_end():
 
 def test_the_variant_gets_its_own_section(tmp_path):
     out = tmp_path / "datasheet.md"
-    code = main(["spec", "core_spec", "--variant", "variant_spec", "--template", "datasheet.in.md", "--out", str(out),
+    code = main(["spec", "core_spec", "--variant", "variant_spec", "--variant-core", "variant_core_spec",
+                 "--variant-lef", "nildar_3v3.lef", "--template", "datasheet.in.md", "--out", str(out),
                  "--run", "a test run"])
     text = out.read_text()
     assert code == 0
     section = text[text.index("## The 3.3 V variant"):]
     assert "### Electrical characteristics of nildar_3v3" in section
-    assert "| tlp_peak |" in section and "| 3.9 | 3.9 | 4.4 | <= 6 | V | met | schematic: detector, driver and clamp |" in section
+    assert "| tlp_peak |" in section and "| 3.9 | 3.9 | 4.4 | <= 6 | V | met | transistors: detector, driver and clamp extracted |" in section
+    assert "| core_tlp_peak |" in section and "| 3.94 | 3.94 | 4.05 | <= 6 | V | met | extracted cells |" in section
     assert "tt (tt, 3.3 V, 27 C)" in section
+    assert "The macro nildar_3v3 is 300 x 60 um (18000 um2)" in section
+    assert "| VDD | met4 | 150 | 300 | 54 | 60 |" in section
     assert "| tlp_peak |" in text[:text.index("## The 3.3 V variant")]    # the 1.8 V table keeps its own row
     assert main(["spec", "core_spec", "--template", "datasheet.in.md", "--out", str(out), "--run", "a test run"]) == 0
-    assert "were not read: no --variant" in out.read_text()
+    assert "were not read: no --variant." in out.read_text() and "no --variant-lef" in out.read_text()
+    assert main(["spec", "core_spec", "--variant", "variant_spec", "--template", "datasheet.in.md", "--out", str(out),
+                 "--run", "a test run"]) == 0
+    assert "were not read: no --variant-core." in out.read_text()
 
 
-@pytest.mark.parametrize("netlist", ["layout", "configured"])
-def test_a_variant_row_off_the_schematic_fails(tmp_path, capsys, netlist):
-    """The variant's section calls its rows schematic: an extracted layout, or a configured netlist that may
-    be its extraction once drawn, fails."""
+@pytest.mark.parametrize("netlist", ["schematic"])
+def test_a_variant_row_off_the_extracted_cells_fails(tmp_path, capsys, netlist):
+    """The variant's rows are the extracted cells': a row run on the schematic fails."""
     import shutil
     spec = tmp_path / "variant_spec"
     shutil.copytree(CASES / "variant_spec", spec)
     values = spec / "values.csv"
-    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,schematic", f"ss_cold itlp=1.33,4.4,V,{netlist}"))
+    values.write_text(values.read_text().replace("ss_cold itlp=1.33,4.4,V,configured", f"ss_cold itlp=1.33,4.4,V,{netlist}"))
     out = tmp_path / "datasheet.md"
     code = main(["spec", "core_spec", "--variant", str(spec), "--template", "datasheet.in.md", "--out", str(out),
                  "--run", "a test run"])
     assert code == 1 and not out.exists()
-    assert f"tlp_peak at ss_cold itlp=1.33: netlist '{netlist}', not the schematic" in capsys.readouterr().err
+    assert f"tlp_peak at ss_cold itlp=1.33: netlist '{netlist}', not the extracted layout" in capsys.readouterr().err
+
+
+def test_a_variant_config_that_draws_no_clamp_fails(tmp_path, capsys, monkeypatch):
+    import shutil
+    cases = Path(shutil.copytree(CASES, tmp_path / "cases"))
+    monkeypatch.chdir(cases)
+    config = cases / "signoff" / "nildar_3v3.toml"
+    config.write_text(config.read_text().replace('layout = "build/layout/nildar_3v3_clamp.gds"\n', ""))
+    code = main(["spec", "core_spec", "--variant", "variant_spec", "--template", "datasheet.in.md",
+                 "--out", str(tmp_path / "out.md"), "--run", "a test run"])
+    assert code == 1 and "does not draw nildar_3v3_clamp" in capsys.readouterr().err
 
 
 def test_variant_sources():
-    from nildar.datasheet import SCHEMATIC, source
-    assert source("nildar_3v3", "tlp") == SCHEMATIC and source("nildar_3v3", "model") == "model"
-    assert source("nildar", "tlp") != SCHEMATIC
+    from nildar.datasheet import TRANSISTORS, drawn_leaves, source
+    assert source("nildar_3v3", "tlp") == TRANSISTORS and source("nildar_3v3", "model") == "model"
+    assert source("nildar_3v3_core", "tlp") == "extracted cells" and source("nildar_3v3_macro", "tlp") == "extracted macro"
+    assert drawn_leaves("nildar_3v3") == {"nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"}
+    assert drawn_leaves("nildar") == {"nildar_rc_detector", "nildar_driver", "nildar_clamp"}
+
+

@@ -24,6 +24,19 @@ cap = "high"
 cells = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
 schematic = "build/netlist/{cell}.spice"
 
+[[cell]]
+name = "nildar_3v3_rc_detector"
+layout = "build/layout/nildar_3v3_rc_detector.gds"
+
+[[cell]]
+name = "nildar_3v3_driver"
+layout = "build/layout/nildar_3v3_driver.gds"
+
+[[cell]]
+name = "nildar_3v3_clamp"
+layout = "build/layout/nildar_3v3_clamp.gds"
+extracted = "build/merged/nildar_3v3_clamp.spice"
+
 [[bench]]
 name = "tlp"
 command = "python3 -m nildar.trimrun tlp --macro nildar_3v3"

@@ -213,10 +213,12 @@ corner, with the transistor rows standby and leak_hot.
 
 nildar_3v3 is the same clamp for the domain's 3.3 V I/O rail (3.0 to 3.6 V, -40 to 105 C), with
 every device that sees the rail a g5v0d10v5 part. It carries the same events (2 kV HBM, 1.33 A
-TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows are the project's own and
-are judged on the three leaves' schematics, because the variant is not drawn yet. It has no GDS
-and no LEF, and it is delivered as the netlist netlist/nildar_3v3.spice over the leaves
-xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch.
+TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows
+are the project's own, judged with its three cells drawn and extracted (capacitance only) in every
+bench. It ships as the top cell nildar_3v3 with its GDS and LEF (`make layout`), drawn by the same
+script as nildar, and the netlist netlist/nildar_3v3.spice over the leaves
+xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch. Every cell of
+either macro carries its macro's name, so both macros read into one chip GDS without a clash.
 
 | device | as built | why |
 |---|---|---|
@@ -229,10 +231,26 @@ xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sc
 | C_h | two pfet_g5v0d10v5 gates of 195.2/6 um on GATE, well on VSS (about 6.7 pF) | shunts the clamp's gate-drain charge in the wake ramp (notes/ramp-gate-coupling-3v3.md) |
 | M_c | 240 x nfet_g5v0d10v5 50/0.5 um (12000 um) | the rail equation with the thick oxide's current (notes/clamp-3v3-sizing.md) |
 
-Device figures are from the notes' schematic hand runs. The pins are those of nildar, in the same
+Device figures are from the notes' schematic hand runs, except R_pd's length, which is centred in
+its window on the extracted cells (notes/driver-3v3.md). The pins are those of nildar, in the same
 order (VDD, VSS, TRIM2, TRIM1, TRIM0), with the same strap duty, and VDD is the 3.3 V rail. The
 TRIM pins drive g5v0d10v5 gates, which the kit names for 5.0 V, so a strap to the rail at 3.6 V
 stays below that.
+
+<!-- variant pin table -->
+
+| cell | contents |
+|---|---|
+| nildar_3v3 | the three cells in one row between met3 and met4 VDD and VSS bars, VDD and VSS pins over the clamp only |
+| nildar_3v3_rc_detector | C_rc's two gates in one n-well on TRIG inside a thick-oxide n+ ring, the 17-unit chain with a dummy at each end, S2 to S0, a thick-oxide p+ ring on VSS |
+| nildar_3v3_driver | M_f, M_d and R_pd in a thick-oxide p+ ring; C_h in its own n-well on VSS with an n-tap strip between its two columns |
+| nildar_3v3_clamp | eight devices of 30 fingers in one row with a p+ tap column between devices, thick-oxide p+ and n+ rings |
+
+The bus from each pin to the farthest finger, with each pin strapped along its length, is 7.8 mohm
+on VDD and 21.2 mohm on VSS, against 50 mohm each, and at 2.0 A for 100 ns the hottest part rises
+13 K (the via1 cuts at the bar end of each source strip). Joined at one end of a pin only, VSS reads
+385 mohm, so here too the strap along the pin is a condition of use (notes/bus-resistance-3v3.md,
+by hand from the drawn squares and the cuts counted in the GDS).
 
 | parameter | range | notes |
 |---|---|---|
@@ -248,14 +266,12 @@ above the detector alone, and the code picked at tt is 5.
 
 <!-- variant characteristics -->
 
-What is not covered for the variant, beyond the list below: no cell is drawn, so there is no
-extracted figure, and the n-well's load on TRIG (440 fF) and TRIG's wire load are estimates in the
-schematic. The powered spike is judged at 130 V and 100 pF. A larger spike holds the clamp on
-longer, and at ff, 105 C, res high, 3.6 V a 200 V spike takes 3.10 us (signoff/pending,
-spike_level_3v3 and spike_decoupling_3v3). Reverse stress is not run for the variant. The kit's
-cap corner moves only the fixture's decoupling for the variant (its capacitors are MOS gates), so
-its corners cross res against the process and need no hand-run crossings. The model runs for the
-variant (model_trim), without an agreement row.
+What is not covered for the variant, beyond the list below: the powered spike is judged at 130 V
+and 100 pF. A larger spike holds the clamp on longer, and at ff, 105 C, res high, 3.6 V a 200 V
+spike took 3.10 us on the schematics (signoff/pending, spike_level_3v3 and spike_decoupling_3v3).
+Reverse stress is not run for the variant. The kit's cap corner moves only the fixture's decoupling
+for the variant (its capacitors are MOS gates), so its corners cross res against the process and
+need no hand-run crossings. The model runs for the variant (model_trim), without an agreement row.
 
 ## What is not covered
 

@@ -15,3 +15,5 @@ Text after the table.
 ## The 3.3 V variant
 
 <!-- variant characteristics -->
+
+<!-- variant pin table -->
