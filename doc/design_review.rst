@@ -240,9 +240,10 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - Each bench's time per macro is measured once and kept in a budget table. The variant's
        clamp has wide fingers, no more devices than the 1.8 V clamp's 300.
-     - README, CI time (each bench's time per macro, and the whole CI with both macros: 17 min 37 s on 8 cores in CI's run of 901b740);
-       nildar_3v3_clamp is 240 fingers of 50 um
-     - fixed for the schematic variant; its drawn core is still to be timed
+     - README, CI time (each bench's time per macro, and the whole CI with both macros drawn and
+       extracted: 12 min 55 s on 8 cores in CI's run of 1396eb1); nildar_3v3_clamp is 240 fingers
+       of 50 um
+     - fixed
    * - H6
      - The kit's only current limits are DC electromigration figures at 90 C. Held to them, 2.0 A
        needs about 300 um of met4 and 5600 mcon cuts a stack, which no clamp draws.
@@ -287,7 +288,11 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - medium
      - Each bench's time per macro is measured at tt before the variant's extracted rows land,
        and CI is held within 30 minutes on 8 cores with no row or corner dropped.
-     - README, CI time (each bench's time per macro, and the whole of .ci/run)
+     - README, CI time: each bench's time per macro at tt, first with each clamp finger its own
+       device (1410 s for both macros), then with the clamps' identical fingers merged by
+       nildar.merge (567 s); the whole of .ci/run 12 min 55 s on 8 cores in CI's run of 1396eb1,
+       no row or corner dropped; tests/test_merge.py (the merged cell draws the same current in
+       ngspice)
      - fixed
    * - J4
      - The variant's ramp and spike decks probed M_d by its schematic instance name. Extracted,
@@ -298,7 +303,7 @@ unless the cell names another run. Figures in a failing case are the plan's own 
        channel between GATE and TRIG) and sums their currents.
      - tests/test_trimrun.py (a two-finger netlist reads twice one finger in ngspice, a netlist
        without M_d fails); rows md_peak_spike and md_peak_ramp of signoff/nildar_3v3.toml on
-       the extracted cells
+       the extracted cells (488.6 to 523.1 uA in the spike, CI's run of 1396eb1)
      - fixed
    * - J5
      - The 1.8 V script's only ring procedure paints thin-oxide taps. Beside thick-oxide strips
@@ -308,5 +313,6 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - An MV form of the ring procedure (mvpsd and mvnsd with their well overlap), butted MV taps
        of at least 0.7 um, high-voltage wells at least 2.0 um apart (2.5 um as drawn between
        C_h's and the clamp's wells).
-     - drc of signoff/nildar_3v3_core.toml and signoff/nildar_3v3_macro.toml
+     - drc of signoff/nildar_3v3_core.toml and signoff/nildar_3v3_macro.toml (SIGNOFF PASS in
+       CI's run of 1396eb1)
      - fixed

@@ -105,7 +105,7 @@ instance at wafer sort before the domain's decoupling is connected. The code bel
 
 | cell | width x height (um) | area (um2) | contents |
 |---|---|---|---|
-| nildar | 348.5 x 46.0 (LEF) | 16038 | the three cells, the VDD and VSS bars, TRIG and GATE |
+| nildar | 348.8 x 46.0 (LEF) | 16046 | the three cells, the VDD and VSS bars, TRIG and GATE |
 | nildar_rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
 | driver | 79.6 x 22.3 | 1772 | M_f, M_d and R_pd |
 | clamp | 161.0 x 34.0 | 5474 | M_c, 300 fingers in one row, with its bars |

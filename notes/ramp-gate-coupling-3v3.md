@@ -19,3 +19,13 @@ R_pd shortened from 57.5 to 43 um to keep tau_g (39.5 um as drawn, notes/driver-
 from 300 to 400 um to charge it.
 The ramp now reads 0.184 mA at ff_hot_rhigh. The trials that led to this size are in
 notes/driver-3v3.md.
+
+## On the drawn cells
+Extracted, the ramp reads 0.237 mA at ff_hot_rhigh (`signoff run signoff/nildar_3v3.toml` in CI's
+run of 1396eb1), over the plan's budget of 0.2 mA, against the row's limit of 2 mA. The extraction
+adds coupling from VDD into GATE that the schematic does not hold: 472 fF from GATE to VDD in
+nildar_3v3_clamp alone, where the gate straps run under the VDD plate, beside the wiring of the
+driver's gate bar. R_pd at 39.5 um lowers tau_g by 8 % against the 43 um of the schematic runs,
+which does not make up for it. Not mended: a larger C_h or a shorter R_pd moves the HBM tail at
+ss_cold_rlow toward its limit (notes/driver-3v3.md), and the row keeps 88 % of its margin. The
+budget miss is stated in the README.
