@@ -79,9 +79,9 @@ def read_toml(path):
         raise DatasheetError(f"{path}: not TOML ({error})") from None
 
 
-def load_config(path):
-    """The configuration with its includes (paths from the project's root, the working folder):
-    name, corners {name: corner}, rows (includes' first), benches, drawn cells."""
+def load_config(path, root=None):
+    """The configuration with its includes (paths from the project's root: `root`, or the working
+    folder): name, corners {name: corner}, rows (includes' first), benches, drawn cells."""
     config = {"path": str(path), "name": Path(path).stem, "corners": {}, "rows": [], "benches": set(),
               "drawn": set()}
 
@@ -92,7 +92,7 @@ def load_config(path):
         data = read_toml(file)
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
-            add(include, seen)
+            add(include if root is None else str(Path(root) / include), seen)
         if "name" in data and file == str(path):
             config["name"] = data["name"]
         for corner in data.get("corner", []):

@@ -1,9 +1,9 @@
 """An extracted cell's parallel devices merged into one instance each, for faster simulation.
 
-Devices whose four nets (drain and source in either order), model and sizes are the same are one
-instance with mult = m = their count, the form the schematics use. The kit scales each device's
-mismatch by sqrt(l x w x mult), so the merged instance keeps the spread of the devices' mean. Every
-other line passes unchanged.
+Four-terminal devices (X lines) whose nets (drain and source in either order), model and sizes are
+the same are one instance with mult = m = their count, the form the schematics use. The kit scales
+each device's mismatch by sqrt(l x w x mult), so the merged instance keeps the spread of the devices'
+mean. An X line of another form fails, and every line that is not an X line passes unchanged.
 """
 import argparse
 import sys
@@ -43,9 +43,12 @@ def device(number, line):
         key = key.lower()
         if key in COUNTS:
             try:
-                count[key] = int(float(value))
+                number_of = float(value)
             except ValueError:
                 raise MergeError(f"line {number}: {key} is not a number: {value}") from None
+            if number_of != int(number_of) or number_of < 1:
+                raise MergeError(f"line {number}: {key} is not a whole count: {value}")
+            count[key] = int(number_of)
         else:
             params[key] = value
     if len(set(count.values())) > 1:

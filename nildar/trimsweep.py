@@ -2,38 +2,28 @@
 import argparse
 import os
 import sys
-import tomllib
-from pathlib import Path
 
-from nildar import crossings, measure, trim, trimrun
+from nildar import crossings, datasheet, measure, trim, trimrun
 
 OUT = crossings.ROOT / "build" / "trimsweep"
 CDEC_PF = (20, 100, 300, 1000, 10000)
 BUDGET_PCT = 2.0
 
 
-def corners_of(config, seen=None):
-    """{corner name: (process, res, cap, vdd)} of a sign-off configuration, its included files' corners
-    first, res and cap "nom" where a corner leaves them out."""
-    config, seen = Path(config), set() if seen is None else seen
-    if config in seen:
-        return {}
-    seen.add(config)
+def corners_of(config):
+    """{corner name: (process, res, cap, vdd)} of a sign-off configuration read as nildar.datasheet reads
+    it, its included files' corners first, res and cap "nom" where a corner leaves them out."""
     try:
-        data = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        loaded = datasheet.load_config(str(config), root=crossings.ROOT)
+    except (datasheet.DatasheetError, KeyError, TypeError) as error:
         raise crossings.CrossingError(f"{config}: {error}") from None
-    includes = data.get("include", [])
     corners = {}
-    for name in [includes] if isinstance(includes, str) else includes:
-        corners |= corners_of(crossings.ROOT / name, seen)
-    for corner in data.get("corner", []):
+    for name, corner in loaded["corners"].items():
         try:
-            corners[corner["name"]] = (corner["process"], corner.get("res", "nom"), corner.get("cap", "nom"),
-                                       float(corner["vdd"]))
+            corners[name] = (corner["process"], corner.get("res", "nom"), corner.get("cap", "nom"), float(corner["vdd"]))
         except (KeyError, TypeError, ValueError):
             raise crossings.CrossingError(f"{config}: a corner without a name, process or vdd: {corner}") from None
-    if not seen - {config} and "tt" not in corners:
+    if "tt" not in corners:
         raise crossings.CrossingError(f"{config}: no tt corner, so no nominal supply")
     return corners
 

@@ -45,6 +45,13 @@ def test_existing_counts_add_up():
     assert instances(text)[0][-2:] == ["mult=5", "m=5"]
 
 
+@pytest.mark.parametrize("count, message", [("m=1.5", "not a whole count"), ("m=0", "not a whole count"),
+                                            ("m=two", "not a number"), ("mult=2 m=3", "m and mult differ")])
+def test_a_count_that_is_not_one_whole_number_fails(count, message):
+    with pytest.raises(MergeError, match=message):
+        merge(f".subckt c A B G\nX0 A G B B nfet w=1 l=1 {count}\n.ends c\n")
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled_param.spice", "garbled parameter"),
     ("no_ends.spice", "no .ends"),
