@@ -142,7 +142,8 @@ circuits' n-wells and p+ diffusions must be kept outside these rings.
 
 The macro should be placed under the domain's rail, so that the rail metal can strap each pin along
 its whole length. Strapped so, the bus from each pin to the farthest point of the farthest finger
-is 6.9 mohm on VDD and 17.8 mohm on VSS, against 50 mohm each (notes/bus-resistance.md, by hand
+is 6.9 mohm on VDD and 17.8 mohm on VSS (about 8.3 and 19.3 mohm on a recount that solves the bars
+as sheets), against 50 mohm each (notes/bus-resistance.md, by hand
 from the drawn squares and the cuts counted in the GDS). Joined at one end of a pin only, VDD reads
 up to 135 mohm and VSS 261 mohm, so the strap along the pin is a condition of use.
 
