@@ -60,6 +60,10 @@ extraction, and the 1.8 V macro's figures are the same to the last printed digit
 run of 901b740, which simulated each finger as its own device. Rows whose name starts with model
 are the Python model's. A range is the least and greatest of a row's variants or mismatch samples.
 
+After review mends (commit 0f191aa, no circuit, bench or limit changed), `.ci/run` on a clean clone
+was green again in 13 min 17 s. Every configuration's values.csv was identical to the run of
+1396eb1, and `make test` gave 175 passed and 1 xfailed.
+
 | row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt (TLP 1.33 A, peak rail) | <= 4.0 | V | 2.462 | - | - | - | - | met |
