@@ -15,7 +15,7 @@ BENCH ?= tlp
 CORNER ?= tt
 CONFIG ?= signoff/nildar.toml
 
-.PHONY: all deps netlists layout layout-png extracted merged signoff test sim crossings trim-decoupling trim-decoupling-3v3 datasheet clean
+.PHONY: all deps netlists layout layout-png extracted merged signoff test sim crossings trim-decoupling trim-decoupling-3v3 second-discharge datasheet clean
 
 all: deps netlists signoff
 
@@ -89,9 +89,15 @@ trim-decoupling: netlists extracted
 trim-decoupling-3v3: netlists
 	$(PYTHON) -m nildar.trimsweep --macro nildar_3v3
 
+# A second 2 kV discharge 20 us after the first, after trim, five corners of both macros, outside CI
+# (notes/second-discharge.md).
+second-discharge: netlists layout merged
+	$(PYTHON) -m nildar.second
+
 # The datasheet and its plots, generated from the last whole sign-off run (`make signoff`, or CI's in its
 # clone) and a few more TLP points at tt and ss_cold_rlow; RUN names that run in every figure.
 SPEC := build/signoff/nildar/spec
+SPEC_3V3 := build/signoff/nildar_3v3/spec
 RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD)
 datasheet: deps
 	@for f in $(SPEC)/values.csv build/signoff/nildar_core/spec/values.csv build/signoff/nildar_macro/spec/values.csv \
@@ -104,6 +110,10 @@ datasheet: deps
 	$(PYTHON) -m nildar.plots ramp $(SPEC)/ramp/ff_hot_rhigh_vdd_1.98 --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.plots tau_code $(SPEC) --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.plots leakage $(SPEC) --run "$(RUN)" --out doc
+	signoff sim signoff/nildar_3v3.toml tlp --corner tt,ss_cold_rlow --at itlp=0.5,1.0,1.5 -j 3 --out build/datasheet/tlp_iv_3v3
+	$(PYTHON) -m nildar.plots tlp_iv $(SPEC_3V3) --more build/datasheet/tlp_iv_3v3/spec --macro nildar_3v3 --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots hbm $(SPEC_3V3)/hbm/ss_cold_rlow_t_obs_us_4 --macro nildar_3v3 --run "$(RUN)" --out doc
+	$(PYTHON) -m nildar.plots ramp $(SPEC_3V3)/ramp/ff_hot_rhigh_vdd_3.63 --macro nildar_3v3 --run "$(RUN)" --out doc
 	$(PYTHON) -m nildar.datasheet $(SPEC) build/signoff/nildar_core/spec build/signoff/nildar_macro/spec \
 	  --lef build/layout/nildar.lef --variant build/signoff/nildar_3v3/spec --variant-core build/signoff/nildar_3v3_core/spec \
 	  --variant-macro build/signoff/nildar_3v3_macro/spec --variant-lef build/layout/nildar_3v3.lef --template doc/datasheet.in.md \

@@ -20,7 +20,8 @@ SIZE_IN, DPI = (6.4, 4.0), 100
 MAX_BYTES = 80_000
 TAU_TARGET_NS = 300.0
 TAU_TRIM_MAX_PCT = 15.0
-RAIL_MAX_V = 4.0
+# each macro's rail limit, the TLP line's hold voltage above 50 ohm x itlp, and its plots' name suffix
+MACROS = {"nildar": (4.0, 4.0, ""), "nildar_3v3": (6.0, 6.0, "_3v3")}
 FAST_NS = 30.0
 CELL_WORDS = {"rc_detector": "detector"}
 MACRO_PREFIX = re.compile(r"^nildar(_3v3)?_")
@@ -161,30 +162,31 @@ def save(fig, out_dir, name):
     return path
 
 
-def plot_hbm(folder, run_name, out_dir, t_obs_us=4.0):
+def plot_hbm(folder, run_name, out_dir, t_obs_us=4.0, macro="nildar"):
     """Rail and GATE (both to the die's VSS) of an hbm run folder (header.spice, command.log, cells.spice
     and trim/hbm_trace.txt), in two panels on one voltage axis: the first FAST_NS of the discharge in ns,
     then the whole t_obs in us."""
+    limit, _, suffix = MACROS[macro]
     run = hbm_run(folder, t_obs_us)
     rail, gate, _ = run.ys
     v_pk, t_pk = peak(run.t, rail, t_obs_us * 1e-6)
     fig = figure(caption(run_name, run.folder, f"corner {run.corner}", run.netlists))
     fast = fig.add_axes([0.09, 0.2, 0.22, 0.6])
     slow = fig.add_axes([0.35, 0.2, 0.61, 0.6], sharey=fast)
-    top = 1.25 * max(v_pk, float(np.max(gate[run.t <= t_obs_us * 1e-6])), RAIL_MAX_V)
+    top = 1.25 * max(v_pk, float(np.max(gate[run.t <= t_obs_us * 1e-6])), limit)
     for ax, scale, stop, unit in ((fast, 1e9, FAST_NS * 1e-9, "ns"), (slow, 1e6, t_obs_us * 1e-6, "us")):
         keep = run.t <= stop
         ax.plot(run.t[keep] * scale, rail[keep], color="tab:red", lw=1.2, label="rail, v(vdd_die) - v(vss_die)")
         ax.plot(run.t[keep] * scale, gate[keep], color="tab:blue", lw=1.2,
                 label="clamp GATE, v(xdut.gate) - v(vss_die)")
-        ax.axhline(RAIL_MAX_V, color="0.4", ls="--", lw=0.8)
+        ax.axhline(limit, color="0.4", ls="--", lw=0.8)
         ax.set_xlim(0, stop * scale)
         ax.set_ylim(0, top)
         ax.set_xlabel(f"time ({unit})")
         ax.grid(alpha=0.3)
     slow.tick_params(labelleft=False)
     fast.set_ylabel("voltage (V)")
-    slow.text(0.98 * t_obs_us, RAIL_MAX_V, f"limit {RAIL_MAX_V:g} V", fontsize=7, va="bottom", ha="right", color="0.3")
+    slow.text(0.98 * t_obs_us, limit, f"limit {limit:g} V", fontsize=7, va="bottom", ha="right", color="0.3")
     ax, scale = (fast, 1e9) if t_pk <= FAST_NS * 1e-9 else (slow, 1e6)
     ax.plot([t_pk * scale], [v_pk], "o", color="tab:red", ms=4)
     right = t_pk * scale > ax.get_xlim()[1] / 2
@@ -192,11 +194,11 @@ def plot_hbm(folder, run_name, out_dir, t_obs_us=4.0):
                 textcoords="offset points", fontsize=8, ha="right" if right else "left")
     fig.legend(*fast.get_legend_handles_labels(), fontsize=8, loc="upper center", ncol=2,
                bbox_to_anchor=(0.5, 0.915), frameon=False)
-    fig.suptitle(f"2 kV HBM into the unpowered rail, after trim (code {run.code})", fontsize=10, y=0.985)
-    return save(fig, out_dir, "hbm")
+    fig.suptitle(f"{macro}: 2 kV HBM into the unpowered rail, after trim (code {run.code})", fontsize=10, y=0.985)
+    return save(fig, out_dir, "hbm" + suffix)
 
 
-def plot_ramp(folder, run_name, out_dir):
+def plot_ramp(folder, run_name, out_dir, macro="nildar"):
     """Macro current (uA) and rail against time, from a ramp run folder (trim/ramp_trace.txt)."""
     run = ramp_run(folder)
     rail, i_macro = run.ys
@@ -220,8 +222,8 @@ def plot_ramp(folder, run_name, out_dir):
     rx.set_ylim(0, 1.2 * max(float(np.max(rail)), 0.1))
     lines = ax.get_lines()[:1] + rx.get_lines()
     ax.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="upper left")
-    ax.set_title(f"Power-up ramp of 2 us, after trim (code {run.code})", fontsize=10)
-    return save(fig, out_dir, "ramp")
+    ax.set_title(f"{macro}: power-up ramp of 2 us, after trim (code {run.code})", fontsize=10)
+    return save(fig, out_dir, "ramp" + MACROS[macro][2])
 
 
 def read_values(spec):
@@ -375,36 +377,37 @@ def model_of(spec, corner):
         raise PlotError(f"{folder}: no model ({error})") from None
 
 
-def plot_tlp_iv(spec, run_name, out_dir, more=()):
+def plot_tlp_iv(spec, run_name, out_dir, more=(), macro="nildar"):
     """Rail against the line's current: extracted points of `spec` (and of the `more` spec folders) and the
     model's curve of each corner, both against the line's set current (the deck's itlp)."""
+    limit, hold, suffix = MACROS[macro]
     points = {}
     for folder in (spec, *more):
         for corner, itlp, rail in tlp_rails(folder):
             points.setdefault(corner, []).append((itlp, rail))
     if not points:
         raise PlotError(f"{spec}: no tlp.rail_peak_v rows")
-    fig = figure(f"{run_name}; read {', '.join(str(f) for f in (spec, *more))}; points: transistors, driver and "
-                 "clamp extracted, detector schematic; curves: the model (nildar/model.py) from the same run's block runs")
+    fig = figure(f"{run_name}; read {', '.join(str(f) for f in (spec, *more))}; points: transistors, every cell "
+                 "extracted; curves: the model (nildar/model.py) from the same run's block runs")
     ax = fig.add_axes([0.1, 0.2, 0.85, 0.7])
     currents = np.linspace(0.3, 2.2, 40)
     for corner, pts in sorted(points.items()):
         colour = CORNER_COLOURS.get(corner, "0.3")
         m, code = model_of(spec, corner)
-        rails = [m.rail_tlp(code, line_v=50 * i + 4.0)[0] for i in currents]
+        rails = [m.rail_tlp(code, line_v=50 * i + hold)[0] for i in currents]
         ax.plot(currents, rails, color=colour, lw=1.1, ls=STYLE.get(corner, "-"), label=f"{corner}, model (code {code})")
         x, y = zip(*sorted(pts))
         ax.plot(x, y, "o", color=colour, ms=4)
-    ax.axhline(RAIL_MAX_V, color="0.4", ls="--", lw=0.8)
-    ax.text(0.32, RAIL_MAX_V, f"limit {RAIL_MAX_V:g} V", fontsize=7, va="bottom", color="0.3")
-    ax.set_xlabel("TLP current set by the line, itlp (A): line at 50 ohm x itlp + 4 V")
+    ax.axhline(limit, color="0.4", ls="--", lw=0.8)
+    ax.text(0.32, limit, f"limit {limit:g} V", fontsize=7, va="bottom", color="0.3")
+    ax.set_xlabel(f"TLP current set by the line, itlp (A): line at 50 ohm x itlp + {hold:g} V")
     ax.set_ylabel("peak rail over 100 ns (V)")
-    ax.set_ylim(1.5, RAIL_MAX_V + 0.3)
+    ax.set_ylim(1.5, limit + 0.3)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper left", ncol=2)
-    ax.set_title("TLP rail against current: extracted (dots), model (lines) at the worse of the picked code and 4",
-                 fontsize=9)
-    return save(fig, out_dir, "tlp_iv")
+    ax.set_title(f"{macro}: TLP rail against current, extracted (dots), model (lines) at the worse of the picked "
+                 "code and 4", fontsize=9)
+    return save(fig, out_dir, "tlp_iv" + suffix)
 
 
 def tlp_rails(spec):
@@ -465,11 +468,13 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name for the caption, e.g. the commit")
     parser.add_argument("--out", required=True, help="folder for the PNG")
     parser.add_argument("--more", nargs="*", default=[], help="tlp_iv: more spec folders with extracted tlp points")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="nildar", help="hbm, ramp, tlp_iv: the macro's limit")
     args = parser.parse_args(argv)
     plot = {"hbm": plot_hbm, "ramp": plot_ramp, "tau_code": plot_tau_code, "tlp_iv": plot_tlp_iv,
             "leakage": plot_leakage}[args.kind]
     try:
-        path = plot(args.folder, args.run, args.out, *([args.more] if args.kind == "tlp_iv" else []))
+        extra = {"macro": args.macro} if args.kind in ("hbm", "ramp", "tlp_iv") else {}
+        path = plot(args.folder, args.run, args.out, *([args.more] if args.kind == "tlp_iv" else []), **extra)
     except PlotError as error:
         print(f"Error: plots {args.kind}: {error}", file=sys.stderr)
         return 2

@@ -59,6 +59,13 @@ def test_plots_are_small_pngs_with_a_caption(tmp_path):
     assert caption == "run 1; read a/b; corner tt; transistors: driver and clamp extracted, detector schematic"
 
 
+def test_the_variant_plots_carry_its_name(tmp_path):
+    paths = (plots.plot_hbm(CASES / "hbm_run", "test run", tmp_path, macro="nildar_3v3"),
+             plots.plot_ramp(CASES / "ramp_run", "test run", tmp_path, macro="nildar_3v3"))
+    assert [path.name for path in paths] == ["hbm_3v3.png", "ramp_3v3.png"]
+    assert not (tmp_path / "hbm.png").exists()
+
+
 def test_codes_go_to_their_corners():
     data = plots.tau_code(CASES / "spec")
     assert data.corners == ["tt", "ss_cold"]

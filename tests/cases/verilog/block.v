@@ -1,0 +1,6 @@
+module block (
+    inout VDD,
+    inout VSS,
+    input TRIM0
+);
+endmodule

@@ -1,0 +1,5 @@
+module block (
+    inout VDD,
+    inout VSS
+);
+endmodule

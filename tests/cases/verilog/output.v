@@ -1,0 +1,6 @@
+module block (
+    output VDD,
+    inout VSS,
+    input TRIM0
+);
+endmodule

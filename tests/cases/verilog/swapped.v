@@ -1,0 +1,6 @@
+module block (
+    inout VSS,
+    inout VDD,
+    input TRIM0
+);
+endmodule

@@ -1,0 +1,11 @@
+module block (
+    inout VDD,
+    inout VSS,
+    input TRIM0
+);
+endmodule
+
+module other (
+    input A
+);
+endmodule
