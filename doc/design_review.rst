@@ -316,3 +316,55 @@ unless the cell names another run. Figures in a failing case are the plan's own 
      - drc of signoff/nildar_3v3_core.toml and signoff/nildar_3v3_macro.toml (SIGNOFF PASS in
        CI's run of 1396eb1)
      - fixed
+   * - K1
+     - Raising R_pd to hold the clamp through the HBM tail trades against the powered recovery:
+       the variant needs about 56 um of R_pd for 3.63 V at 4 us, where its recovery at
+       ff_hot_rhigh is about 3.65 us, and the 1.8 V macro held to its 2.7 us recovery budget
+       keeps about 2.2 V.
+     - high
+     - No residue row is set and R_pd is not raised for it. The residue is printed at every
+       corner as a stated property, and the test flow is told to discharge the part between
+       stresses.
+     - rows hbm_residue_4us in signoff/nildar.toml and signoff/nildar_3v3.toml (printed, gate
+       nothing): 1.24 to 3.28 V on the 1.8 V macro and 0.77 to 5.47 V on the variant over the
+       five corners, worst at ss_cold_rlow (``make second-discharge`` on commit ba07e86,
+       notes/second-discharge.md)
+     - accepted: a stated property until the driver separates the hold from the release
+   * - K2
+     - At ss, -40 C, res low, GATE already stands 0.41 V above TRIG at 0.3 us. A longer hold
+       lets TRIG fall and M_d drains GATE towards TRIG plus its threshold, so any later hold
+       mechanism that leaves M_d in place is capped.
+     - high
+     - The hbm bench prints GATE above TRIG in the tail (0.3 to 4 us) at every corner, so a
+       later hold is sized with M_d's cap in view.
+     - rows hbm_gate_over_trig in signoff/nildar.toml and signoff/nildar_3v3.toml (printed):
+       0.485 V on the 1.8 V macro and 0.806 V on the variant at tt
+       (``signoff sim CONFIG hbm --corner tt`` on commit ba07e86)
+     - fixed (printed)
+   * - K3
+     - A second 2 kV discharge on the residue peaks about 0.85 of the residue above the first:
+       about 4.4 V at tt on the 1.8 V macro, over the 4.0 V of a single discharge.
+     - high
+     - No row is set from the supply's maximum. A make target runs a second discharge 20 us
+       after the first at every corner of both macros, outside CI, and its results, failures
+       too, are recorded.
+     - ``make second-discharge`` (nildar.second, tests/test_second.py): the second peak is 3.60
+       to 6.44 V on the 1.8 V macro and 4.94 to 11.84 V on the variant, over the single
+       discharge's limit at three corners of each (notes/second-discharge.md)
+     - open: recorded failures of an event that no row covers
+   * - K4
+     - A pull-down that tracks temperature would have to sink ten times less at the cold hold
+       than in the hot recovery band, a threshold shift over 0.44 V between those corners
+       against 0.26 V for the variant's M_d, and it would load the follower while the clamp
+       is on.
+     - medium
+     - Dropped. No temperature-tracking device is added to the driver.
+     - none (no device to test)
+     - not built: dropped
+   * - K5
+     - A static level trigger that is off at 1.98 V at ff, 105 C is off at 1.98 V at every
+       corner, so it can never bring a residue down to the supply's maximum.
+     - low
+     - The plan's wording was corrected. No static trigger is built.
+     - none (no device to test)
+     - not built: dropped
