@@ -27,6 +27,8 @@ SEGMENT = "sky130_fd_pr__res_high_po_0p69 L=12.15"     # one unit segment of the
 MIM = "sky130_fd_pr__cap_mim_m3_1 W=30 L=30"            # one plate of C_rc
 SWITCH = "sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2"     # a trim switch
 CAP_LINE = "XC{k} c{k} 0 " + MIM                          # a plate between c{k} and ground, no bias
+# TRIG's plateau bias for its coupling: VDD this far above TRIG, past the variant's C_rc depletion (0.5 V)
+COUPLING_DV = 1.0
 SECTIONS = {"nom": ("nom", "nom", "res_typical__cap_typical"),
             "low": ("low", "low", "res_low__cap_low"),
             "high": ("high", "high", "res_high__cap_high")}
@@ -34,12 +36,14 @@ SECTIONS = {"nom": ("nom", "nom", "res_typical__cap_typical"),
 
 # What the block runs sweep for each macro: its leaves and top, the follower's drain voltages and TRIG's
 # sweep top, the net-current tables, the clamp's drain voltages and GATE's sweep top, GATE's capacitance
-# points, the driver's DC drain, and one of each trim device for the spread (the cap with its DC bias).
+# points, the driver's DC drain, one of each trim device for the spread (the cap with its DC bias), and the
+# TRIG and GATE levels of the TLP plateau at which TRIG's coupling from VDD is read.
 Profile = namedtuple("Profile", "leaves top driver_vd trig_top net clamp_vd clamp_vg_top gate_v driver_op_vd "
-                                "segment cap_line cap_bias switch")
+                                "segment cap_line cap_bias switch coupling")
 PROFILES = {
     "nildar": Profile(("nildar_rc_detector", "nildar_driver", "nildar_clamp"), TOP, DRIVER_VD, 4.0, NET, CLAMP_VD, 3.0, GATE_V, 1.8,
-                      SEGMENT, CAP_LINE, 0.0, SWITCH),
+                      SEGMENT, CAP_LINE, 0.0, SWITCH,
+                      (tuple(round(0.75 + 0.25 * k, 2) for k in range(10)), tuple(round(0.5 + 0.25 * k, 2) for k in range(7)))),
     # nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch; the held rail is the variant's hbm level
     "nildar_3v3": Profile(
         ("nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"), ROOT / "netlist" / "nildar_3v3.spice",
@@ -50,7 +54,8 @@ PROFILES = {
         (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0), 3.3,
         "sky130_fd_pr__res_high_po_0p69 L=5.55",
         "XC{k} 0 c{k} 0 0 sky130_fd_pr__pfet_g5v0d10v5 L=6 W=195.2 nf=8", 3.0,
-        "sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=56 nf=8"),
+        "sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=56 nf=8",
+        (tuple(round(1.25 + 0.25 * k, 2) for k in range(14)), tuple(round(0.75 + 0.25 * k, 2) for k in range(9)))),
 }
 
 
@@ -190,6 +195,30 @@ def gate(folder, header, netlist, vdd, macro="nildar"):
             "c_trig": need(values, "ctrig", "gate"), "c_gd": need(values, "cgd", "gate")}
 
 
+def coupling(folder, header, netlist, macro="nildar"):
+    """TRIG's capacitance from VDD (C_VT) and in all (C_TRIG) at the TLP plateau's bias: the detector with
+    the driver on TRIG, straps at code 4, VDD COUPLING_DV above TRIG, GATE held, AC at 530 kHz on VDD and
+    on TRIG."""
+    p = profile(macro)
+    det, drv = p.leaves[0], p.leaves[1]
+    trig_levels, gate_levels = p.coupling
+    lines = ["Vd vd 0 dc 0 ac 1", f"Xdet vd 0 tr vd 0 0 {det}", f"Xdrv vd 0 tr g {drv}", "Vg g 0 0", "Vt tr 0 0",
+             "Vd2 vd2 0 0", f"Xdet2 vd2 0 tr2 vd2 0 0 {det}", f"Xdrv2 vd2 0 tr2 g2 {drv}", "Vg2 g2 0 0",
+             "Vt2 tr2 0 dc 0 ac 1", ".control", "set num_threads=1"]
+    for i, vt in enumerate(trig_levels):
+        for j, vg in enumerate(gate_levels):
+            levels = (("vd", vt + COUPLING_DV), ("vd2", vt + COUPLING_DV), ("vt", vt), ("vt2", vt), ("vg", vg), ("vg2", vg))
+            lines += [f"alter {name} dc = {value}" for name, value in levels]
+            lines += [f"ac lin 1 {F_TRIG} {F_TRIG}", f"let cvt_{i}_{j} = imag(i(vt))/(2*pi*{F_TRIG})",
+                      f"let ctr_{i}_{j} = imag(-i(vt2))/(2*pi*{F_TRIG})", f"print cvt_{i}_{j}", f"print ctr_{i}_{j}"]
+    lines += [".endc"]
+    values, _ = simulate(folder, "coupling", header, netlist, lines)
+    table = lambda name: [[need(values, f"{name}_{i}_{j}", "coupling") for j in range(len(gate_levels))]
+                          for i in range(len(trig_levels))]
+    return {"dv": COUPLING_DV, "vtrig": list(trig_levels), "vgate": list(gate_levels),
+            "c_vt": table("cvt"), "c_trig": table("ctr")}
+
+
 def clamp(folder, header, netlist, macro="nildar"):
     """I(V_GATE, V_D) of the clamp array, one DC sweep of V_GATE for each drain voltage."""
     p = profile(macro)
@@ -263,6 +292,9 @@ def run_all(folder, header, netlist, vdd, temp_c, macro="nildar"):
                    as GATE's DC conductance with TRIG tied to GATE (M_f and M_d off), and the net current
                    into GATE held at V_GATE against TRIG: 0 to 0.6 V at 1.98 V (a ramp), 0 to 3 V at 2.5 V
                    (a rail held after an edge); for the variant 0 to 0.8 V at 3.63 V and 0 to 4.5 V at 4.5 V
+        coupling   C_VT, the capacitance from VDD into TRIG, and C_TRIG, all of TRIG's, against TRIG and
+                   GATE held at the TLP plateau's levels, VDD 1 V above TRIG (AC at 530 kHz): the detector
+                   with the driver on TRIG
         gate       GATE's capacitance against its voltage (TRIG held at GATE's DC level, AC at 114 kHz),
                    the capacitance that the clamp and driver put on VDD and couple from VDD into GATE, and
                    the follower's on TRIG
@@ -281,6 +313,7 @@ def run_all(folder, header, netlist, vdd, temp_c, macro="nildar"):
               "detector": detector(folder, header_text, netlist, vdd, temps, macro),
               "driver": driver(folder, header, netlist, macro),
               "gate": gate(folder, header, netlist, vdd, macro),
+              "coupling": coupling(folder, header, netlist, macro),
               "clamp": clamp(folder, header, netlist, macro),
               "leakage": leakage(folder, header, netlist, vdd, macro),
               "spread": spread(folder, header_text, netlist, vdd, macro)}
@@ -294,7 +327,7 @@ def load(path):
         record = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise BlockError(f"{path}: no block record ({error})") from None
-    for key in ("vdd", "temp_c", "detector", "driver", "gate", "clamp", "leakage", "spread"):
+    for key in ("vdd", "temp_c", "detector", "driver", "gate", "coupling", "clamp", "leakage", "spread"):
         if key not in record:
             raise BlockError(f"{path}: the block record has no {key}")
     return record

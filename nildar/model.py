@@ -20,7 +20,7 @@ RAMP_V = blocks.PROFILES["nildar"].net["ramp"][0]   # the specification's ramp: 
 RAMP_S = 2e-6                                       # in 2 us
 FIT_PCT = 2.0                     # the trim fit's budget (nildar.trim.SIGMA_MAX_PCT, trim_fit row)
 # each macro's tlp line at 1.33 A (the tlp deck's hold voltage in nildar.trimrun), drawn bus, and the held
-# rail and ramp top at which nildar.blocks runs its driver; the variant is not drawn, so it has no bus
+# rail and ramp top at which nildar.blocks runs its driver; the variant's die rail leaves its bus out
 MACROS = {name: dict(line_v=50 * 1.33 + trimrun.MACROS[name].params["vhold"],
                      r_bus=R_BUS if name == "nildar" else 0.0,
                      v_held=blocks.PROFILES[name].net["held"][0], ramp_v=blocks.PROFILES[name].net["ramp"][0])
@@ -51,8 +51,10 @@ class Model:
                          GATE (M_f's, less R_pd's and M_d's)
         ramp           I = I_clamp(V_G, V_DD) + V_T / R(code) + C_VDD S,  V_T = tau S (1 - exp(-t_r / tau)),
                          S = V_DD / t_r, with GATE where I_net(V_T, V_G) + C_GD S (1 - exp(-t_r / tau_g)) = 0
-        TLP rail       V = (1 + T / tau) (V_GATE(I, V) + Vth_f(V_GATE, V)),  I = (V_line - V) / R_line;
-                         the die's rail adds the drawn bus, I x (R_VDD + R_VSS)
+        TLP rail       V = (1 + T / tau_p) (V_GATE(I, V) + Vth_f(V_GATE, V)) / k_c,  I = (V_line - V) / R_line,
+                         k_c = C_VT / C_TRIG and tau_p = R(code) C_TRIG at the plateau's TRIG and GATE (the edge
+                         lifts TRIG by only k_c of the rail's step); the die's rail adds the drawn bus,
+                         I x (R_VDD + R_VSS)
         leakage        I(T) = I_0 + I_1 exp(-E_a / (k T)),  fitted at -40, 27 and 105 C, checked at 0 and 70 C
     """
 
@@ -88,12 +90,23 @@ class Model:
             self.leak_t = np.array(record["leakage"]["temps"], float)
             self.leak_i = np.array(record["leakage"]["i"], float)
             self.sigma_seg = float(record["spread"]["seg"]["sigma_rel"])
+            coupling = record["coupling"]
+            self.coupling_trig = np.array(coupling["vtrig"], float)
+            self.coupling_gate = np.array(coupling["vgate"], float)
+            self.c_vt = np.array(coupling["c_vt"], float)          # [trig][gate]
+            self.c_plateau = np.array(coupling["c_trig"], float)
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"the block record is incomplete: {error!r}") from None
         if any(r.shape != (len(self.temps), 8) or np.any(r <= 0) for r in self.r.values()):
             raise ModelError("the detector's R(code) table is not 8 positive values at each temperature")
         if np.any(self.c_gate <= 0) or self.r_pd <= 0 or np.any(self.c_rc["nom"] <= 0):
             raise ModelError("a capacitance or R_pd is not positive")
+        shape = (len(self.coupling_trig), len(self.coupling_gate))
+        if (min(shape) < 2 or self.c_vt.shape != shape or self.c_plateau.shape != shape
+                or np.any(np.diff(self.coupling_trig) <= 0) or np.any(np.diff(self.coupling_gate) <= 0)):
+            raise ModelError("TRIG's coupling table is not one value at each rising TRIG and GATE level")
+        if not (np.all(self.c_vt > 0) and np.all(self.c_vt <= self.c_plateau)):
+            raise ModelError("TRIG's coupling from VDD is not positive and at most TRIG's whole capacitance")
 
     # ---- the detector -----------------------------------------------------------------------
     def r_code(self, code, temp_c, section="corner"):
@@ -105,6 +118,18 @@ class Model:
 
     def c_trig(self, temp_c, section="corner"):
         return float(np.interp(temp_c, self.temps, self.c_rc[section])) + self.c_in
+
+    def trig_coupling(self, v_trig, v_gate):
+        """(C_VT, C_TRIG) at the TLP plateau's TRIG and GATE, bilinear in the coupling run's table."""
+        vts, vgs = self.coupling_trig, self.coupling_gate
+        if not (vts[0] <= v_trig <= vts[-1] and vgs[0] <= v_gate <= vgs[-1]):
+            raise ModelError(f"TRIG {v_trig:.3f} V, GATE {v_gate:.3f} V are outside the coupling run's table")
+        i = int(np.clip(np.searchsorted(vts, v_trig) - 1, 0, len(vts) - 2))
+        j = int(np.clip(np.searchsorted(vgs, v_gate) - 1, 0, len(vgs) - 2))
+        u, w = (v_trig - vts[i]) / (vts[i + 1] - vts[i]), (v_gate - vgs[j]) / (vgs[j + 1] - vgs[j])
+        at = lambda c: float((1 - u) * (1 - w) * c[i, j] + (1 - u) * w * c[i, j + 1]
+                             + u * (1 - w) * c[i + 1, j] + u * w * c[i + 1, j + 1])
+        return at(self.c_vt), at(self.c_plateau)
 
     def tau(self, code, temp_c=None):
         """tau(code, T) = R(code, T) x C_trig(T), in seconds (T: the corner's, unless given)."""
@@ -175,18 +200,26 @@ class Model:
 
     # ---- the figures -------------------------------------------------------------------------
     def rail_tlp(self, code, line_v=None, r_line=R_LINE, t_pulse=T_TLP_S, temp_c=None):
-        """Peak rail of a TLP pulse at the macro's ports: (1 + T / tau)(V_GATE + Vth_f) on the line's
-        load line, solved by fixed point from the held rail. Returns (rail V, current A, V_GATE V, TRIG V)."""
-        tau = self.tau(code, temp_c)
+        """Peak rail of a TLP pulse at the macro's ports: (1 + T / tau_p)(V_GATE + Vth_f) / k_c on the line's
+        load line, solved by fixed point from the held rail. Returns (rail V, current A, V_GATE V, TRIG V, k_c).
+
+        TRIG's node, C_TRIG dV_T/dt = C_VT dV/dt - V_T / R, from an unpowered start gives the rail
+        V = V_T C_TRIG / C_VT + (1 / (R C_VT)) integral of V_T dt, so with V_T held over T the rail is
+        V_T (C_TRIG + T / R) / C_VT. Charge on TRIG that VDD does not couple (the variant's C_rc well and
+        its follower's gate) leaves TRIG short of the rail after the edge, and the clamp, held by TRIG,
+        needs the rail higher by 1 / k_c."""
+        temp_c = self.temp_c if temp_c is None else temp_c
+        r_code = self.r_code(code, temp_c)
         line_v = self.line_v if line_v is None else line_v
         rail = self.v_held
         for _ in range(200):
             current = (line_v - rail) / r_line
             vg = self.v_gate_for(current, rail)
             v_trig = self.v_trig_for(vg, rail)
-            new = (1 + t_pulse / tau) * v_trig
+            c_vt, c_plateau = self.trig_coupling(v_trig, vg)
+            new = v_trig * (c_plateau + t_pulse / r_code) / c_vt
             if abs(new - rail) < 1e-7:
-                return new, current, vg, v_trig
+                return new, current, vg, v_trig, c_vt / c_plateau
             rail = 0.5 * rail + 0.5 * new
         raise ModelError("the TLP rail did not settle")
 
@@ -392,9 +425,11 @@ def figures(model, extracted=None, tlp_code=None):
     codes = sorted({4, tlp_code if tlp_code is not None else 4})
     rails = {c: model.rail_tlp(c) for c in codes}
     worst = max(codes, key=lambda c: (rails[c][0], c))
-    rail, current, vg, vt = rails[worst]
+    rail, current, vg, vt, k = rails[worst]
+    c_vt, c_plateau = model.trig_coupling(vt, vg)
     out |= {"rail_model_v": rail, "rail_model_die_v": rail + current * model.r_bus, "bus_mv": current * model.r_bus * 1e3,
-            "i_tlp_model_a": current, "vgate_model_v": vg, "vtrig_model_v": vt, "rail_model_code": worst}
+            "i_tlp_model_a": current, "vgate_model_v": vg, "vtrig_model_v": vt, "rail_model_code": worst,
+            "trig_coupling": k, "c_vt_pf": c_vt * 1e12, "c_trig_plateau_pf": c_plateau * 1e12}
     out["ramp_model_ma"] = model.ramp_current(tlp_code if tlp_code is not None else 4) * 1e3   # the picked code
     fit = model.leakage_fit()
     out["leak_ea_ev"] = fit[2]
@@ -410,8 +445,8 @@ def figures(model, extracted=None, tlp_code=None):
     out |= {"trim_mc_mean_pct": mean, "trim_mc_sigma_pct": sigma, "trim_3sigma_pct": mean + 3 * sigma,
             "trim_mc_max_pct": top, "pretrim_worst_pct": model.pretrim_range(), "seg_sigma_pct": model.sigma_seg * 100}
     if extracted is not None:
-        # nildar's cells are extracted in its sign-off; the variant's are schematics
-        out["rail_extracted_v" if model.macro == "nildar" else "rail_schematic_v"] = extracted["rail_peak_v"]
+        # both macros' sign-offs simulate their drawn cells extracted
+        out["rail_extracted_v"] = extracted["rail_peak_v"]
         out["rail_err_pct"] = err_pct(rail, extracted["rail_peak_v"])
         out["tau4_tester_ns"] = extracted["tau4_tester_ns"]
         out["tau4_err_pct"] = err_pct(out["tau4_27c_ns"], extracted["tau4_tester_ns"])

@@ -24,10 +24,10 @@ def i_diode(v_gate, v_trig):
     return 1e-6 * np.exp(np.minimum(v_gate - v_trig - 0.4, 0.3) / 0.04)
 
 
-def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3, 0.5), diode=False):
+def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3, 0.5), diode=False, k=1.0):
     """A block record with closed forms: R(code) = (17 - code) Ru (1 + tempco (T - 27)), a constant GATE
-    capacitance, a square-law clamp independent of its drain, a follower with a constant Vth_f, and
-    leakage I0 + I1 exp(-Ea / kT)."""
+    capacitance, a square-law clamp independent of its drain, a follower with a constant Vth_f, TRIG's
+    coupling from VDD a constant k of its capacitance, and leakage I0 + I1 exp(-Ea / kT)."""
     units = np.arange(17, 9, -1) if r_units is None else np.asarray(r_units)
     temps = [-40.0, 27.0, 105.0]
     det = lambda k_r, k_c: {"temps": temps, "r": [list(units * RU * k_r * (1 + tempco * (t - 27))) for t in temps],
@@ -47,12 +47,20 @@ def record(r_units=None, rpd=140e3, c_gate=8e-12, tempco=0.0, leak=(0.5e-9, 2e-3
     return {"vdd": 1.8, "temp_c": 27.0,
             "detector": {"corner": det(1, 1), "nom": det(1, 1), "low": det(0.85, 0.89), "high": det(1.14, 1.115)},
             "driver": {"follower": follower, "rpd_ohm": [rpd, rpd], "net": net},
+            "coupling": coupling(lambda vt, vg: k * (C_RC + C_IN), lambda vt, vg: C_RC + C_IN),
             "gate": {"vg": list(blocks.GATE_V), "cg": [c_gate] * len(blocks.GATE_V), "gg": [1 / rpd] * len(blocks.GATE_V),
                      "c_vdd": 5e-12, "c_trig": C_IN, "c_gd": C_GD},
             "clamp": {"iv": [{"vd": vd, "vg": list(vg), "i": list(i)} for vd in blocks.CLAMP_VD]},
             "leakage": {"temps": lt, "i": [i0 + i1 * math.exp(-ea / (model.K_B * (t + 273.15))) for t in lt]},
             "spread": {"seg": {"mean": RU, "sigma_rel": 0.01, "n": 32}, "cap": {"mean": 1.8e-12, "sigma_rel": 0.001, "n": 16},
                        "ron": {"mean": 80.0, "sigma_rel": 0.005, "n": 16}}}
+
+
+def coupling(c_vt, c_trig, vtrig=tuple(np.arange(0.5, 4.51, 0.5)), vgate=tuple(np.arange(0.0, 3.01, 0.5))):
+    """A coupling table of C_VT and C_TRIG, each a function of TRIG and GATE."""
+    return {"dv": 1.0, "vtrig": list(vtrig), "vgate": list(vgate),
+            "c_vt": [[c_vt(vt, vg) for vg in vgate] for vt in vtrig],
+            "c_trig": [[c_trig(vt, vg) for vg in vgate] for vt in vtrig]}
 
 
 def test_err_pct_is_a_magnitude_of_either_sign():
@@ -86,14 +94,67 @@ def test_on_time_through_r_pd_is_an_exponential_and_m_d_shortens_it_with_tau():
 
 def test_tlp_rail_solves_the_equation_on_the_load_line():
     m = model.Model(record())
-    rail, current, vg, vt = m.rail_tlp(4)
+    rail, current, vg, vt, k = m.rail_tlp(4)
     tau = m.tau(4)
     assert current == pytest.approx((model.TLP_LINE_V - rail) / model.R_LINE)
     assert vg == pytest.approx(VT_CLAMP + math.sqrt(current / K_CLAMP), abs=2e-3)
     assert vt == pytest.approx(vg + VTH_F, abs=2e-3)
+    assert k == pytest.approx(1.0)
     assert rail == pytest.approx((1 + model.T_TLP_S / tau) * (vg + VTH_F), rel=1e-5)
     # a longer tau (code 0) charges C_trig less: a lower rail
     assert m.rail_tlp(0)[0] < rail < m.rail_tlp(7)[0]
+
+
+def test_tlp_rail_rises_by_one_over_trigs_coupling():
+    full, part = model.Model(record()), model.Model(record(k=0.8))
+    rail, current, vg, vt, k = part.rail_tlp(4)
+    assert k == pytest.approx(0.8)
+    assert rail == pytest.approx((1 + model.T_TLP_S / part.tau(4)) * vt / 0.8, rel=1e-5)
+    # a fifth of TRIG's charge uncoupled lifts the rail by a quarter, less the line's small give
+    assert rail / full.rail_tlp(4)[0] == pytest.approx(1.25, rel=0.01)
+
+
+def test_tlp_rail_takes_the_plateaus_capacitance_not_the_standby_one():
+    # C_TRIG on the plateau twice the standby figure: tau_p doubles and T / tau_p halves, at k = 1
+    rec = record()
+    rec["coupling"] = coupling(lambda vt, vg: 2 * (C_RC + C_IN), lambda vt, vg: 2 * (C_RC + C_IN))
+    m = model.Model(rec)
+    rail, _, _, vt, _ = m.rail_tlp(4)
+    assert rail == pytest.approx((1 + model.T_TLP_S / (2 * m.tau(4))) * vt, rel=1e-5)
+
+
+def test_trig_coupling_is_bilinear_in_trig_and_gate():
+    rec = record()
+    rec["coupling"] = coupling(lambda vt, vg: (1 + 0.1 * vt + 0.2 * vg) * 1e-12, lambda vt, vg: 5e-12)
+    m = model.Model(rec)
+    assert m.trig_coupling(2.3, 1.7)[0] == pytest.approx((1 + 0.23 + 0.34) * 1e-12)
+    assert m.trig_coupling(1.7, 2.3)[0] == pytest.approx((1 + 0.17 + 0.46) * 1e-12)   # TRIG and GATE not swapped
+    assert m.trig_coupling(2.3, 1.7)[1] == pytest.approx(5e-12)
+    with pytest.raises(model.ModelError, match="outside"):
+        m.trig_coupling(4.6, 1.0)
+    with pytest.raises(model.ModelError, match="outside"):
+        m.trig_coupling(2.0, -0.1)
+
+
+@pytest.mark.parametrize("table", [
+    None,                                                                          # no coupling run
+    coupling(lambda vt, vg: 6e-12, lambda vt, vg: 5e-12),                          # more coupled than there is
+    coupling(lambda vt, vg: -1e-12, lambda vt, vg: 5e-12),                         # a sign slip
+    coupling(lambda vt, vg: 4e-12, lambda vt, vg: 5e-12, vtrig=(3.0, 2.0, 1.0)),   # levels not rising
+    coupling(lambda vt, vg: 4e-12, lambda vt, vg: 5e-12, vtrig=(2.0,)),            # one level: no table
+])
+def test_a_missing_or_garbled_coupling_run_fails(table):
+    rec = record()
+    if table is None:
+        del rec["coupling"]
+    else:
+        rec["coupling"] = table
+    with pytest.raises(model.ModelError):
+        model.Model(rec)
+    if table is not None:
+        rec["coupling"]["c_vt"] = rec["coupling"]["c_vt"][:-1]
+        with pytest.raises(model.ModelError):
+            model.Model(rec)
 
 
 def test_ramp_current_terms():
@@ -166,6 +227,8 @@ def test_a_garbled_or_missing_record_fails(tmp_path):
         blocks.load(CASES / "blocks_garbled.json")
     with pytest.raises(blocks.BlockError):
         blocks.load(CASES / "blocks_no_clamp.json")
+    with pytest.raises(blocks.BlockError, match="coupling"):
+        blocks.load(CASES / "blocks_no_coupling.json")
     bad = record()
     bad["detector"]["nom"]["r"] = bad["detector"]["nom"]["r"][:2]
     with pytest.raises(model.ModelError):

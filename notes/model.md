@@ -73,3 +73,77 @@ CI's run of dccf24f (README): model_agreement 2.84 to 5.62 % (the model high at 
 before M_d); ramp, model against transistors, 0.0090 / 0.0105 mA at tt, 0.0162 / 0.0176 at ff_hot,
 0.0254 / 0.0312 at ff_hot_rhigh; tau(4) at 27 C within 1 % of the tester's at every corner;
 model_trim 11.17 to 11.20 %, model_trim_3sigma 9.87 to 10.03 %.
+
+## Rail at 1.33 A on the variant: charge on TRIG that VDD does not couple
+The same equation read the variant's rail low at every corner, 4.6 to 9.1 % (first column of the
+table below), where the 1.8 V model reads high. The variant's bench is `signoff sim
+signoff/nildar_3v3.toml model` with all three cells extracted, so its figure is the extracted one.
+
+Where the error sits, from the tlp run inside that bench at tt (code 5, extracted), rerun with its
+rail, TRIG and GATE written against the die's VSS:
+
+| time (ns) | rail (V) | TRIG (V) | GATE (V) |
+|---|---|---|---|
+| 13.5, end of the edge | 3.481 | 2.991 | 1.792 |
+| 20 | 3.360 | 2.819 | 1.809 |
+| 50 | 3.558 | 2.704 | 1.799 |
+| 100 | 3.968 | 2.607 | 1.780 |
+
+The rail peaks at 3.976 V at 101 ns. The model put GATE at 1.793 V, within 13 mV of the run, so the
+clamp's curve with its drain's effect at L 0.5 um, C_h, R_pd and the follower's charging of GATE
+over the edge do not carry the error, and neither does the follower's body effect, which its DC
+curve holds. The model's TRIG (2.803 V) is 0.20 V above the run's, the 1.8 V macro's overdriven
+gate again, which alone would make the model read high. What is missing lies between TRIG and the
+rail: the rail stands 1.37 V above TRIG at 100 ns, where (T / tau) V_TRIG allows 0.86 V, and at
+the end of the edge TRIG holds only 0.86 of the rail.
+
+The equation counts all of TRIG's capacitance as coupled from VDD. TRIG's node is
+C_TRIG dV_T/dt = C_VT dV/dt - V_T / R, with C_VT the part from VDD. From an unpowered start the
+rail is V = V_T C_TRIG / C_VT + (1 / (R C_VT)) x the integral of V_T dt, so with V_T held over T
+
+    rail = (1 + T / tau_p) (V_GATE + Vth_f) / k,   k = C_VT / C_TRIG,   tau_p = R(code) C_TRIG
+
+at the plateau's TRIG and GATE. The block run `coupling` (nildar/blocks.py) reads C_VT and C_TRIG
+on the detector with the driver on TRIG, straps at code 4, VDD 1 V above TRIG and GATE held, AC at
+530 kHz, over a table of TRIG and GATE levels. Hand runs of the same deck at tt, on the extracted
+cells of the two model benches, at each model's TRIG and GATE, split it:
+
+| macro | TRIG, GATE (V) | detector alone: C_VT / C_TRIG (pF), k | with the driver: C_VT / C_TRIG (pF), k |
+|---|---|---|---|
+| nildar_3v3 | 2.769, 1.772 | 6.647 / 6.978, 0.953 | 6.786 / 7.584, 0.895 |
+| nildar | 1.927, 1.310 | 3.810 / 3.828, 0.995 | 3.832 / 3.931, 0.975 |
+
+On the variant, C_rc's n-well and the chain put 0.33 pF of TRIG on VSS, and the follower M_f
+(400 / 0.5 um of thick oxide, on at 1 V of gate to source) adds 0.61 pF, of which only 0.14 pF
+comes from VDD. The 1.8 V detector's MIM carries TRIG on its top plate and its 80 / 0.15 um
+follower is smaller, so 1 / k is 1.027 there against 1.116 on the variant (the model benches at tt). A transient of the
+same cells shows the edge: VDD stepped 0 to 3.48 V in 12.5 ns with GATE ramped to 1.772 V and held,
+TRIG ends the edge at 0.898 of the step on the variant's detector alone and 0.871 with its driver
+(the macro's tlp run: 0.859); the 1.8 V cells, stepped to 2.6 V, give 0.976 and 0.961.
+
+Fed the run's own TRIG at 100 ns, the equation gives the variant's rail 3.44 V without the term and
+3.84 V with it, against 3.968 V; the 1.8 V macro's, with TRIG at 1.788 V, 2.36 V and 2.41 V against
+2.46 V. The rest is TRIG's decay over the plateau, whose mean lies above its final value.
+
+`signoff sim signoff/nildar_3v3.toml model` and `signoff sim signoff/nildar.toml model`, each
+corner alone, with the term (model_agreement, 10 %); the first column is the equation without it,
+from the same block runs:
+
+| macro | corner | code | model without k (V) | k | model (V) | extracted (V) | rail_err_pct |
+|---|---|---|---|---|---|---|---|
+| nildar_3v3 | tt | 5 | 3.702 (-6.9 %) | 0.896 | 4.105 | 3.976 | 3.24 |
+| nildar_3v3 | ss_cold | 6 | 3.916 (-4.6 %) | 0.896 | 4.337 | 4.105 | 5.64 |
+| nildar_3v3 | ff_hot | 3 | 3.534 (-9.1 %) | 0.898 | 3.911 | 3.887 | 0.61 |
+| nildar_3v3 | ff_hot_rhigh | 6 | 3.427 (-7.9 %) | 0.898 | 3.791 | 3.720 | 1.91 |
+| nildar_3v3 | ss_cold_rlow | 2 | 4.038 (-6.4 %) | 0.895 | 4.471 | 4.314 | 3.64 |
+| nildar | tt | 5 | 2.547 (+3.5 %) | 0.974 | 2.606 | 2.462 | 5.86 |
+| nildar | ss_cold | 7 | 2.658 (+4.6 %) | 0.976 | 2.713 | 2.540 | 6.84 |
+| nildar | ff_hot | 1 | 2.480 (+4.1 %) | 0.972 | 2.538 | 2.382 | 6.55 |
+| nildar | ff_hot_rhigh | 7 | 2.344 (+4.1 %) | 0.977 | 2.389 | 2.252 | 6.11 |
+| nildar | ss_cold_rlow | 1 | 2.821 (+4.9 %) | 0.971 | 2.892 | 2.689 | 7.52 |
+
+Both macros now read high at every corner, by the overdriven gate of the first section, and the
+1.8 V macro's margin to its 10 % is smaller (2.5 % at ss_cold_rlow). tau(4) at 27 C, the on-times,
+the ramp and the trim view do not use the term and did not move (model_trim 10.15 to 10.16 % on
+the variant, 11.14 to 11.18 % on the 1.8 V macro). The variant's die rail leaves its drawn bus out
+(notes/bus-resistance-3v3.md gives it), so its rail_model_die_v equals rail_model_v.
