@@ -267,11 +267,17 @@ unless the cell names another run. Figures in a failing case are the plan's own 
        4.06 V at tt), low where the 1.8 V model reads high, so a 10 % agreement row on the
        extracted variant fails at its worst corner.
      - high
-     - The thick-oxide term that the model misses is to be found and shown within 10 % at every
-       corner before the variant's agreement row is added.
-     - the variant's model bench at five corners, with an agreement row against the extracted
-       rail (not built yet)
-     - open: not built; the variant carries no agreement row
+     - The missing term is TRIG's coupling from VDD. The rail equation took all of TRIG's
+       capacitance as coupled from VDD, while on the variant C_rc's n-well, the chain and the
+       thick-oxide follower's gate put about a tenth of it elsewhere, so TRIG holds only
+       k = C_VT / C_TRIG of the rail's step (0.90 on the variant, 0.97 on the 1.8 V macro at tt).
+       A new AC block run measures C_VT and C_TRIG at the plateau's TRIG and GATE, and the
+       model divides its rail by k.
+     - row model_agreement in signoff/nildar_3v3.toml against the extracted rail (0.6 to 5.6 %
+       at the five corners, limit 10 %), and in signoff/nildar.toml (5.9 to 7.5 %), from
+       ``signoff sim CONFIG model --corner C`` on commit 8122393; notes/model.md;
+       tests/test_model.py (a k of 0.8 read back, missing and garbled coupling tables fail)
+     - fixed
    * - J2
      - With a tap beside every source strip, the variant's drains see about 0.31 ohm of p-well in
        reverse, 1.46 V at tt and 1.54 V at ss_cold_rlow against 1.5 V, and the thick-oxide channel
