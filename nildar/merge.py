@@ -3,7 +3,9 @@
 Four-terminal devices (X lines) whose nets (drain and source in either order), model and sizes are
 the same are one instance with mult = m = their count, the form the schematics use. The kit scales
 each device's mismatch by sqrt(l x w x mult), so the merged instance keeps the spread of the devices'
-mean. An X line of another form fails, and every line that is not an X line passes unchanged.
+mean. A kit diode (two nets) is never merged, since the kit's diode subcircuit ignores mult; it gets
+the kit's series resistance in the unit of its area (KIT_DIODES). Any other X line of another form
+fails, and every line that is not an X line passes unchanged.
 """
 import argparse
 import sys
@@ -11,6 +13,10 @@ from pathlib import Path
 
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd", "sa": "sb", "sb": "sa"}
 COUNTS = ("m", "mult")
+# The kit's pw2nd diode states rs_int as 981e-12, for an area in m2, while its js, jsw, cj and cjsw and
+# the extraction's area are per um2: 981 ohm um2 in that unit, as the schematics set it
+# (notes/reverse-diode.md). Without it the diode's internal node stops a transient.
+KIT_DIODES = {"sky130_fd_pr__diode_pw2nd_05v5": ("rs_int", "981")}
 
 
 class MergeError(Exception):
@@ -60,6 +66,18 @@ def device(number, line):
     return words[0], (drain, gate, source, bulk), words[5], params, next(iter(count.values()), 1)
 
 
+def diode(number, line):
+    """A kit diode's line with the series resistance of KIT_DIODES set, unless the line sets it already."""
+    words = line.split()
+    key, value = KIT_DIODES[words[3]]
+    given = {word.partition("=")[0].lower() for word in words[4:]}
+    if "area" not in given or any("=" not in word for word in words[4:]):
+        raise MergeError(f"line {number}: a diode with two nets, its model and its area: {line}")
+    if any(word.partition("=")[0].lower() in COUNTS for word in words[4:]):
+        raise MergeError(f"line {number}: a kit diode with a count, which its subcircuit ignores: {line}")
+    return line if key in given else f"{line} {key}={value}"
+
+
 def merge(text):
     """The netlist with each group of parallel devices as one instance, and the number of groups."""
     lines = logical_lines(text)
@@ -69,7 +87,9 @@ def merge(text):
         raise MergeError("no .ends")
     groups, out = {}, []
     for number, line in lines:
-        if line[:1] in ("X", "x"):
+        if line[:1] in ("X", "x") and len(line.split()) > 3 and line.split()[3] in KIT_DIODES:
+            out.append(diode(number, line))
+        elif line[:1] in ("X", "x"):
             name, nets, model, params, count = device(number, line)
             key = (nets, model, tuple(sorted(params.items())))
             if key in groups:

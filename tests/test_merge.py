@@ -94,3 +94,22 @@ def test_merged_cell_draws_the_same_current_in_ngspice(tmp_path, vgate, vdd):
     one = supply_current(tmp_path, "merged", merged, vgate, vdd)
     assert abs(each) > 1e-4
     assert one == pytest.approx(each, rel=1e-6)
+
+
+def test_kit_diodes_get_their_series_resistance_and_stay_apart():
+    cell = (".subckt d VDD VSS\nX0 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 perim=621.2 area=186\n"
+            "X1 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 perim=621.2 area=186\n"
+            "X2 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 perim=621.2 area=186 rs_int=500\n.ends d\n")
+    text, groups = merge(cell)
+    assert groups == 0
+    lines = instances(text)
+    assert [words[-1] for words in lines] == ["rs_int=981", "rs_int=981", "rs_int=500"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X0 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 perim=621.2", "its area"),
+    ("X0 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 area=186 m=2", "ignores"),
+])
+def test_a_kit_diode_without_an_area_or_with_a_count_fails(line, message):
+    with pytest.raises(MergeError, match=message):
+        merge(f".subckt d VDD VSS\n{line}\n.ends d\n")
