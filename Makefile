@@ -5,7 +5,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
-LEAVES := rc_detector driver clamp
+LEAVES := rc_detector driver clamp rdiode
 CELLS := $(LEAVES:%=nildar_%)
 VARIANT_CELLS := $(LEAVES:%=nildar_3v3_%)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -44,7 +44,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS) nildar_3v3
+# the reverse diodes are netlisted here and drawn in layout/draw.tcl's own change
+LAYOUTS := $(filter-out %_rdiode,$(CELLS)) nildar $(filter-out %_rdiode,$(VARIANT_CELLS)) nildar_3v3
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \

@@ -14,7 +14,7 @@ NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 DRAWN = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
 OUT = ROOT / "build" / "crossings"
-CELLS = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
+CELLS = ("nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode")
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 COMPAT = "Compatibility modes selected: hs a"
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 CLAMP_CHANNEL = re.compile(r"^i\(@m\.xcl\..*\[id\]\)$")
-PORTS = {"clamp": "i(vcl)", "driver": "i(vdrv)", "detector": "i(vdet)", "macro": "i(vmacro)"}
+PORTS = {"clamp": "i(vcl)", "driver": "i(vdrv)", "detector": "i(vdet)", "diode": "i(vrd)", "macro": "i(vmacro)"}
 SUM_TOLERANCE = 0.01
 
 
@@ -66,10 +66,10 @@ def plateau_mean(t, y):
 
 def split(vectors):
     """Plateau currents in A, each positive from VSS to VDD: clamp, channel, junction, driver,
-    detector and macro.
+    detector, diode and macro.
 
     The bench drives VSS above VDD and writes the plateau's rows of every saved vector as a binary
-    ngspice raw file. Each leaf's VDD port sits behind its own 0 V source (Vcl, Vdrv, Vdet), and the
+    ngspice raw file. Each leaf's VDD port sits behind its own 0 V source (Vcl, Vdrv, Vdet, Vrd), and the
     kit's BSIM4 saves the channel current of every device as [id] (its magnitude in either
     direction), while its junction currents are not served in a transient. So, time-averaged over
     the plateau, with every current counted positive from VSS to VDD:
@@ -77,10 +77,10 @@ def split(vectors):
         clamp    = -i(vcl)
         channel  = sum of [id] over the clamp's devices (every vector i(@m.xcl.*[id]))
         junction = clamp - channel
-        driver   = -i(vdrv),  detector = -i(vdet),  macro = -i(vmacro)
+        driver   = -i(vdrv),  detector = -i(vdet),  diode = -i(vrd),  macro = -i(vmacro)
 
     The fingers are summed by name, so a renumbered extraction and the schematic's one device
-    (m = 300) read alike. The three cells must add up to the macro's current.
+    (m = 300) read alike. The four cells must add up to the macro's current.
     """
     t = vectors.get("time")
     if t is None:
@@ -89,14 +89,14 @@ def split(vectors):
         raise ReverseError(f"the plateau needs at least 3 rows in rising time ({len(t)} given)")
     missing = [name for name in PORTS.values() if name not in vectors]
     if missing:
-        raise ReverseError(f"no vector {', '.join(missing)}: the bench's sense sources are Vcl, Vdrv, Vdet and Vmacro")
+        raise ReverseError(f"no vector {', '.join(missing)}: the bench's sense sources are Vcl, Vdrv, Vdet, Vrd and Vmacro")
     channels = [name for name in vectors if CLAMP_CHANNEL.match(name)]
     if not channels:
         raise ReverseError("no i(@m.xcl.*[id]) vector: the clamp's device currents were not saved (.options savecurrents)")
     currents = {cell: -plateau_mean(t, vectors[name]) for cell, name in PORTS.items()}
     currents["channel"] = sum(plateau_mean(t, vectors[name]) for name in channels)
     currents["junction"] = currents["clamp"] - currents["channel"]
-    cells = currents["clamp"] + currents["driver"] + currents["detector"]
+    cells = currents["clamp"] + currents["driver"] + currents["detector"] + currents["diode"]
     if currents["macro"] <= 0:
         raise ReverseError(f"the macro carries {currents['macro']:g} A from VSS to VDD: the pulse is not a reverse one")
     if abs(cells - currents["macro"]) > SUM_TOLERANCE * currents["macro"]:
@@ -113,13 +113,20 @@ def main(argv=None):
     except ReverseError as error:
         print(f"Error: reverse: {error}", file=sys.stderr)
         return 2
-    macro = currents["macro"]
-    print(f"i_macro_a = {macro:.6g}")
-    for name in ("clamp", "channel", "junction", "driver", "detector"):
-        label = name if name in ("clamp", "driver", "detector") else f"clamp_{name}"
-        print(f"i_{label}_a = {currents[name]:.6g}")
-        print(f"{label}_pct = {100 * currents[name] / macro:.6g}")
+    for name, value in figures(currents).items():
+        print(f"{name} = {value:.6g}")
     return 0
+
+
+def figures(currents):
+    """The split as printed: each current in A and its share of the macro's in %."""
+    macro = currents["macro"]
+    out = {"i_macro_a": macro}
+    for name in ("clamp", "channel", "junction", "driver", "detector", "diode"):
+        label = f"clamp_{name}" if name in ("channel", "junction") else name
+        out[f"i_{label}_a"] = currents[name]
+        out[f"{label}_pct"] = 100 * currents[name] / macro
+    return out
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-from nildar import measure, trim
+from nildar import measure, reverse, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -21,7 +21,7 @@ TESTER_TEMP_C = 27
 # by instance, since an extracted cell names each finger its own way.
 Macro = namedtuple("Macro", "top leaves params probes spike_arm_a")
 Probe = namedtuple("Probe", "cell path model gate ends")
-LEAVES = ("nildar_rc_detector", "nildar_driver", "nildar_clamp")
+LEAVES = ("nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode")
 MACROS = {
     "nildar": Macro(TOP, LEAVES, {"vhold": 4.0, "v_lo": 1.62, "r_load": "16.2k"}, {}, 0.5),
     "nildar_3v3": Macro(ROOT / "netlist" / "nildar_3v3.spice", tuple(leaf.replace("nildar_", "nildar_3v3_") for leaf in LEAVES),
@@ -29,7 +29,7 @@ MACROS = {
                         {"imd": Probe("nildar_3v3_driver", "xdut.xdrv", "sky130_fd_pr__nfet_g5v0d10v5", "GATE",
                                        ("GATE", "TRIG"))}, 0.2),
 }
-PLAIN = ("standby", "loop", "rc_tau", "tester")
+PLAIN = ("standby", "loop", "rc_tau", "tester", "reverse")
 FIXED = ("tlp", "hbm", "ramp")
 TRIM_CDEC_LIMIT_PF = trim.CDEC_LIMIT_PF
 SPIKE = dict(start=2e-6, pre=(1.5e-6, 1.95e-6), band=1e-6, bound_after=6e-6)
@@ -292,18 +292,24 @@ def run(bench, folder, header, netlist, params, macro="nildar", code=None):
 
 
 def plain(bench, folder, header, netlist, params, macro):
-    """A plain deck run once for the macro at the straps it writes (code 4); the loop's margin from its trace."""
+    """A plain deck run once for the macro at the straps it writes (code 4); the loop's margin from its trace,
+    and the reverse pulse's current split from its plateau rows."""
     out = simulate(folder / bench, BENCHES / f"{bench}.sp", 4, params, header, netlist, "plain deck", macro,
                    need_macro=False)
     if bench == "loop":
         out |= measure.margin_figures(folder / bench / "loop_ac.txt")
+    if bench == "reverse":
+        try:
+            out |= reverse.figures(reverse.split(reverse.read_raw(folder / bench / "reverse_plateau.raw")))
+        except reverse.ReverseError as error:
+            raise RunError(f"reverse: {error}") from None
     return out
 
 
 def main(argv=None):
     """python3 -m nildar.trimrun BENCH [--macro NAME] [--code N], a signoff command bench: $SIGNOFF_HEADER
     and $SIGNOFF_NETLIST in every deck, $SIGNOFF_DIR as the folder, a row's `at` values from SIGNOFF_<PARAM>.
-    BENCH is trim, hbm, ramp, tlp or spike (trimmed), or a plain deck (standby, loop, rc_tau, tester);
+    BENCH is trim, hbm, ramp, tlp or spike (trimmed), or a plain deck (standby, loop, rc_tau, tester, reverse);
     --code runs tlp, hbm or ramp once with the straps at that code and no tester pass.
     Prints `name = number` lines, and exits 2 when any simulation or measurement fails."""
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -312,7 +318,7 @@ def main(argv=None):
         options[argv[-2]], argv = argv[-1], argv[:-2]
     macro, code = options["--macro"], options["--code"]
     if len(argv) != 1 or (code is not None and not code.isdigit()):
-        print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike,standby,loop,rc_tau,tester} "
+        print("usage: python3 -m nildar.trimrun {trim,hbm,ramp,tlp,spike,standby,loop,rc_tau,tester,reverse} "
               "[--macro NAME] [--code 0..7]", file=sys.stderr)
         return 2
     try:

@@ -30,10 +30,10 @@ def write_raw(path, columns, cut_bytes=0):
 
 def columns(fingers=True):
     """i(vcl) ramps from -1.1 to -1.3 A over uneven rows (time mean -1.2 A, row mean -1.18 A), the
-    driver -30 mA, the detector -0.1 mA, three clamp fingers' [id] 1, 2 and 3 mA and one driver
-    device's [id] 0.5 A, which is not the clamp's."""
-    out = {"time": TIME, "i(vcl)": CLAMP, "i(vdrv)": [-0.03] * 5, "i(vdet)": [-1e-4] * 5,
-           "i(vmacro)": [-1.1301, -1.1501, -1.1901, -1.2501, -1.3301]}
+    driver -30 mA, the detector -0.1 mA, the diode -0.4 A, three clamp fingers' [id] 1, 2 and 3 mA
+    and one driver device's [id] 0.5 A, which is not the clamp's."""
+    out = {"time": TIME, "i(vcl)": CLAMP, "i(vdrv)": [-0.03] * 5, "i(vdet)": [-1e-4] * 5, "i(vrd)": [-0.4] * 5,
+           "i(vmacro)": [-1.5301, -1.5501, -1.5901, -1.6501, -1.7301]}
     if fingers:
         out |= {name: [value] * 5 for name, value in zip(FINGERS, (1e-3, 2e-3, 3e-3))}
     return out | {"i(@m.xdrv.x0.msky130_fd_pr__nfet_01v8[id])": [0.5] * 5, "v(gate)": [1.5] * 5}
@@ -56,7 +56,8 @@ def test_split_known_answer(known):
     assert currents["junction"] == pytest.approx(1.194, rel=1e-9)
     assert currents["driver"] == pytest.approx(0.03, rel=1e-9)
     assert currents["detector"] == pytest.approx(1e-4, rel=1e-9)
-    assert currents["macro"] == pytest.approx(1.2301, rel=1e-9)
+    assert currents["diode"] == pytest.approx(0.4, rel=1e-9)
+    assert currents["macro"] == pytest.approx(1.6301, rel=1e-9)
 
 
 def test_plateau_mean_weights_by_time(known):
@@ -68,7 +69,7 @@ def test_plateau_mean_weights_by_time(known):
 def test_split_counts_reverse_current_positive(known):
     """A forward pulse (every port current positive) is refused rather than read with its sign swapped."""
     vectors = known()
-    for name in ("i(vcl)", "i(vdrv)", "i(vdet)", "i(vmacro)"):
+    for name in ("i(vcl)", "i(vdrv)", "i(vdet)", "i(vrd)", "i(vmacro)"):
         vectors[name] = -vectors[name]
     with pytest.raises(ReverseError, match="not a reverse one"):
         split(vectors)
@@ -90,6 +91,21 @@ def test_split_needs_every_sense_source(known):
     vectors = known()
     del vectors["i(vdet)"]
     with pytest.raises(ReverseError, match="i\\(vdet\\)"):
+        split(vectors)
+
+
+def test_split_needs_the_diode(known):
+    vectors = known()
+    del vectors["i(vrd)"]
+    with pytest.raises(ReverseError, match="i\\(vrd\\)"):
+        split(vectors)
+
+
+def test_split_counts_the_diode_in_the_sum(known):
+    """The macro's current without the diode's share does not add up with it."""
+    vectors = known()
+    vectors["i(vmacro)"] = vectors["i(vmacro)"] + 0.4
+    with pytest.raises(ReverseError, match="do not add up"):
         split(vectors)
 
 
@@ -116,9 +132,11 @@ def test_command_prints_the_split(known_raw):
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(figures["i_clamp_junction_a"]) == pytest.approx(1.194, rel=1e-5)
-    assert float(figures["clamp_junction_pct"]) == pytest.approx(100 * 1.194 / 1.2301, rel=1e-5)
+    assert float(figures["clamp_junction_pct"]) == pytest.approx(100 * 1.194 / 1.6301, rel=1e-5)
     assert float(figures["i_clamp_channel_a"]) == pytest.approx(0.006, rel=1e-5)
-    assert float(figures["driver_pct"]) == pytest.approx(100 * 0.03 / 1.2301, rel=1e-5)
+    assert float(figures["driver_pct"]) == pytest.approx(100 * 0.03 / 1.6301, rel=1e-5)
+    assert float(figures["i_diode_a"]) == pytest.approx(0.4, rel=1e-5)
+    assert float(figures["diode_pct"]) == pytest.approx(100 * 0.4 / 1.6301, rel=1e-5)
 
 
 def test_command_fails_on_a_garbled_file(tmp_path):

@@ -92,6 +92,7 @@ def test_body_renames_the_macro_and_sets_its_deck_parameters():
     leaves = trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, macro="nildar_3v3", need_macro=False)
     assert "Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die nildar_3v3_rc_detector" in leaves
     assert "Xdrv vdd_mac vss_die trig gate nildar_3v3_driver" in leaves and "Xcl vdd_mac vss_die gate nildar_3v3_clamp" in leaves
+    assert "Xrd vdd_mac vss_die nildar_3v3_rdiode" in leaves
     assert "Xother a b c clamp_spare" in leaves               # only the leaves' own names move
     assert ".param vdd=1.8 vhold=6.0" in leaves               # the variant's hold voltage
     assert ".param vdd=1.8 vhold=4.0" in trimrun.body(CASES / "trimrun_leaves.sp", 4, {}, need_macro=False)
@@ -190,3 +191,20 @@ def test_a_fixed_code_serves_tlp_hbm_and_ramp_only(tmp_path, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trimrun.main(["tlp", "--code", "8"]) == 2
     assert "code 8 is not 0..7" in capsys.readouterr().err
+
+
+def test_reverse_reads_the_split_beside_the_deck(tmp_path, monkeypatch):
+    from tests.test_reverse import columns, write_raw
+    monkeypatch.setattr(trimrun, "simulate", lambda *args, **kwargs: {"reverse_rail_peak_v": 1.2})
+    (tmp_path / "reverse").mkdir()
+    write_raw(tmp_path / "reverse" / "reverse_plateau.raw", columns())
+    out = trimrun.plain("reverse", tmp_path, "header", "netlist", {}, "nildar_3v3")
+    assert out["reverse_rail_peak_v"] == 1.2
+    assert out["i_diode_a"] == pytest.approx(0.4, rel=1e-9)
+    assert out["diode_pct"] == pytest.approx(100 * 0.4 / 1.6301, rel=1e-9)
+
+
+def test_reverse_without_its_plateau_rows_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimrun, "simulate", lambda *args, **kwargs: {"reverse_rail_peak_v": 1.2})
+    with pytest.raises(RunError, match="reverse: .*cannot read"):
+        trimrun.plain("reverse", tmp_path, "header", "netlist", {}, "nildar")

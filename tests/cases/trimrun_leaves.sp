@@ -9,6 +9,7 @@
 Xdet vdd_mac vss_die trig vdd_mac vss_die vss_die nildar_rc_detector
 Xdrv vdd_mac vss_die trig gate nildar_driver
 Xcl vdd_mac vss_die gate nildar_clamp
+Xrd vdd_mac vss_die nildar_rdiode
 Xother a b c clamp_spare
 .tran 1n 10n
 .end

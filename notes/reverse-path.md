@@ -88,3 +88,25 @@ clamp, p+ stripes on VSS between n+ stripes on VDD. Its own series path through 
 must stay near 0.3 ohm, which needs about 2900 um of n+ stripe facing p+ on both sides at 0.4 um,
 roughly 4000 um2 of diode. The reverse_rail row stays as it is, and the figure on silicon is this
 note's estimate until a fix is in place.
+
+## With the reverse diode
+
+Both macros now carry a reverse diode leaf (nildar_rdiode, nildar_3v3_rdiode: 20 n+ stripes of
+310 x 0.6 um between p+ stripes at 0.3 um, notes/reverse-diode.md, which gives its size and the
+hand runs). The kit's series resistance of the diode (981 ohm um2) made the first estimate's
+4000 um2 too small. The row is from `signoff sim signoff/CONFIG.toml reverse --corner C`, the
+detector, driver and clamp extracted and the diode from its schematic. The estimate is a hand run of
+the same decks with the clamp's bodies behind R_well = 23 ohm and the diode's anodes behind its own
+well spreading (0.142 ohm at 4.4 kohm/sq, 0.123 ohm at 3.8), the kit's rs in and its knee out.
+
+| macro | corner | reversed rail, the row | estimated, 4.4 kohm/sq | estimated, 3.8 kohm/sq | limit |
+|---|---|---|---|---|---|
+| nildar | tt | 0.978 V | 1.338 V | 1.318 V | 1.5 V |
+| nildar | ss_cold_rlow | 1.053 V | 1.407 V | 1.387 V | 1.5 V |
+| nildar | ff_hot | 0.872 V | 1.221 V | 1.201 V | 1.5 V |
+| nildar_3v3 | tt | 0.911 V | 1.268 V | 1.253 V | 1.5 V |
+| nildar_3v3 | ss_cold_rlow | 0.998 V | 1.341 V | 1.325 V | 1.5 V |
+| nildar_3v3 | ff_hot | 0.792 V | 1.149 V | 1.133 V | 1.5 V |
+
+The diode then carries 1.21 to 1.23 A of nildar's pulse and 1.05 to 1.07 A of the variant's. The
+estimate rests on the schematic diode: the drawn cells are not extracted in these runs.
