@@ -11,6 +11,9 @@ Nildar spike
 .include fixture.spice
 Xdut vdd_mac vss_die vdd_mac vss_die vss_die nildar
 Vgnd vss_pin 0 0
+* the die's backside on the grounded paddle: without a capacitance to ground the die's common mode
+* floats behind the bond wires at the spike's edge, and with the reverse diode in ngspice lost the step there
+Cpaddle vss_die 0 1p
 
 * supply
 Vsup sup 0 {vdd}

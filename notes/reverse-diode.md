@@ -45,7 +45,7 @@ number it is given. A DC sweep of one kit diode of 100 um2 (hand deck: sky130.li
 
 | area given | current at 0.6 V | current at 1.0 V | what it is |
 |---|---|---|---|
-| 100 (um2) | 7.6 uA | 2.08 A | physical js and jsw; rs 9.8e-12 ohm and ik 0.13 mA x 1e6, so no series resistance and no knee |
+| 100 (um2) | 7.6 uA | 2.08 A | physical js and jsw; rs 9.8e-12 ohm and ik 1.3e5 A, so no series resistance and no knee |
 | 1e14 (Magic's 1e12 per um2) | 2.5e7 A | 1.9e12 A | 1e12 times too strong |
 | 100e-12 (m2) | 1.6 pA | 73 nA | rs 9.8 ohm and ik 0.13 uA physical, js 1e12 times too weak |
 
@@ -78,18 +78,20 @@ So a schematic in um2 is matched by the drawn stripes, and every simulated row, 
 on signoff's extraction, sees physical saturation currents and capacitances. Nothing needs a 'tool:'
 row. Two hazards remain, both in the model itself:
 
-- In um2 the kit's rs is 981e-12 ohm um2 over the area, about 5e-12 ohm a stripe. That internal
-  node stopped the reverse transient with "timestep too small" in every hand run, with the leaf as
-  one device or as 30 or 60 instances, at default or gear integration. `rs_int=981` on each
-  instance (an instance parameter of the kit's subcircuit, which its own _esd diode sets) gives the
-  kit's series resistance in um2: 5.3 ohm a stripe, 0.26 ohm for the 20. Magic's extraction does
-  not carry it, so the drawn cell needs `rs_int=981` added to its extracted netlist before the
-  reverse bench can run on it.
+- In um2 the kit's rs is 981e-12 ohm um2 over the area, about 5e-12 ohm a stripe, so the diode
+  simulates with no series resistance. `rs_int=981` on each instance (an instance parameter of the
+  kit's subcircuit, which its own _esd diode sets) gives the kit's series resistance in um2: 5.3 ohm
+  a stripe, 0.26 ohm for the 20. Magic's extraction does not carry it: the drawn cell simulates
+  without it unless its extracted netlist gets `rs_int=981` added. Without it the reverse decks
+  still run (hand runs of the 20 stripes without rs_int: 0.847 V at tt, 0.915 V at ss_cold_rlow,
+  0.726 V at ff_hot, against 0.978 V, 1.053 V and 0.872 V with it), but a lumped diode of 900 um2
+  (1.1e-12 ohm) stopped the reverse transient with "timestep too small" in hand runs.
 - The sidewall capacitance has php = 0.2 V, so ngspice's forward-bias linearisation starts at
-  0.1 V. Every hand run with a stripe array stopped with "timestep too small" at about 124 ns, where
-  the decaying reversed rail passed 0.1 V, and ran through with php = 0.3 V in a copy of the model
-  card. benches/reverse.sp therefore ends at 115 ns, 1.5 ns after the pulse's fall, and its peak is
-  read over 0 to 115 ns.
+  0.1 V. signoff's reverse decks of the leaf, run by hand to 250 ns, stopped with "timestep too
+  small" at 124.3 to 124.6 ns at tt and ss_cold_rlow, where the decaying reversed rail passes
+  0.1 V, with or without 1 pF from the die to ground; a lumped diode on a copy of the model card
+  stopped there with php = 0.2 V and ran through with 0.3 V. benches/reverse.sp therefore ends at
+  115 ns, 1.5 ns after the pulse's fall, and reads its peak over 0 to 115 ns.
 
 ## Size
 
@@ -106,7 +108,8 @@ sw_pw_rs) R_spread is 0.123 ohm. Counting the kit's rs on top of the spreading i
 because a fitted rs already holds part of the well path of the kit's test structure.
 
 N L sets the figure. Hand runs at ss_cold_rlow (the lowest junction temperature) of the 1.8 V
-macro, with 4.4 kohm/sq, s = 0.4 um and the clamp's bodies behind 23 ohm, read 1.78 V at 3000 um of
+macro, with the leaf as one kit device of N L w (rs_int = 981) behind its spreading resistance,
+4.4 kohm/sq, s = 0.4 um and the clamp's bodies behind 23 ohm, read 1.78 V at 3000 um of
 stripe, 1.55 V at 5000 um and 1.33 V at 8000 um (the kit's rs in, no knee). 6200 um at s = 0.3 um
 reads 1.41 V, a margin of 0.09 V. A wider n+ stripe lowers R_rs but adds spreading under it and
 pitch; between 0.6 and 1.0 um the area for a given resistance changes by under 5 %, so the stripes
@@ -116,7 +119,8 @@ estimate of 4000 um2, because the kit's rs adds 0.26 ohm that the first estimate
 ## The reverse row
 
 `signoff sim signoff/nildar.toml reverse --corner C` and the same for signoff/nildar_3v3.toml, the
-detector, driver and clamp extracted (the clamp merged) and the diode from its schematic:
+detector, driver and clamp extracted (the clamp merged) and the diode from its schematic (um2,
+rs_int = 981):
 
 | corner | nildar rail | diode | clamp junctions | nildar_3v3 rail | diode | clamp junctions |
 |---|---|---|---|---|---|---|
@@ -184,3 +188,35 @@ DC operating point and an AC run at 1 MHz), against js x A + jsw x P = 17.7 pA a
 
 Every simulated row reads this diode in um2 through signoff, with the schematic or, once drawn, with
 signoff's extraction: these are the figures the rows see.
+
+## Rows on the rail
+
+`signoff sim signoff/CONFIG.toml BENCH --corner C`, one at a time, the detector, driver and clamp
+extracted (the clamp merged) and the diode from its schematic in um2 with rs_int = 981. The figure
+before the diode is doc/datasheet.md's (the worst over the corners it lists, where the row runs at
+more than one). The datasheet gives the trim rows over three corners only, so they have no figure before.
+
+| macro | row | corner | figure | before | limit |
+|---|---|---|---|---|---|
+| nildar | standby | tt | 0.00249 uA | 0.00244 uA | 1 uA |
+| nildar | leak_hot | ff_hot | 0.267 uA | 0.226 uA | 5 uA |
+| nildar | ramp_false_trigger | ff_hot_rhigh | 0.0343 mA | 0.0315 mA | 2 mA |
+| nildar | ramp_false_trigger_decoupling (20 pF, 10 nF) | ff_hot_rhigh | 0.0343 mA, 0.0339 mA | 0.0315 mA | 2 mA |
+| nildar | spike_recovery | ff_hot_rhigh | 2.079 us | 2.079 us | 3 us |
+| nildar | spike_recovery_decoupling (20 pF) | ff_hot_rhigh | 2.059 us | 2.058 us | 3 us |
+| nildar | spike_recovery_10nf | ff_hot_rhigh | 2.169 us | 2.17 us | 3 us |
+| nildar | spike_recovery, _decoupling, _10nf | tt, ss_cold, ff_hot, ss_cold_rlow | at most 1.628, 1.613, 1.867 us (ff_hot) | 2.079, 2.058, 2.17 us | 3 us |
+| nildar | tau_trim (8 samples) | tt | 1.93 % | | 15 % |
+| nildar | trim_fit (8 samples) | tt | 1.07 % | | 2 % |
+| nildar | trim_same_draw | tt | 0 % | | 0.01 % |
+| nildar_3v3 | standby | tt | 0.00885 uA | 0.00877 uA | 1 uA |
+| nildar_3v3 | leak_hot | ff_hot | 1.576 uA | 1.536 uA | 5 uA |
+| nildar_3v3 | ramp_false_trigger | ff_hot_rhigh | 0.242 mA | 0.237 mA | 2 mA |
+| nildar_3v3 | ramp_false_trigger_decoupling (20 pF, 10 nF) | ff_hot_rhigh | 0.242 mA, 0.239 mA | 0.237 mA | 2 mA |
+| nildar_3v3 | spike_recovery | ff_hot_rhigh | 2.827 us | 2.827 us | 3 us |
+| nildar_3v3 | tau_trim (8 samples) | tt | 3.50 % | | 15 % |
+| nildar_3v3 | trim_fit (8 samples) | tt | 1.25 % | | 2 % |
+
+The diode's 40 nA at 105 C is the whole rise of leak_hot in both macros. The spike rows ran only after
+the fix in notes/spike-die-common-mode.md. The tlp, hbm, loop, tester, rc_tau and model benches were
+not run with the diode in.
