@@ -214,9 +214,11 @@ more than one). The datasheet gives the trim rows over three corners only, so th
 | nildar_3v3 | ramp_false_trigger | ff_hot_rhigh | 0.242 mA | 0.237 mA | 2 mA |
 | nildar_3v3 | ramp_false_trigger_decoupling (20 pF, 10 nF) | ff_hot_rhigh | 0.242 mA, 0.239 mA | 0.237 mA | 2 mA |
 | nildar_3v3 | spike_recovery | ff_hot_rhigh | 2.827 us | 2.827 us | 3 us |
+| nildar_3v3 | spike_recovery | tt, ss_cold, ff_hot, ss_cold_rlow | 1.050 to 2.146 us | 1.051 to 2.827 us | 3 us |
 | nildar_3v3 | tau_trim (8 samples) | tt | 3.50 % | | 15 % |
 | nildar_3v3 | trim_fit (8 samples) | tt | 1.25 % | | 2 % |
 
-The diode's 40 nA at 105 C is the whole rise of leak_hot in both macros. The spike rows ran only after
-the fix in notes/spike-die-common-mode.md. The tlp, hbm, loop, tester, rc_tau and model benches were
-not run with the diode in.
+The diode's 40 nA at 105 C is the whole rise of leak_hot in both macros. The spike figures are from runs after
+the fix in notes/spike-die-common-mode.md. At tt alone, with the diode in, tlp_peak reads 2.462 V,
+hbm_rail 2.651 V, loop_stability 98.8 deg and model_trim 11.1 %, all met; tlp, hbm, loop and model
+were not run at the other corners, and the tester and rc_tau benches not at all.
