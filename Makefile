@@ -44,7 +44,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS) nildar_3v3
+# The reverse diodes are drawn whether or not LEAVES lists them; sort drops a name listed twice.
+LAYOUTS := $(sort $(CELLS) nildar_rdiode nildar $(VARIANT_CELLS) nildar_3v3_rdiode nildar_3v3)
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \

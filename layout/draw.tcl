@@ -544,8 +544,67 @@ pin VSS m1 -12.45 -12.3 66.6 -11.3
 pin TRIG m2 -13.95 -0.3 -13.45 0.3
 pin GATE m2 -10.7 -12.3 11.85 -10.9
 
-# ---- nildar: detector, driver and clamp in a row between the vss bar (bottom edge) and the vdd bar
-# (top edge), each met3 and met4 6 um wide; pins only over the clamp's length of the bars
+# the reverse diode (diode_pw2nd_05v5) as n+ stripes on vdd, each between two p+ stripes on vss, both
+# along y and centred on the origin; a p+ stripe's met1 and met2 run down into the vss bar (met1 to
+# met4) below, an n+ stripe's stack up to a met3 plate over the stripes, which runs into the vdd bar
+# (met3, met4) above
+proc rdiode {stripes length wn wp space bar} {
+    set pitch [expr {$wn + $wp + 2 * $space}]
+    set h [expr {$length / 2.0}]
+    set yb [expr {-$h - 1.0}]
+    set yt [expr {$h + 1.0}]
+    set xw [expr {$stripes * $pitch / 2.0 + $wp / 2.0 + 1.0}]
+    for {set k 0} {$k <= $stripes} {incr k} {
+        set x [expr {($k - $stripes / 2.0) * $pitch}]
+        r psd [expr {$x - $wp / 2.0}] -$h [expr {$x + $wp / 2.0}] $h
+        r li [expr {$x - $wp / 2.0}] -$h [expr {$x + $wp / 2.0}] $h
+        r psc [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
+        r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
+        r m1 [expr {$x - 0.45}] $yb [expr {$x + 0.45}] $h
+        r m2 [expr {$x - 0.6}] $yb [expr {$x + 0.6}] $h
+        r via1 [expr {$x - 0.45}] [expr {0.05 - $h}] [expr {$x + 0.45}] [expr {$h - 0.05}]
+        if {$k == $stripes} break
+        set x [expr {$x + $pitch / 2.0}]
+        r ndiode [expr {$x - $wn / 2.0}] -$h [expr {$x + $wn / 2.0}] $h
+        r li [expr {$x - $wn / 2.0}] -$h [expr {$x + $wn / 2.0}] $h
+        r ndic [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
+        r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
+        r m1 [expr {$x - 0.3}] -$h [expr {$x + 0.3}] $h
+        r m2 [expr {$x - 0.25}] -$h [expr {$x + 0.25}] $h
+        r via1 [expr {$x - 0.25}] [expr {0.05 - $h}] [expr {$x + 0.25}] [expr {$h - 0.05}]
+        r via2 [expr {$x - 0.25}] [expr {0.05 - $h}] [expr {$x + 0.25}] [expr {$h - 0.05}]
+    }
+    r m3 -$xw -$h $xw $yt
+    foreach layer {m1 m2 m3 m4} { r $layer -$xw [expr {$yb - $bar}] $xw $yb }
+    foreach layer {via1 via2 via3} { r $layer [expr {0.3 - $xw}] [expr {$yb - $bar + 0.3}] [expr {$xw - 0.3}] [expr {$yb - 0.3}] }
+    foreach layer {m3 m4} { r $layer -$xw $yt $xw [expr {$yt + $bar}] }
+    r via3 [expr {0.3 - $xw}] [expr {$yt + 0.3}] [expr {$xw - 0.3}] [expr {$yt + $bar - 0.3}]
+    pin VDD m4 -$xw $yt $xw [expr {$yt + $bar}]
+    pin VSS m4 -$xw [expr {$yb - $bar}] $xw $yb
+}
+
+# ---- nildar_rdiode: the reverse diode, 30 n+ stripes of 50 x 0.6 um, p+ stripes 0.6 um wide, 0.4 um from n+
+# to p+ (diff/tap.3 asks 0.27 um)
+load nildar_rdiode
+set stripes 30
+set length 50.0
+set wn 0.6
+set wp 0.6
+set space 0.4
+rdiode $stripes $length $wn $wp $space 6.0
+
+# ---- nildar_3v3_rdiode: the same thin-oxide diode (5.5 v, above the 3.63 v rail); it has no n-well, and
+# the top cell keeps it 2.0 um clear of the clamp's hv n-well
+load nildar_3v3_rdiode
+set stripes 30
+set length 50.0
+set wn 0.6
+set wp 0.6
+set space 0.4
+rdiode $stripes $length $wn $wp $space 6.0
+
+# ---- nildar: detector, driver, clamp and reverse diode in a row between the vss bar (bottom edge) and the
+# vdd bar (top edge), each met3 and met4 6 um wide; pins only over the clamp's and the diode's length of the bars
 
 # a label's box, or the cell's: findlabel finds nothing in a cell just loaded until something is selected there
 proc extent {cell {name ""}} {
@@ -564,8 +623,9 @@ proc via_stack {x1 y1 x2 y2} {
 
 set bar 6.0
 lassign [extent nildar_rc_detector] dx1 dy1 dx2 dy2
-foreach name {VSS TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_rc_detector $name]}
-set height [expr {max(2 * $bar + $dy2 - $dy1, 34.0)}]
+lassign [extent nildar_rdiode] ax1 ay1 ax2 ay2
+foreach name {VSS VDD TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_rc_detector $name]}
+set height [expr {max(2 * $bar + $dy2 - $dy1, 34.0, $ay2 - $ay1)}]
 set ytop [expr {$height - $bar}]
 
 # cell origins: detector at the left edge on the vss bar, clamp's vss bar on the macro's; the detector
@@ -576,11 +636,13 @@ set drv_x [expr {$det_x + $dx2 + 4.0 + 6.5}]
 set drv_y 20.0
 set cl_x [expr {$drv_x + 73.13 + 4.0 + 82.0}]
 set cl_y 17.0
-set width [expr {$cl_x + 79.0}]
 set cl_left [expr {$cl_x - 79.0}]
+set rd_x [expr {$cl_x + 79.0 - $ax1}]
+set rd_y [expr {-$ay1}]
+set width [expr {$rd_x + $ax2}]
 
 load nildar
-foreach {cell x y} [list nildar_rc_detector $det_x $det_y nildar_driver $drv_x $drv_y nildar_clamp $cl_x $cl_y] {
+foreach {cell x y} [list nildar_rc_detector $det_x $det_y nildar_driver $drv_x $drv_y nildar_clamp $cl_x $cl_y nildar_rdiode $rd_x $rd_y] {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell 0 child 0 0
 }
@@ -596,13 +658,16 @@ r m2 [expr {$det_x + $x1}] [expr {$bar - 0.5}] [expr {$det_x + $x2}] [expr {$det
 r m1 $drv_x [expr {$bar - 1.5}] [expr {$drv_x + 60.0}] [expr {$drv_y - 11.5}]
 r via1 [expr {$drv_x + 0.3}] [expr {$bar - 1.3}] [expr {$drv_x + 59.7}] [expr {$bar - 0.3}]
 
-# vdd bar, widened over the clamp down to its own vdd bar; the driver's vdd strap up into it
+# vdd bar, widened over the clamp down to its own vdd bar; the detector's met3 and the driver's vdd
+# strap up into it
 r m3 0 $ytop $width $height
 r m4 0 $ytop $width $height
 r via3 0.3 [expr {$ytop + 0.3}] [expr {$cl_left - 0.3}] [expr {$height - 0.3}]
 r m3 $cl_left [expr {$cl_y + 11.0}] [expr {$cl_x + 79.0}] $height
 r m4 $cl_left [expr {$cl_y + 11.0}] [expr {$cl_x + 79.0}] $height
 r via3 [expr {$cl_left + 0.3}] [expr {$cl_y + 17.3}] [expr {$cl_x + 78.7}] [expr {$height - 0.3}]
+lassign $lead(VDD) x1 y1 x2 y2
+r m3 [expr {$det_x + $x1}] [expr {$det_y + $y1}] [expr {$det_x + $x2}] $ytop
 r m2 [expr {$drv_x - 2.5}] [expr {$drv_y + 6.0}] [expr {$drv_x + 2.5}] [expr {$height - 0.3}]
 r via2 [expr {$drv_x - 2.2}] [expr {$ytop + 0.3}] [expr {$drv_x + 2.2}] [expr {$height - 0.6}]
 
@@ -625,20 +690,21 @@ r via2 [expr {$cl_x - 81.9}] [expr {$cl_y - 0.4}] [expr {$cl_x - 81.1}] [expr {$
 box values [expr {$cl_x - 90.0}]um ${cl_y}um [expr {$cl_x - 90.0}]um ${cl_y}um
 label GATE c metal3
 
-# pins: vdd and vss over the clamp's length of the bars, the straps at the detector's edge
-pin VDD m4 $cl_left $ytop [expr {$cl_x + 79.0}] $height
-pin VSS m4 $cl_left 0 [expr {$cl_x + 79.0}] $bar
+# pins: vdd and vss over the clamp's and the diode's length of the bars, the straps at the detector's edge
+pin VDD m4 $cl_left $ytop $width $height
+pin VSS m4 $cl_left 0 $width $bar
 foreach name {TRIM2 TRIM1 TRIM0} {
     lassign $lead($name) x1 y1 x2 y2
     r m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
     pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
 }
 
-# ---- nildar_3v3: the variant's detector, driver and clamp in a row between its vss and vdd bars, as
-# nildar's; the clamp's n-well keeps 2.5 um from c_h's (nwell.8), and its bars join the macro's
+# ---- nildar_3v3: the variant's detector, driver, clamp and reverse diode in a row between its vss and vdd
+# bars, as nildar's; the clamp's n-well keeps 2.5 um from c_h's (nwell.8), and its bars join the macro's
 lassign [extent nildar_3v3_rc_detector] dx1 dy1 dx2 dy2
 lassign [extent nildar_3v3_driver] rx1 ry1 rx2 ry2
 lassign [extent nildar_3v3_clamp] cx1 cy1 cx2 cy2
+lassign [extent nildar_3v3_rdiode] ax1 ay1 ax2 ay2
 foreach name {VSS VDD TRIG TRIM2 TRIM1 TRIM0} {set lead($name) [extent nildar_3v3_rc_detector $name]}
 foreach name {VDD GATE} {set drv($name) [extent nildar_3v3_driver $name]}
 
@@ -649,13 +715,15 @@ set drv_x [expr {$det_x + $dx2 + 3.0 - $rx1}]
 set drv_y [expr {$bar + 0.5 - $ry1}]
 set cl_x [expr {$drv_x + $rx2 + 2.5 + 113.65}]
 set cl_y [expr {-$cy1}]
-set height [expr {max($drv_y + $ry2 + 0.3 + $bar, $cy2 - $cy1)}]
+set height [expr {max($drv_y + $ry2 + 0.3 + $bar, $cy2 - $cy1, $ay2 - $ay1)}]
 set ytop [expr {$height - $bar}]
 set cl_left [expr {$cl_x - 114.0}]
-set width [expr {$cl_x + $cx2}]
+set rd_x [expr {$cl_x + $cx2 + 2.0 - $ax1}]
+set rd_y [expr {-$ay1}]
+set width [expr {$rd_x + $ax2}]
 
 load nildar_3v3
-foreach {cell x y} [list nildar_3v3_rc_detector $det_x $det_y nildar_3v3_driver $drv_x $drv_y nildar_3v3_clamp $cl_x $cl_y] {
+foreach {cell x y} [list nildar_3v3_rc_detector $det_x $det_y nildar_3v3_driver $drv_x $drv_y nildar_3v3_clamp $cl_x $cl_y nildar_3v3_rdiode $rd_x $rd_y] {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell 0 child 0 0
 }
@@ -673,8 +741,8 @@ for {set x [expr {$drv_x - 12.45}]} {$x + 2.0 <= $drv_x + 66.6} {set x [expr {$x
     r via1 [expr {$x + 0.3}] [expr {$bar - 1.0}] [expr {$x + 1.7}] [expr {$bar - 0.3}]
 }
 
-# vdd bar, widened over the clamp down to its own vdd bar; the detector's met3 and the driver's vdd
-# strap up into it
+# vdd bar, widened over the clamp and the diode down to their own vdd bars; the detector's met3 and the
+# driver's vdd strap up into it
 r m3 0 $ytop $width $height
 r m4 0 $ytop $width $height
 r via3 0.3 [expr {$ytop + 0.3}] [expr {$cl_left - 0.3}] [expr {$height - 0.3}]
@@ -708,7 +776,7 @@ r via2 [expr {$cl_x - 116.9}] [expr {$cl_y - 0.4}] [expr {$cl_x - 116.1}] [expr 
 box values [expr {$xg + 1.0}]um ${cl_y}um [expr {$xg + 1.0}]um ${cl_y}um
 label GATE c metal3
 
-# pins: vdd and vss over the clamp's length of the bars, the straps at the detector's edge
+# pins: vdd and vss over the clamp's and the diode's length of the bars, the straps at the detector's edge
 pin VDD m4 $cl_left $ytop $width $height
 pin VSS m4 $cl_left 0 $width $bar
 foreach name {TRIM2 TRIM1 TRIM0} {

@@ -52,15 +52,21 @@ def test_missing_macro_fails():
 
 
 @pytest.mark.parametrize("macro", ["nildar", "nildar_3v3"])
-def test_drawn_power_pins_lie_over_the_clamp(macro):
-    """Each macro's VDD and VSS pins lie within its clamp's span, so that no integrator feeds the clamp
-    from the detector's end (make layout writes the LEF and GDS; without them this fails)."""
+def test_drawn_power_pins_lie_over_the_clamp_and_the_diode(macro):
+    """Each macro's VDD and VSS pins lie within the span of its clamp and its reverse diode, which sits at
+    the clamp's far end, so that no integrator feeds either from the detector's end (make layout writes the
+    LEF and GDS; without them this fails)."""
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "layout" / f"{macro}.gds"))
     top = layout.cell(macro)
-    clamps = [inst for inst in top.each_inst() if inst.cell.name == f"{macro}_clamp"]
-    assert len(clamps) == 1
-    box = clamps[0].dbbox()
+    boxes = {}
+    for inst in top.each_inst():
+        boxes.setdefault(inst.cell.name, []).append(inst.dbbox())
+    assert len(boxes.get(f"{macro}_clamp", [])) == 1
+    assert len(boxes.get(f"{macro}_rdiode", [])) == 1
+    clamp, diode = boxes[f"{macro}_clamp"][0], boxes[f"{macro}_rdiode"][0]
+    assert 0.0 <= diode.left - clamp.right <= 2.5
     _, pins = read_macro((ROOT / "build" / "layout" / f"{macro}.lef").read_text(), macro)
-    assert outside(pins, ["VDD", "VSS"], box.left, box.right) == []
+    assert outside(pins, ["VDD", "VSS"], clamp.left, diode.right) == []
+    assert outside(pins, ["VDD", "VSS"], clamp.left, clamp.right) == ["VDD", "VSS"]
     assert [pin.name for pin in pins] == ["VDD", "VSS", "TRIM2", "TRIM1", "TRIM0"]
