@@ -547,17 +547,17 @@ pin GATE m2 -10.7 -12.3 11.85 -10.9
 # the reverse diode (diode_pw2nd_05v5) as n+ stripes on vdd, each between two p+ stripes on vss, both
 # along y and centred on the origin; a p+ stripe's met1 and met2 run down into the vss bar (met1 to
 # met4) below, an n+ stripe's stack up to a met3 plate over the stripes, which runs into the vdd bar
-# (met3, met4) above
-proc rdiode {stripes length wn wp space bar} {
-    set pitch [expr {$wn + $wp + 2 * $space}]
+# (met3, met4) above; contacts stop 0.12 um short of a stripe's ends (licon.7, li.5)
+proc rdiode {stripes length n_width p_width space bar} {
+    set pitch [expr {$n_width + $p_width + 2 * $space}]
     set h [expr {$length / 2.0}]
     set yb [expr {-$h - 1.0}]
     set yt [expr {$h + 1.0}]
-    set xw [expr {$stripes * $pitch / 2.0 + $wp / 2.0 + 1.0}]
+    set xw [expr {$stripes * $pitch / 2.0 + $p_width / 2.0 + 1.0}]
     for {set k 0} {$k <= $stripes} {incr k} {
         set x [expr {($k - $stripes / 2.0) * $pitch}]
-        r psd [expr {$x - $wp / 2.0}] -$h [expr {$x + $wp / 2.0}] $h
-        r li [expr {$x - $wp / 2.0}] -$h [expr {$x + $wp / 2.0}] $h
+        r psd [expr {$x - $p_width / 2.0}] -$h [expr {$x + $p_width / 2.0}] $h
+        r li [expr {$x - $p_width / 2.0}] -$h [expr {$x + $p_width / 2.0}] $h
         r psc [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
         r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
         r m1 [expr {$x - 0.45}] $yb [expr {$x + 0.45}] $h
@@ -565,8 +565,8 @@ proc rdiode {stripes length wn wp space bar} {
         r via1 [expr {$x - 0.45}] [expr {0.05 - $h}] [expr {$x + 0.45}] [expr {$h - 0.05}]
         if {$k == $stripes} break
         set x [expr {$x + $pitch / 2.0}]
-        r ndiode [expr {$x - $wn / 2.0}] -$h [expr {$x + $wn / 2.0}] $h
-        r li [expr {$x - $wn / 2.0}] -$h [expr {$x + $wn / 2.0}] $h
+        r ndiode [expr {$x - $n_width / 2.0}] -$h [expr {$x + $n_width / 2.0}] $h
+        r li [expr {$x - $n_width / 2.0}] -$h [expr {$x + $n_width / 2.0}] $h
         r ndic [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
         r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
         r m1 [expr {$x - 0.3}] -$h [expr {$x + 0.3}] $h
@@ -588,20 +588,20 @@ proc rdiode {stripes length wn wp space bar} {
 load nildar_rdiode
 set stripes 30
 set length 50.0
-set wn 0.6
-set wp 0.6
+set n_width 0.6
+set p_width 0.6
 set space 0.4
-rdiode $stripes $length $wn $wp $space 6.0
+rdiode $stripes $length $n_width $p_width $space 6.0
 
-# ---- nildar_3v3_rdiode: the same thin-oxide diode (5.5 v, above the 3.63 v rail); it has no n-well, and
-# the top cell keeps it 2.0 um clear of the clamp's hv n-well
+# ---- nildar_3v3_rdiode: the same thin-oxide diode (5.5 v, above the 3.63 v rail) with no n-well of its own;
+# the top cell sets it 2.0 um from the clamp, so that its nearest p+ lies 3.35 um from the clamp's hv n-well
 load nildar_3v3_rdiode
 set stripes 30
 set length 50.0
-set wn 0.6
-set wp 0.6
+set n_width 0.6
+set p_width 0.6
 set space 0.4
-rdiode $stripes $length $wn $wp $space 6.0
+rdiode $stripes $length $n_width $p_width $space 6.0
 
 # ---- nildar: detector, driver, clamp and reverse diode in a row between the vss bar (bottom edge) and the
 # vdd bar (top edge), each met3 and met4 6 um wide; pins only over the clamp's and the diode's length of the bars

@@ -94,6 +94,11 @@ clamp: the pin lies on the macro's bar at y = 40 to 46 um, above the clamp's own
 joined by met3 and met4 filled between them. A rough recount with that geometry puts VDD, strapped,
 at about 8.3 mohm. Both stay within the 50 mohm budget, and the tables above keep the first count.
 
+Since the reverse diode was placed at the clamp's far end (notes/reverse-diode-layout.md), nildar is
+64 um tall and its pins run over the clamp and the diode. The VDD pin lies at y = 58 to 64 um, and
+the 18 um of met3 and met4 fill that this adds above the clamp's bar put VDD, strapped, at about
+11 mohm by hand. VSS does not change.
+
 ## Pulse heating at 2.0 A for 100 ns
 
 The kit's only current limits are electromigration figures at 90 C in the technology LEF above
