@@ -64,10 +64,23 @@ layout-png: layout
 # (nildar.merge), which nildar.toml and nildar_3v3.toml simulate: exact in a capacitance-only extraction,
 # where every finger sits on the same three nets. Needs make layout and make netlists first.
 MERGED := nildar_clamp nildar_3v3_clamp
+# The reverse diodes, and each macro whole, as extracted with rs_int = 981 added to every kit diode: Magic
+# writes a diode's area in um2, where the kit's own rs_int (981e-12) leaves about 1e-12 ohm, which stops
+# a transient (notes/reverse-diode-layout.md). The core and macro configurations simulate these.
+WITH_DIODE := nildar_rdiode nildar_3v3_rdiode nildar nildar_3v3
 merged:
 	signoff extract signoff/nildar_core.toml nildar_clamp
 	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_clamp
 	@for c in $(MERGED); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+	signoff extract signoff/nildar_core.toml nildar_rdiode
+	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_rdiode
+	signoff extract signoff/nildar_macro.toml nildar
+	signoff extract signoff/nildar_3v3_macro.toml nildar_3v3
+	@for c in $(WITH_DIODE); do \
+	  grep -q ' sky130_fd_pr__diode_pw2nd_05v5 ' build/extracted/$$c.spice || { echo "no kit diode in build/extracted/$$c.spice"; exit 1; }; \
+	  ! grep -q 'rs_int' build/extracted/$$c.spice || { echo "build/extracted/$$c.spice sets rs_int already"; exit 1; }; \
+	  sed 's/ sky130_fd_pr__diode_pw2nd_05v5 .*/& rs_int=981/' build/extracted/$$c.spice > build/merged/$$c.spice; \
+	done
 
 signoff: netlists layout merged
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

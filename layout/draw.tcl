@@ -561,7 +561,7 @@ proc rdiode {stripes length n_width p_width space bar} {
         r psc [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
         r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
         r m1 [expr {$x - 0.45}] $yb [expr {$x + 0.45}] $h
-        r m2 [expr {$x - 0.6}] $yb [expr {$x + 0.6}] $h
+        r m2 [expr {$x - 0.55}] $yb [expr {$x + 0.55}] $h
         r via1 [expr {$x - 0.45}] [expr {0.05 - $h}] [expr {$x + 0.45}] [expr {$h - 0.05}]
         if {$k == $stripes} break
         set x [expr {$x + $pitch / 2.0}]
@@ -570,9 +570,9 @@ proc rdiode {stripes length n_width p_width space bar} {
         r ndic [expr {$x - 0.255}] [expr {0.12 - $h}] [expr {$x + 0.255}] [expr {$h - 0.12}]
         r mcon [expr {$x - 0.265}] [expr {0.12 - $h}] [expr {$x + 0.265}] [expr {$h - 0.12}]
         r m1 [expr {$x - 0.3}] -$h [expr {$x + 0.3}] $h
-        r m2 [expr {$x - 0.25}] -$h [expr {$x + 0.25}] $h
-        r via1 [expr {$x - 0.25}] [expr {0.05 - $h}] [expr {$x + 0.25}] [expr {$h - 0.05}]
-        r via2 [expr {$x - 0.25}] [expr {0.05 - $h}] [expr {$x + 0.25}] [expr {$h - 0.05}]
+        r m2 [expr {$x - 0.2}] -$h [expr {$x + 0.2}] $h
+        r via1 [expr {$x - 0.2}] [expr {0.05 - $h}] [expr {$x + 0.2}] [expr {$h - 0.05}]
+        r via2 [expr {$x - 0.2}] [expr {0.05 - $h}] [expr {$x + 0.2}] [expr {$h - 0.05}]
     }
     r m3 -$xw -$h $xw $yt
     foreach layer {m1 m2 m3 m4} { r $layer -$xw [expr {$yb - $bar}] $xw $yb }
@@ -583,24 +583,25 @@ proc rdiode {stripes length n_width p_width space bar} {
     pin VSS m4 -$xw [expr {$yb - $bar}] $xw $yb
 }
 
-# ---- nildar_rdiode: the reverse diode, 30 n+ stripes of 50 x 0.6 um, p+ stripes 0.6 um wide, 0.4 um from n+
-# to p+ (diff/tap.3 asks 0.27 um)
+# ---- nildar_rdiode: the reverse diode, 6200 um of n+ stripe 0.6 um wide, p+ stripes 0.6 um wide, 0.3 um from
+# n+ to p+ (diff/tap.3 asks 0.27 um); stripes 31 um long keep the cell within the macro's 46 um height
 load nildar_rdiode
-set stripes 30
-set length 50.0
+set stripes 200
+set length 31.0
 set n_width 0.6
 set p_width 0.6
-set space 0.4
+set space 0.3
 rdiode $stripes $length $n_width $p_width $space 6.0
 
-# ---- nildar_3v3_rdiode: the same thin-oxide diode (5.5 v, above the 3.63 v rail) with no n-well of its own;
-# the top cell sets it 2.0 um from the clamp, so that its nearest p+ lies 3.35 um from the clamp's hv n-well
+# ---- nildar_3v3_rdiode: the same thin-oxide diode (5.5 v, above the 3.63 v rail) with no n-well of its own, in
+# stripes of 50 um for the macro's 67.5 um; the top cell sets it 2.0 um from the clamp, so that its nearest p+
+# lies 3.35 um from the clamp's hv n-well
 load nildar_3v3_rdiode
-set stripes 30
+set stripes 124
 set length 50.0
 set n_width 0.6
 set p_width 0.6
-set space 0.4
+set space 0.3
 rdiode $stripes $length $n_width $p_width $space 6.0
 
 # ---- nildar: detector, driver, clamp and reverse diode in a row between the vss bar (bottom edge) and the

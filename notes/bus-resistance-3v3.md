@@ -42,7 +42,7 @@ n+ point within 15 um of a tap. Every strip has li 0.17 um wide with 147 licon a
   and the detector, carry no clamp current and are obstruction in the LEF
   (build/layout/nildar_3v3.lef).
 - Since the reverse diode was placed 2.0 um past the clamp's far end (notes/reverse-diode-layout.md),
-  nildar_3v3 is 523.37 x 67.5 um and both pins run on to x = 523.37 um, over the diode. The clamp's
+  nildar_3v3 is 686.57 x 67.5 um and both pins run on to x = 686.57 um, over the diode. The clamp's
   bars and the counts below do not change.
 
 ## Counting

@@ -95,9 +95,8 @@ joined by met3 and met4 filled between them. A rough recount with that geometry 
 at about 8.3 mohm. Both stay within the 50 mohm budget, and the tables above keep the first count.
 
 Since the reverse diode was placed at the clamp's far end (notes/reverse-diode-layout.md), nildar is
-64 um tall and its pins run over the clamp and the diode. The VDD pin lies at y = 58 to 64 um, and
-the 18 um of met3 and met4 fill that this adds above the clamp's bar put VDD, strapped, at about
-11 mohm by hand. VSS does not change.
+711.43 x 46 um and both pins run on to x = 711.43 um, over the diode. The clamp's bars and the counts
+here do not change.
 
 ## Pulse heating at 2.0 A for 100 ns
 
