@@ -44,8 +44,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic in batch, in a fresh folder (a cell left there from an earlier run would be read back).
 # The script draws every cell and writes the one that CELL names, so each gds comes from its own run.
-# the reverse diodes are netlisted here and drawn in layout/draw.tcl's own change
-LAYOUTS := $(filter-out %_rdiode,$(CELLS)) nildar $(filter-out %_rdiode,$(VARIANT_CELLS)) nildar_3v3
+LAYOUTS := $(CELLS) nildar $(VARIANT_CELLS) nildar_3v3
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	@for c in $(LAYOUTS); do \
@@ -64,10 +63,18 @@ layout-png: layout
 # (nildar.merge), which nildar.toml and nildar_3v3.toml simulate: exact in a capacitance-only extraction,
 # where every finger sits on the same three nets. Needs make layout and make netlists first.
 MERGED := nildar_clamp nildar_3v3_clamp
+# The reverse diodes, and each macro whole, as extracted with the kit's series resistance on every kit
+# diode (nildar.merge; the whole macros with --diodes-only, so that no other device is merged). The core
+# and macro configurations simulate these; LVS stays on signoff's own extraction.
+WITH_DIODE := nildar_rdiode nildar_3v3_rdiode
+WHOLE := nildar nildar_3v3
 merged:
-	signoff extract signoff/nildar_core.toml nildar_clamp
-	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_clamp
-	@for c in $(MERGED); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+	signoff extract signoff/nildar_core.toml nildar_clamp nildar_rdiode
+	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_clamp nildar_3v3_rdiode
+	signoff extract signoff/nildar_macro.toml nildar
+	signoff extract signoff/nildar_3v3_macro.toml nildar_3v3
+	@for c in $(MERGED) $(WITH_DIODE); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+	@for c in $(WHOLE); do $(PYTHON) -m nildar.merge --diodes-only build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
 signoff: netlists layout merged
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

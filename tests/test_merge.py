@@ -113,3 +113,14 @@ def test_kit_diodes_get_their_series_resistance_and_stay_apart():
 def test_a_kit_diode_without_an_area_or_with_a_count_fails(line, message):
     with pytest.raises(MergeError, match=message):
         merge(f".subckt d VDD VSS\n{line}\n.ends d\n")
+
+
+def test_diodes_only_leaves_the_fingers_apart():
+    cell = (".subckt d VDD VSS G\nX0 VDD G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+            "X1 VDD G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+            "X2 VSS VDD sky130_fd_pr__diode_pw2nd_05v5 perim=63.2 area=18.6\n.ends d\n")
+    text, groups = merge(cell, devices=False)
+    assert groups == 0
+    lines = instances(text)
+    assert [words[0] for words in lines] == ["X0", "X1", "X2"]
+    assert lines[0][-1] == "l=1" and lines[2][-1] == "rs_int=981"

@@ -94,6 +94,10 @@ clamp: the pin lies on the macro's bar at y = 40 to 46 um, above the clamp's own
 joined by met3 and met4 filled between them. A rough recount with that geometry puts VDD, strapped,
 at about 8.3 mohm. Both stay within the 50 mohm budget, and the tables above keep the first count.
 
+Since the reverse diode was placed at the clamp's far end (notes/reverse-diode-layout.md), nildar is
+711.43 x 46 um and both pins run on to x = 711.43 um, over the diode. The clamp's bars and the counts
+here do not change.
+
 ## Pulse heating at 2.0 A for 100 ns
 
 The kit's only current limits are electromigration figures at 90 C in the technology LEF above
