@@ -65,14 +65,18 @@ layout-png: layout
 MERGED := nildar_clamp nildar_3v3_clamp
 # The reverse diodes, and each macro whole, as extracted with the kit's series resistance on every kit
 # diode (nildar.merge; the whole macros with --diodes-only, so that no other device is merged). The core
-# and macro configurations simulate these; LVS stays on signoff's own extraction.
+# and macro configurations simulate these; LVS stays on signoff's own extraction. Each is extracted with
+# its configuration's own_extraction emptied, since that names the file written here.
 WITH_DIODE := nildar_rdiode nildar_3v3_rdiode
 WHOLE := nildar nildar_3v3
 merged:
-	signoff extract signoff/nildar_core.toml nildar_clamp nildar_rdiode
-	signoff extract signoff/nildar_3v3_core.toml nildar_3v3_clamp nildar_3v3_rdiode
-	signoff extract signoff/nildar_macro.toml nildar
-	signoff extract signoff/nildar_3v3_macro.toml nildar_3v3
+	@mkdir -p build/merged
+	@pids=""; for job in "nildar_core nildar_clamp nildar_rdiode" "nildar_3v3_core nildar_3v3_clamp nildar_3v3_rdiode" \
+	  "nildar_macro nildar" "nildar_3v3_macro nildar_3v3"; do set -- $$job; config=$$1; shift; \
+	  echo "signoff extract signoff/$$config.toml $$*"; \
+	  signoff extract -D own_extraction= signoff/$$config.toml "$$@" > build/merged/$$config.extract.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -n 3 build/merged/*.extract.log; exit 1; fi
 	@for c in $(MERGED) $(WITH_DIODE); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 	@for c in $(WHOLE); do $(PYTHON) -m nildar.merge --diodes-only build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 

@@ -41,10 +41,11 @@ proc place {dev orient x y args} {
     getcell $cell $orient child 0 0
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc pin {name layer x1 y1 x2 y2 {class ""} {use ""}} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
+    if {$class ne ""} {port class $class; port use $use}
 }
 
 # ---- clamp: 300 fingers of 20/0.18 um in one row, strips 0.48 um apart; the even ones (ends too) are sources
@@ -692,12 +693,12 @@ box values [expr {$cl_x - 90.0}]um ${cl_y}um [expr {$cl_x - 90.0}]um ${cl_y}um
 label GATE c metal3
 
 # pins: vdd and vss over the clamp's and the diode's length of the bars, the straps at the detector's edge
-pin VDD m4 $cl_left $ytop $width $height
-pin VSS m4 $cl_left 0 $width $bar
+pin VDD m4 $cl_left $ytop $width $height inout power
+pin VSS m4 $cl_left 0 $width $bar inout ground
 foreach name {TRIM2 TRIM1 TRIM0} {
     lassign $lead($name) x1 y1 x2 y2
     r m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
-    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}] input signal
 }
 
 # ---- nildar_3v3: the variant's detector, driver, clamp and reverse diode in a row between its vss and vdd
@@ -778,12 +779,12 @@ box values [expr {$xg + 1.0}]um ${cl_y}um [expr {$xg + 1.0}]um ${cl_y}um
 label GATE c metal3
 
 # pins: vdd and vss over the clamp's and the diode's length of the bars, the straps at the detector's edge
-pin VDD m4 $cl_left $ytop $width $height
-pin VSS m4 $cl_left 0 $width $bar
+pin VDD m4 $cl_left $ytop $width $height inout power
+pin VSS m4 $cl_left 0 $width $bar inout ground
 foreach name {TRIM2 TRIM1 TRIM0} {
     lassign $lead($name) x1 y1 x2 y2
     r m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
-    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}]
+    pin $name m2 0 [expr {$det_y + $y1}] [expr {$det_x + $x2}] [expr {$det_y + $y2}] input signal
 }
 
 # one cell a run (make layout sets CELL): magic writes the kit's rpm marker only the first time a
