@@ -283,10 +283,18 @@ unless the cell names another run. Figures in a failing case are the plan's own 
        reverse, 1.46 V at tt and 1.54 V at ss_cold_rlow against 1.5 V, and the thick-oxide channel
        with GATE at VSS cannot take over. The extracted row passes regardless.
      - medium
-     - A reverse diode leaf beside the clamp of each macro (the kit's diode_pw2nd_05v5), sized
-       from its model's series resistance, whose share the reverse bench prints.
-     - the reverse row on both macros with the estimated silicon figure beside it (not built yet)
-     - open: no reverse diode is drawn; the 1.8 V macro's figure is listed (reverse_silicon)
+     - A reverse diode leaf beside the clamp of each macro (the kit's diode_pw2nd_05v5, 6200 um
+       of n+ stripe between p+ stripes at 0.3 um), sized from the kit model's series resistance
+       and the stripes' well spreading, whose share the reverse bench prints. Each stripe carries
+       the kit's 981 ohm um2 as rs_int, because the model's rs is stated per m2 where its
+       saturation current is per um2.
+     - row reverse_rail in signoff/nildar.toml and signoff/nildar_3v3.toml on the extracted cells,
+       the diode drawn (0.98 V at tt on nildar, 1.00 V at ss_cold_rlow on nildar_3v3,
+       ``signoff sim CONFIG reverse`` on commit 43a9879); the estimate by hand with the p-well
+       paths, 1.407 V (nildar) and 1.341 V (nildar_3v3) at ss_cold_rlow without the kit's
+       high-injection knee, 1.668 V and 1.582 V with it (notes/reverse-diode.md)
+     - open: the row is met; the silicon estimate is listed (reverse_silicon) while the kit's
+       knee reads it over 1.5 V
    * - J3
      - Extracted, the variant holds about as many devices as the 1.8 V macro, so its sign-off
        grows from about 1 to about 10 minutes, and CI with two more configurations nears

@@ -16,14 +16,14 @@ CONFIG = "signoff/nildar.toml"
 CORE_CONFIG = "signoff/nildar_core.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-TRANSISTORS = "transistors: detector, driver and clamp extracted"
+TRANSISTORS = "transistors: detector, driver, clamp and reverse diode extracted"
 MACRO_CONFIG = "signoff/nildar_macro.toml"
 VARIANT_CONFIG = "signoff/nildar_3v3.toml"
 VARIANT_CORE_CONFIG = "signoff/nildar_3v3_core.toml"
 VARIANT_MACRO_CONFIG = "signoff/nildar_3v3_macro.toml"
 VARIANT_MARKER = "<!-- variant characteristics -->"
 VARIANT_PINS = "<!-- variant pin table -->"
-LEAVES = ("rc_detector", "driver", "clamp")
+LEAVES = ("rc_detector", "driver", "clamp", "rdiode")
 
 # Where a row's figures come from, by configuration name and bench (the figure's part before the
 # dot); the first line that matches wins, "*" matches anything.

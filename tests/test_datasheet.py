@@ -72,7 +72,7 @@ def test_source_mapping():
     assert got["model_agreement"]["source"] == "model"
     assert got["core_tlp_peak"]["source"] == "extracted cells"
     for name in ("tlp_peak", "loop_stability", "trim_fit", "leak_hot", "rc_tau_code4"):
-        assert got[name]["source"] == "transistors: detector, driver and clamp extracted"
+        assert got[name]["source"] == "transistors: detector, driver, clamp and reverse diode extracted"
 
 
 def test_command_writes_the_table_at_the_marker(tmp_path):
@@ -88,7 +88,7 @@ def test_command_writes_the_table_at_the_marker(tmp_path):
     assert text.index("## Electrical characteristics") < text.index("Text after the table.")
     assert "| tlp_peak | Peak rail during a 100 ns TLP pulse of 1.33 A, every corner; at itlp = 1.33; " \
            "all 4 corners | 1.55 | 2.5 | 3.1 | <= 4 | V | met | " \
-           "transistors: detector, driver and clamp extracted |" in text
+           "transistors: detector, driver, clamp and reverse diode extracted |" in text
     section = text[text.index("## Electrical characteristics"):text.index("Text after the table.")]
     assert "| model_agreement |" in "\n".join(section) and len([t for t in section if t.startswith("| ")]) == 10
 
@@ -211,7 +211,7 @@ def test_the_variant_gets_its_own_section(tmp_path):
     assert code == 0
     section = text[text.index("## The 3.3 V variant"):]
     assert "### Electrical characteristics of nildar_3v3" in section
-    assert "| tlp_peak |" in section and "| 3.9 | 3.9 | 4.4 | <= 6 | V | met | transistors: detector, driver and clamp extracted |" in section
+    assert "| tlp_peak |" in section and "| 3.9 | 3.9 | 4.4 | <= 6 | V | met | transistors: detector, driver, clamp and reverse diode extracted |" in section
     assert "| core_tlp_peak |" in section and "| 3.94 | 3.94 | 4.05 | <= 6 | V | met | extracted cells |" in section
     assert "tt (tt, 3.3 V, 27 C)" in section
     assert "The macro nildar_3v3 is 300 x 60 um (18000 um2)" in section
@@ -254,7 +254,8 @@ def test_variant_sources():
     from nildar.datasheet import TRANSISTORS, drawn_leaves, source
     assert source("nildar_3v3", "tlp") == TRANSISTORS and source("nildar_3v3", "model") == "model"
     assert source("nildar_3v3_core", "tlp") == "extracted cells" and source("nildar_3v3_macro", "tlp") == "extracted macro"
-    assert drawn_leaves("nildar_3v3") == {"nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"}
-    assert drawn_leaves("nildar") == {"nildar_rc_detector", "nildar_driver", "nildar_clamp"}
+    assert drawn_leaves("nildar_3v3") == {"nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp",
+                                          "nildar_3v3_rdiode"}
+    assert drawn_leaves("nildar") == {"nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode"}
 
 

@@ -11,7 +11,7 @@ res = "high"
 cap = "high"
 
 [library]
-cells = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
+cells = ["nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode"]
 schematic = "build/netlist/{cell}.spice"
 
 [[cell]]
@@ -26,15 +26,19 @@ layout = "build/layout/nildar_driver.gds"
 name = "nildar_clamp"
 layout = "build/layout/nildar_clamp.gds"
 
+[[cell]]
+name = "nildar_rdiode"
+layout = "build/layout/nildar_rdiode.gds"
+
 [[bench]]
 name = "tlp"
 command = "python3 -m nildar.trimrun tlp"
-cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
+cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode"]
 
 [[bench]]
 name = "trim"
 command = "python3 -m nildar.trimrun trim"
-cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp"]
+cell = ["nildar_rc_detector", "nildar_driver", "nildar_clamp", "nildar_rdiode"]
 
 [[bench]]
 name = "standby"

@@ -21,7 +21,7 @@ res = "high"
 cap = "high"
 
 [library]
-cells = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
+cells = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp", "nildar_3v3_rdiode"]
 schematic = "build/netlist/{cell}.spice"
 
 [[cell]]
@@ -35,17 +35,21 @@ layout = "build/layout/nildar_3v3_driver.gds"
 [[cell]]
 name = "nildar_3v3_clamp"
 layout = "build/layout/nildar_3v3_clamp.gds"
+
+[[cell]]
+name = "nildar_3v3_rdiode"
+layout = "build/layout/nildar_3v3_rdiode.gds"
 extracted = "build/merged/nildar_3v3_clamp.spice"
 
 [[bench]]
 name = "tlp"
 command = "python3 -m nildar.trimrun tlp --macro nildar_3v3"
-cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
+cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp", "nildar_3v3_rdiode"]
 
 [[bench]]
 name = "standby"
 command = "python3 -m nildar.trimrun standby --macro nildar_3v3"
-cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp"]
+cell = ["nildar_3v3_rc_detector", "nildar_3v3_driver", "nildar_3v3_clamp", "nildar_3v3_rdiode"]
 
 [[spec]]
 name = "tlp_peak"

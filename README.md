@@ -35,14 +35,16 @@ chip GDS without a clash. The integrator's reference is the datasheet, doc/datas
 
 | cell | view | contents | size (um) |
 |---|---|---|---|
-| `nildar` | top cell, drawn; netlist `netlist/nildar.spice` | the three cells, the VDD and VSS bars, TRIG and GATE | 348.8 x 46.0 |
+| `nildar` | top cell, drawn; netlist `netlist/nildar.spice`; blackbox `verilog/nildar.v` | the four cells, the VDD and VSS bars, TRIG and GATE | 711.4 x 46.0 (348.8 x 46.0 before the reverse diode) |
 | `nildar_rc_detector` | xschem schematic, drawn | C_rc (two 30 x 30 um MIM units), the 17-unit R_rc chain with a dummy at each end, S2 to S0 | 100.2 x 34.3 |
 | `nildar_driver` | xschem schematic, drawn | M_f, M_d and R_pd | 79.6 x 22.3 |
 | `nildar_clamp` | xschem schematic, drawn | M_c, 300 fingers in one row, with its bars | 161.0 x 34.0 |
-| `nildar_3v3` | top cell, drawn; netlist `netlist/nildar_3v3.spice` | the variant's three cells, the VDD and VSS bars, TRIG and GATE | 458.8 x 67.5 |
+| `nildar_rdiode` | xschem schematic, drawn | D_r, 200 n+ stripes of 31 x 0.6 um of diode_pw2nd_05v5 between p+ stripes at 0.3 um, with its bars | 362.6 x 45.0 |
+| `nildar_3v3` | top cell, drawn; netlist `netlist/nildar_3v3.spice`; blackbox `verilog/nildar_3v3.v` | the variant's four cells, the VDD and VSS bars, TRIG and GATE | 686.6 x 67.5 (458.8 x 67.5 before the reverse diode) |
 | `nildar_3v3_rc_detector` | xschem schematic, drawn | C_rc (two pfet_g5v0d10v5 gates of 195.2/6 um in accumulation, one n-well on TRIG), the 17-unit chain of 3.14 kohm units with a dummy at each end, S2 to S0 of 56/0.5 um | 144.0 x 33.6 |
 | `nildar_3v3_driver` | xschem schematic, drawn | M_f 400/0.5 um, M_d 2 x 10/0.5 um (enhancement), R_pd 39.5 um (40 kohm), C_h 6.7 pF on GATE in its own n-well | 81.3 x 54.7 |
 | `nildar_3v3_clamp` | xschem schematic, drawn | M_c, 240 fingers of nfet_g5v0d10v5 50/0.5 um (12000 um) in one row of eight devices, with its bars | 231.0 x 64.0 |
+| `nildar_3v3_rdiode` | xschem schematic, drawn | D_r, 124 n+ stripes of 50 x 0.6 um of diode_pw2nd_05v5 (thin oxide, rated 5.5 V) between p+ stripes at 0.3 um | 225.8 x 64.0 |
 
 ## Results
 
@@ -227,6 +229,12 @@ GATE stands above TRIG by its threshold. After a powered spike TRIG has fallen, 
 down with it and the clamp lets go within 3 us. In the HBM tail the rising rail holds TRIG up and
 M_d stays off (notes/spike-level.md).
 
+A discharge of the other polarity (VSS above VDD) is carried by a reverse diode beside the clamp,
+the kit's diode_pw2nd_05v5 drawn as 6200 um of n+ stripe on VDD between p+ stripes on VSS
+(nildar_rdiode, nildar_3v3_rdiode). The kit's junctions carry no p-well resistance, so without it
+the clamp's drain junctions would take the pulse behind a well path that no simulation sees
+(notes/reverse-path.md, notes/reverse-diode.md).
+
 The detector's time constant tau = R_rc x C_rc is trimmed per die by a 3-bit strap code on TRIM2
 to TRIM0, with R_rc = (17 - code) x Ru and Ru = 6.2 kohm of res_high_po 0.69 x 12.15 um. The
 wafer tester steps the supply by 300 mV at code 4 and 27 C, and the procedure (nildar/trim.py)
@@ -251,23 +259,27 @@ capacitors on GATE (about 6.7 pF), shunts it (notes/ramp-gate-coupling-3v3.md). 
 
 | port | type | layer in the LEF | function |
 |---|---|---|---|
-| VDD | supply | met4, top bar over the clamp | the domain's 1.8 V rail |
-| VSS | ground | met4, bottom bar over the clamp | the domain's ground |
-| TRIM2, TRIM1, TRIM0 | strap inputs, gate only | met2, left edge | tied to VDD (segment shorted) or VSS by a link of the integrating design |
+| VDD | supply, INOUT, USE POWER | met4, top bar over the clamp and the reverse diode | the domain's 1.8 V rail |
+| VSS | ground, INOUT, USE GROUND | met4, bottom bar over the clamp and the reverse diode | the domain's ground |
+| TRIM2, TRIM1, TRIM0 | strap inputs, INPUT, gate only | met2, left edge | tied to VDD (segment shorted) or VSS by a link of the integrating design |
 
 nildar_3v3 has the same pins in the same order, with VDD the 3.3 V rail. As drawn, the straps are
 at code 4 (TRIM2 = VDD, TRIM1 = TRIM0 = VSS). The datasheet gives each pin's position from
-build/layout/nildar.lef and build/layout/nildar_3v3.lef.
+build/layout/nildar.lef and build/layout/nildar_3v3.lef. verilog/nildar.v and verilog/nildar_3v3.v
+are blackboxes with the same ports, directions and order, for an integrator's netlist;
+tests/test_verilog.py reads each in Icarus (nildar.verilog) and fails where its ports differ from
+the LEF's pins.
 
 ## Macros
 
 One Magic Tcl script, layout/draw.tcl, draws both macros' cells and top cells (`make layout`, one
 Magic run a cell, because Magic writes the kit's rpm resistor marker only the first time a cell is
-written in a session: notes/layout-rpm-marker.md). Each macro is one row, the detector, the driver
-and the clamp, between a VSS bar along its bottom edge and a VDD bar along its top edge, met3 and
+written in a session: notes/layout-rpm-marker.md). Each macro is one row, the detector, the driver,
+the clamp and the reverse diode, between a VSS bar along its bottom edge and a VDD bar along its top edge, met3 and
 met4 6 um wide, with the detector 0.3 um from the left edge so that the implants Magic grows on
 output stay inside the LEF. TRIG and GATE are short routes between neighbouring cells. Magic writes
-each LEF from the same script, with the VDD and VSS pins only over the clamp's length of the bars
+each LEF from the same script, with the VDD and VSS pins only over the clamp's and the reverse
+diode's length of the bars
 and the rest of the bars under obstructions, so that no integrator feeds the clamp from the
 detector's end (tests/test_lef.py checks the pins' span against the clamp in each GDS). Each pin
 must be strapped to the domain's rail along its whole length. tests/test_chipgds.py reads both
@@ -288,6 +300,13 @@ n-well on VSS, two columns either side of an n-tap strip so that no p+ strip lie
 from a tap. The clamp is one row of eight devices of 30 fingers of 50/0.5 um with a p+ tap column
 between devices, so that no finger's middle lies more than 15 um from a tap, inside thick-oxide
 p+ and n+ rings. Its n-well keeps 2.5 um from C_h's in the top cell.
+
+Each reverse diode is drawn by one procedure: n+ stripes 0.6 um wide between p+ stripes 0.6 um
+wide, 0.3 um apart, every n+ point within 0.6 um of a tap, p+ straps on met1 and met2 down into the
+VSS bar and the n+ stripes up through a met3 plate into the VDD bar. nildar's takes 200 stripes of
+31 um to keep the macro's height, the variant's 124 of 50 um. Their metal is counted by hand in
+notes/reverse-diode-layout.md (the farthest point 2.8 and 6.1 mohm from the pins in nildar, 2.0 K at
+2.0 A for 100 ns at the hottest cut).
 
 Areas from signoff (CELL.area_um2 in CI's run of 1396eb1): nildar_rc_detector 3430 um2, nildar_driver 1772 um2,
 nildar_clamp 5474 um2, nildar 16046 um2; nildar_3v3_rc_detector 4905 um2, nildar_3v3_driver 4447 um2,
@@ -313,15 +332,18 @@ stays within the budget (notes/bus-resistance.md). Every strip, strap and cut st
 
 ## Reverse stress
 
-benches/reverse.sp drives VSS above VDD with a 1.33 A, 100 ns TLP pulse, unpowered, at code 4. The
-reversed rail is met on the extracted cells (table above), but 97.6 to 97.7 % of the current flows
-in the clamp's drain junctions and 0.03 to 0.17 % in its channel, because the follower drains GATE
-towards VDD in reverse (GATE 0.25 to 0.31 V above VDD at 90 ns). The driver carries 2.2 %. The
-kit's junction models hold no p-well resistance. Counted by hand from the drawn tap spacing, the
-p-well path raises the estimated silicon figure to 2.17 V at tt, 2.22 V at ss_cold_rlow and
-2.05 V at ff_hot, over the 1.5 V limit (notes/reverse-path.md). More taps do not close it, and
-the mend is a reverse device beside the clamp, an architecture change that is listed open
-(reverse_silicon in signoff/pending).
+benches/reverse.sp, run for both macros through nildar.trimrun, drives VSS above VDD with a
+1.33 A, 100 ns TLP pulse, unpowered, at code 4, every cell extracted, and nildar.reverse prints how
+the plateau's current splits between the reverse diode, the clamp's channel and junctions, the
+driver and the detector. The reversed rail is met on both macros (table above). In simulation the
+clamp's drain junctions still take about half of the current (a third on the variant), because the
+kit gives them no well resistance. Estimated by hand with the p-well paths in place (the clamp's
+bodies behind 23 ohm, the diode behind its own spreading and the kit's series resistance), the
+diode takes about 1.22 A and the reversed rail is 1.407 V on nildar and 1.341 V on nildar_3v3 at
+ss_cold_rlow, the worst corner run, under 1.5 V. The kit's diode model states its high-injection
+knee per m2 and its saturation current per um2; read in the unit of the saturation current, the
+knee gives 1.668 V and 1.582 V, so the estimate stays listed (reverse_silicon in signoff/pending,
+notes/reverse-diode.md).
 
 ### The model beside the transistors
 
@@ -418,13 +440,14 @@ corners already cross res against the process.
 |---|---|
 | `make sim BENCH=tlp CORNER=tt` | one bench at one corner, while designing |
 | `make layout` | draws both macros' cells and top cells into build/layout/, with nildar.lef and nildar_3v3.lef |
-| `make merged` | the clamps' extracted netlists with their parallel fingers merged (build/merged/), which the sign-off simulates; after `make layout` |
+| `make merged` | the clamps' extracted netlists with their parallel fingers merged, and the reverse diodes and both top cells with the kit's series resistance on each diode stripe (build/merged/), which the sign-off simulates; after `make layout` |
 | `make extracted` | writes the 1.8 V cells' extracted netlists to build/extracted/ |
 | `make layout-png` | remakes doc/macro.png and doc/macro_3v3.png |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last whole sign-off run in build/signoff/ |
 | `make crossings` | the crossings, a hand run outside CI (notes/crossings.md), about 4 min |
 | `make trim-decoupling` | the trim over the decoupling range, outside CI (notes/trim-procedure.md), about 4 min |
 | `make trim-decoupling-3v3` | the same for the variant on its schematics (notes/trim-3v3.md), under 1 min |
+| `make second-discharge` | a second 2 kV discharge 20 us after the first at every corner of both macros, outside CI (notes/second-discharge.md), about 13 min on 2 cores |
 | `python3 -m nildar.chipgds A.gds B.gds` | reads GDS files into one layout and stops on a cell name given twice with different contents |
 | `make sim CONFIG=signoff/nildar_3v3.toml BENCH=tlp` | one bench of the variant |
 
@@ -490,9 +513,10 @@ source, runs `make layout`, `make merged`, `make test` and `signoff run` on ever
 |---|---|
 | `xschem/` | the leaf schematics |
 | `netlist/` | the top cell's netlist |
+| `verilog/` | each macro's Verilog blackbox (ports and directions, power pins included) |
 | `layout/` | the Magic Tcl script of both macros' cells and top cells, and the script of their pictures |
 | `benches/` | plain ngspice decks and their fixture |
-| `nildar/` | Python: measures, the production trim, the trimmed runs, the model and its block runs, the reverse split, the LEF reader, the merge of the clamps' extracted fingers, the two-macro GDS read, the datasheet's generator and plots, the crossings and the decoupling sweep |
+| `nildar/` | Python: measures, the production trim, the trimmed runs, the model and its block runs, the reverse split, the LEF reader, the blackbox check, the merge of the clamps' extracted fingers and the diodes' series resistance, the second discharge, the two-macro GDS read, the datasheet's generator and plots, the crossings and the decoupling sweep |
 | `tests/` | pytest, its cases and the planted faults (tests/faults/) |
 | `signoff/` | the locked limits (a verbatim copy), the six configurations and the pending list |
 | `doc/` | the datasheet (generated, with its template and plots), the design review table (design_review.rst) and the picture of the macro |

@@ -22,6 +22,10 @@ clamp is 300 fingers of nfet_01v8 20/0.18 um (6000 um) in one row. It is driven 
 never relies on snapback. The detector's time constant is trimmed per die by three straps,
 TRIM2 to TRIM0, which the integrating design ties to VDD or VSS after the wafer tester's step.
 
+A discharge of the other polarity, which drives VSS above VDD, is carried by a separate reverse
+diode beside the clamp (nildar_rdiode): the kit's diode_pw2nd_05v5 drawn as 200 n+ stripes of
+31 x 0.6 um on VDD between p+ stripes on VSS, 6200 um of stripe in all.
+
 ## Block diagram
 
 ```
@@ -40,6 +44,8 @@ TRIM2 to TRIM0, which the integrating design ties to VDD or VSS after the wafer 
      1 Ru ── shorted by S0 when TRIM0 = VDD      │        │
        │                                         │        │
  VSS ──┴─────────────────────────────────────────┴────────┴────────
+
+ D_r, reverse diode (nildar_rdiode): diode_pw2nd_05v5, anode (p-well) on VSS, cathode (n+) on VDD
 ```
 
 R_rc = (17 - code) x Ru, with Ru about 6.2 kohm of res_high_po 0.69 um. The switches S2 to S0 are
@@ -55,15 +61,18 @@ abstract and its netlists.
 
 | pin | type | connects to | notes |
 |---|---|---|---|
-| VDD | supply | the domain's 1.8 V rail | met4, over the clamp's length of the top bar; strap it to the rail metal along its whole length |
-| VSS | ground | the domain's ground | met4, over the clamp's length of the bottom bar; strap it along its whole length |
+| VDD | supply | the domain's 1.8 V rail | met4, over the clamp's and the reverse diode's length of the top bar; strap it to the rail metal along its whole length |
+| VSS | ground | the domain's ground | met4, over the clamp's and the reverse diode's length of the bottom bar; strap it along its whole length |
 | TRIM2 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 4 Ru |
 | TRIM1 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 2 Ru |
 | TRIM0 | strap input | VDD or VSS, by a link | met2 on the left edge; gate only, no DC current, weight 1 Ru |
 
-The VDD and VSS bars run the macro's whole length, but only their part over the clamp is pin. The
-rest is obstruction in the LEF, because the clamp's current must not be fed from the detector's
-end (140 um of bar would add about 0.5 ohm a rail).
+The VDD and VSS bars run the macro's whole length, but only their part over the clamp and the
+reverse diode is pin. The rest is obstruction in the LEF, because the clamp's current must not be
+fed from the detector's end (140 um of bar would add about 0.5 ohm a rail). The LEF gives VDD and
+VSS as INOUT with USE POWER and GROUND, and the TRIM pins as INPUT. A Verilog blackbox of the macro
+with the same ports in the same order, verilog/nildar.v, serves an integrator's netlist, and a test
+reads it in Icarus against the LEF's pins.
 
 ## Operating conditions
 
@@ -105,15 +114,16 @@ instance at wafer sort before the domain's decoupling is connected. The code bel
 
 | cell | width x height (um) | area (um2) | contents |
 |---|---|---|---|
-| nildar | 348.8 x 46.0 (LEF) | 16046 | the three cells, the VDD and VSS bars, TRIG and GATE |
+| nildar | 711.4 x 46.0 (LEF) | 32726 | the four cells, the VDD and VSS bars, TRIG and GATE (348.8 x 46.0 before the reverse diode) |
 | nildar_rc_detector | 100.2 x 34.3 | 3430 | two 30 x 30 um MIM units, the 17-unit chain with a dummy at each end, S2 to S0 |
 | driver | 79.6 x 22.3 | 1772 | M_f, M_d and R_pd |
 | clamp | 161.0 x 34.0 | 5474 | M_c, 300 fingers in one row, with its bars |
+| nildar_rdiode | 362.6 x 45.0 | 16317 | 200 n+ stripes of 31 x 0.6 um between 201 p+ stripes, 0.3 um apart, with its bars |
 
 Sizes are the drawn cells' bounding boxes in build/layout/ (`make layout`), and the areas are
 signoff's (CELL.area_um2 in `signoff run` of signoff/nildar_core.toml and nildar_macro.toml).
 
-The macro is one row, left to right the detector, the driver and the clamp, between a VSS bar along
+The macro is one row, left to right the detector, the driver, the clamp and the reverse diode, between a VSS bar along
 its bottom edge and a VDD bar along its top edge, each met3 and met4 6 um wide. The detector's MIM
 units sit below the VDD bar, outside its capm spacing, and their bottom plate (met3) joins the bar's
 met3. TRIG and GATE are short routes between neighbouring cells. The clamp has a p+ ring on VSS
@@ -141,14 +151,66 @@ the clamp (right).
 
 ## Reverse stress
 
-A discharge that drives VSS above VDD is carried by the clamp's drain junctions, because the
-follower drains GATE towards VDD in reverse and the clamp's channel stays off (GATE about 0.27 V
-above VDD). The row reverse_rail holds the reversed rail at 1.33 A for 100 ns to at most 1.5 V on
-the extracted cells, whose junction models carry no p-well resistance. The p-well path from the
-clamp's p+ ring to its drains, by hand from the drawn tap spacing at 4.4 kohm/sq, raises the
-estimated silicon figure to 2.17 V at tt, 2.22 V at ss_cold_rlow and 2.05 V at ff_hot
-(notes/reverse-path.md). This is over the limit, and it is an open design item. A reverse discharge
-on this rail must be shared by the domain's own VSS to VDD diodes until a reverse device is added.
+A discharge that drives VSS above VDD on the unpowered macro is carried by the reverse diode and
+by the clamp's drain junctions. The clamp's channel stays off, because the follower drains GATE
+towards VDD in reverse. The row reverse_rail holds the reversed rail at 1.33 A for 100 ns to at
+most 1.5 V on the extracted cells. The kit's junction models carry no p-well resistance, so in
+simulation the clamp's junctions still take about half of the pulse, and the row alone is not the
+evidence for silicon.
+
+The estimate by hand puts the clamp's bodies behind the 23 ohm of p-well between its p+ ring and
+its drains, and the diode behind its own spreading between each n+ stripe and its p+ neighbours
+(0.14 ohm at 4.4 kohm/sq) and the kit's series resistance (981 ohm um2 over the junction's
+3720 um2, 0.26 ohm). The diode then carries about 1.22 A of the 1.33 A, and the estimated
+reversed rail is 1.338 V at tt, 1.407 V at ss_cold_rlow and 1.221 V at ff_hot, before about 25 mV
+of the diode's drawn metal and contacts (notes/reverse-diode.md, notes/reverse-diode-layout.md).
+
+The kit's diode model states its saturation current and capacitance per um2 and its series
+resistance and high-injection knee per m2. Read in the unit of its saturation current, as every
+simulated row reads it, the model has no series resistance, so each stripe carries the kit's
+981 ohm um2 as rs_int, in the schematic and in the extracted netlist that is simulated
+(nildar.merge). Its knee, read in the same unit, lies at 0.13 A/cm2, four decades below the onset
+of high injection in the p-well. With that knee the estimate is 1.668 V at ss_cold_rlow, over the
+limit, and with a knee at the physical onset it is 1.477 V. The estimate therefore stays on the
+pending list (reverse_silicon) until the diode's high-current behaviour is measured.
+
+The diode adds 3.35 pF to the rail at 1.8 V (5.47 pF at 0 V) and about 40 nA of leakage at
+105 C, which the standby, leak_hot, ramp, spike and trim rows include.
+
+## Residue after a discharge
+
+The driver has no state, so the gate lets go while the tail of an HBM discharge still flows, and
+what arrives on the rail after that stays there: nothing on an unpowered die drains it. The row
+hbm_residue_4us prints the rail 4 us after the start of the 2 kV discharge at every corner
+(Electrical characteristics), about 2.0 V at tt and 3.3 V at ss_cold_rlow, and the row
+hbm_gate_over_trig prints how far GATE stands above TRIG in the tail, where M_d caps the hold.
+Raising R_pd to hold the gate longer would slow the powered recovery past its 3 us, which is why
+the residue is stated rather than held to a limit.
+
+The detector answers a step of the rail, not its level, so a second discharge on the residue fires
+the clamp from a higher start. `make second-discharge` runs a second 2 kV discharge 20 us after the
+first, after trim, at every corner of both macros (outside CI). Its peak passes the single
+discharge's limit at three corners of each macro:
+
+| macro | corner | rail at 4 us (V) | rail at the second (V) | second peak (V) |
+|---|---|---|---|---|
+| nildar | tt | 1.999 | 1.998 | 4.353 |
+| nildar | ss_cold | 2.253 | 2.253 | 4.581 |
+| nildar | ff_hot | 1.661 | 1.646 | 3.969 |
+| nildar | ff_hot_rhigh | 1.237 | 1.227 | 3.599 |
+| nildar | ss_cold_rlow | 3.280 | 3.280 | 6.435 |
+| nildar_3v3 | tt | 2.588 | 2.587 | 6.336 |
+| nildar_3v3 | ss_cold | 3.456 | 3.456 | 7.804 |
+| nildar_3v3 | ff_hot | 1.669 | 1.610 | 5.574 |
+| nildar_3v3 | ff_hot_rhigh | 0.766 | 0.734 | 4.936 |
+| nildar_3v3 | ss_cold_rlow | 5.465 | 5.465 | 11.838 |
+
+These figures are from `python3 -m nildar.second` on the extracted cells of commit 4a7eead with
+the hbm bench's second step (the working tree of commit ba07e86), before the reverse diode was
+added, which a positive discharge leaves reverse biased (notes/second-discharge.md). A test flow
+must therefore discharge the part between stresses, as HBM test practice does (*Electrostatic
+Discharge Sensitivity Testing: Human Metal Model (HMM), Component Level*, section 8.1.4: a second
+between stresses with the stressed pins grounded through 1 Mohm).
 
 ## The model
 
@@ -163,7 +225,7 @@ equations are these:
 | time constants | tau(code, T) = R(code, T) x C_trig(T), and tau_g = R_pd x C_G |
 | on-time after an unpowered edge that holds the rail at V_R | C_G(V) dV/dt = I_net(TRIG, V) with TRIG = V_R exp(-t / tau), from the follower's V_GATE(V_R) until the clamp is below 1 mA |
 | false-trigger current on a 0 to V_DD ramp of t_r | the clamp's current where GATE balances the follower's current against what the rising drain couples through C_GD into R_pd, plus the detector's current and the displacement current of the macro's capacitance on VDD |
-| rail against current for a 100 ns pulse | rail = (1 + T / tau)(V_GATE(I) + Vth_f(V_GATE)), plus the drawn bus's I x 19.3 mohm (the mean over the fingers, pins strapped) |
+| rail against current for a 100 ns pulse | rail = (1 + T / tau_p)(V_GATE(I) + Vth_f(V_GATE)) / k, with k = C_VT / C_TRIG the part of TRIG's capacitance coupled from VDD and tau_p = R(code) C_TRIG at the pulse's plateau, plus the drawn bus's I x 19.3 mohm (the mean over the fingers, pins strapped) |
 | leakage | I(T) = I_0 + I_1 exp(-E_a / kT) through the block runs at -40, 27 and 105 C |
 
 I_net is the driver's measured current into GATE, which is M_f's current less R_pd's and M_d's.
@@ -215,10 +277,11 @@ corner, with the transistor rows standby and leak_hot.
 nildar_3v3 is the same clamp for the domain's 3.3 V I/O rail (3.0 to 3.6 V, -40 to 105 C), with
 every device that sees the rail a g5v0d10v5 part. It carries the same events (2 kV HBM, 1.33 A
 TLP and 2.0 A as a stretch) at a rail of at most 6.0 V, 2.4 V above the highest supply. Its rows
-are the project's own, judged with its three cells drawn and extracted (capacitance only) in every
+are the project's own, judged with its four cells drawn and extracted (capacitance only) in every
 bench. It ships as the top cell nildar_3v3 with its GDS and LEF (`make layout`), drawn by the same
 script as nildar, and the netlist netlist/nildar_3v3.spice over the leaves
-xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch and nildar_3v3_clamp.sch. Every cell of
+xschem/nildar_3v3_rc_detector.sch, nildar_3v3_driver.sch, nildar_3v3_clamp.sch and
+nildar_3v3_rdiode.sch, with the blackbox verilog/nildar_3v3.v. Every cell of
 either macro carries its macro's name, so both macros read into one chip GDS without a clash.
 
 | device | as built | why |
@@ -231,6 +294,7 @@ either macro carries its macro's name, so both macros read into one chip GDS wit
 | M_d | nfet_g5v0d10v5 2 x 10/0.5 um, diode from GATE to TRIG | an enhancement device, 0.70 V threshold at ff, 105 C, so it stays off while the clamp fires |
 | C_h | two pfet_g5v0d10v5 gates of 195.2/6 um on GATE, well on VSS (about 6.7 pF) | shunts the clamp's gate-drain charge in the wake ramp (notes/ramp-gate-coupling-3v3.md) |
 | M_c | 240 x nfet_g5v0d10v5 50/0.5 um (12000 um) | the rail equation with the thick oxide's current (notes/clamp-3v3-sizing.md) |
+| D_r | diode_pw2nd_05v5, 124 n+ stripes of 50 x 0.6 um between p+ stripes at 0.3 um (6200 um of stripe) | carries a reverse discharge (VSS above VDD); the thin-oxide diode is rated 5.5 V against the rail's 3.63 V (notes/reverse-diode.md) |
 
 Device figures are from the notes' schematic hand runs, except R_pd's length, which is centred in
 its window on the extracted cells (notes/driver-3v3.md). The pins are those of nildar, in the same
@@ -242,10 +306,11 @@ stays below that.
 
 | cell | contents |
 |---|---|
-| nildar_3v3 | the three cells in one row between met3 and met4 VDD and VSS bars, VDD and VSS pins over the clamp only |
+| nildar_3v3 | the four cells in one row between met3 and met4 VDD and VSS bars, VDD and VSS pins over the clamp and the reverse diode, 686.6 x 67.5 um (458.8 x 67.5 um before the diode) |
 | nildar_3v3_rc_detector | C_rc's two gates in one n-well on TRIG inside a thick-oxide n+ ring, the 17-unit chain with a dummy at each end, S2 to S0, a thick-oxide p+ ring on VSS |
 | nildar_3v3_driver | M_f, M_d and R_pd in a thick-oxide p+ ring; C_h in its own n-well on VSS with an n-tap strip between its two columns |
 | nildar_3v3_clamp | eight devices of 30 fingers in one row with a p+ tap column between devices, thick-oxide p+ and n+ rings |
+| nildar_3v3_rdiode | 124 n+ stripes of 50 x 0.6 um between 125 p+ stripes, thin oxide, 2.0 um from the clamp's cell, 225.8 x 64.0 um |
 
 The bus from each pin to the farthest finger, with each pin strapped along its length, is 7.8 mohm
 on VDD and 21.2 mohm on VSS, against 50 mohm each, and at 2.0 A for 100 ns the hottest part rises
@@ -270,9 +335,28 @@ above the detector alone, and the code picked at tt is 5.
 What is not covered for the variant, beyond the list below: the powered spike is judged at 130 V
 and 100 pF. A larger spike holds the clamp on longer, and at ff, 105 C, res high, 3.6 V a 200 V
 spike took 3.10 us on the schematics (signoff/pending, spike_level_3v3 and spike_decoupling_3v3).
-Reverse stress is not run for the variant. The kit's cap corner moves only the fixture's decoupling
-for the variant (its capacitors are MOS gates), so its corners cross res against the process and
-need no hand-run crossings. The model runs for the variant (model_trim), without an agreement row.
+The kit's cap corner moves only the fixture's decoupling for the variant (its capacitors are MOS
+gates), so its corners cross res against the process and need no hand-run crossings.
+
+**Reverse stress.** The variant's reverse_rail row holds the reversed rail at 1.33 A to at most
+1.5 V on the extracted cells, with its own reverse diode. The estimate by hand, as for nildar, is
+1.268 V at tt, 1.341 V at ss_cold_rlow and 1.149 V at ff_hot without the kit's knee, and 1.582 V at
+ss_cold_rlow with it (notes/reverse-diode.md).
+
+**The model.** The variant's model reads the TLP rail through the same equation, where TRIG's
+coupling from VDD is k = 0.90 at tt against the 1.8 V macro's 0.97: C_rc's n-well on TRIG and the
+thick-oxide follower's gate hold about a tenth of TRIG's capacitance off VDD. The row
+model_agreement holds the model within 10 % of the extracted rail at every corner.
+
+![nildar_3v3 TLP rail against current](tlp_iv_3v3.png)
+
+![nildar_3v3 HBM rail and gate over 4 us](hbm_3v3.png)
+
+![nildar_3v3 ramp current](ramp_3v3.png)
+
+The variant's curves are drawn as nildar's, from the same run: the TLP rail against the line's
+current (dots extracted, lines the model), the 2 kV HBM discharge at ss_cold_rlow over 4 us, and
+the 0 to 3.63 V ramp at ff_hot_rhigh.
 
 ## What is not covered
 
@@ -280,8 +364,12 @@ need no hand-run crossings. The model runs for the variant (model_trim), without
   (Placement, guard rings and the bus). The extraction also puts about 164 fF from TRIG to VDD over
   the MIM units' top plates, where the kit's MIM model already holds that coupling, so the
   extracted tau reads about 4.6 % high and the trim absorbs it (notes/detector-layout.md).
-- The reversed rail on silicon is an estimate by hand, 2.17 V at tt against the row's 1.5 V
-  (Reverse stress). The kit models no well or substrate resistance.
+- The reversed rail on silicon is an estimate by hand (Reverse stress). The kit models no well or
+  substrate resistance, and its diode's high-injection knee is stated in another unit from its
+  saturation current, so the estimate leaves the knee out (1.407 V at ss_cold_rlow) and gives the
+  figure with it beside (1.668 V).
+- A second discharge soon after the first is not a row. Its peak passes 4.0 V (6.0 V for the
+  variant) at three corners of each macro (Residue after a discharge).
 - Self-heating of the clamp during a pulse is not modelled by the kit's devices and was not run.
   Neither was the 2.0 A TLP beyond its stretch row, or any pulse longer than 100 ns.
 - The HBM bench has no tester parasitics beyond its 1 ns edge.
