@@ -15,7 +15,7 @@ BENCH ?= tlp
 CORNER ?= tt
 CONFIG ?= signoff/nildar.toml
 
-.PHONY: all deps netlists layout layout-png extracted merged signoff test sim crossings trim-decoupling trim-decoupling-3v3 second-discharge datasheet clean
+.PHONY: all deps netlists layout layout-png extracted merged merged-macros signoff test sim crossings trim-decoupling trim-decoupling-3v3 second-discharge datasheet clean
 
 all: deps netlists signoff
 
@@ -63,24 +63,30 @@ layout-png: layout
 # (nildar.merge), which nildar.toml and nildar_3v3.toml simulate: exact in a capacitance-only extraction,
 # where every finger sits on the same three nets. Needs make layout and make netlists first.
 MERGED := nildar_clamp nildar_3v3_clamp
-# The reverse diodes, and each macro whole, as extracted with the kit's series resistance on every kit
-# diode (nildar.merge; the whole macros with --diodes-only, so that no other device is merged). The core
-# and macro configurations simulate these; LVS stays on signoff's own extraction. Each is extracted with
-# its configuration's own_extraction emptied, since that names the file written here.
+# The reverse diodes as extracted with the kit's series resistance on every kit diode (nildar.merge),
+# which the models and core configurations simulate; LVS stays on signoff's own extraction. Each cell is
+# extracted with its configuration's own_extraction emptied, since that names the file written here.
 WITH_DIODE := nildar_rdiode nildar_3v3_rdiode
-WHOLE := nildar nildar_3v3
-merged:
+EXTRACT = signoff extract -D own_extraction= signoff/$$config.toml "$$@" > build/merged/$$config.extract.log 2>&1
+define extract_in_parallel
 	@mkdir -p build/merged
-	@pids=""; for job in "nildar_core nildar_clamp nildar_rdiode" "nildar_3v3_core nildar_3v3_clamp nildar_3v3_rdiode" \
-	  "nildar_macro nildar" "nildar_3v3_macro nildar_3v3"; do set -- $$job; config=$$1; shift; \
-	  echo "signoff extract signoff/$$config.toml $$*"; \
-	  signoff extract -D own_extraction= signoff/$$config.toml "$$@" > build/merged/$$config.extract.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	@pids=""; for job in $(1); do set -- $$job; config=$$1; shift; echo "signoff extract signoff/$$config.toml $$*"; \
+	  $(EXTRACT) & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then tail -n 3 build/merged/*.extract.log; exit 1; fi
+endef
+merged:
+	$(call extract_in_parallel,"nildar_core nildar_clamp nildar_rdiode" "nildar_3v3_core nildar_3v3_clamp nildar_3v3_rdiode")
 	@for c in $(MERGED) $(WITH_DIODE); do $(PYTHON) -m nildar.merge build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
-	@for c in $(WHOLE); do $(PYTHON) -m nildar.merge --diodes-only build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
-signoff: netlists layout merged
+# Each top cell whole, with the diodes' series resistance alone set (--diodes-only merges no device),
+# which the macro configurations simulate. Apart from merged, because the circuit faults of the models
+# configurations rebuild with merged and need not draw a top cell that LVS matches.
+merged-macros:
+	$(call extract_in_parallel,"nildar_macro nildar" "nildar_3v3_macro nildar_3v3")
+	@for c in nildar nildar_3v3; do $(PYTHON) -m nildar.merge --diodes-only build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+
+signoff: netlists layout merged merged-macros
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: deps netlists layout
