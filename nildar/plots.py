@@ -23,7 +23,7 @@ TAU_TRIM_MAX_PCT = 15.0
 # each macro's rail limit, the TLP line's hold voltage above 50 ohm x itlp, and its plots' name suffix
 MACROS = {"nildar": (4.0, 4.0, ""), "nildar_3v3": (6.0, 6.0, "_3v3")}
 FAST_NS = 30.0
-CELL_WORDS = {"rc_detector": "detector"}
+CELL_WORDS = {"rc_detector": "detector", "rdiode": "reverse diode"}
 MACRO_PREFIX = re.compile(r"^nildar(_3v3)?_")
 CODE_LINE = re.compile(r"^code = (\S+)$", re.M)
 RUN_CODE = re.compile(r"^Circuit: \* \w+: .*, code (\d)\s*$", re.M)
@@ -84,14 +84,20 @@ def code_of(folder):
 def netlists_of(folder):
     """'driver and clamp extracted, detector schematic' from the cells.spice that signoff wrote for the run."""
     path = Path(folder) / "cells.spice"
-    extracted, schematic, inside = [], [], False
+    kinds, inside = {}, False
     for line in read_text(path).splitlines():
         low = line.strip().lower()
         inside = (inside or low.startswith(".subckt")) and not low.startswith(".ends")
-        m = None if inside else re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line.strip())
+        m = None if inside else re.fullmatch(r"\* (\w+)(, extracted by (?:Magic|the project))?", line.strip())
         if m:
             block = MACRO_PREFIX.sub("", m[1])
-            (extracted if m[2] else schematic).append(CELL_WORDS.get(block, block))
+            # a project's own extraction repeats its cell's name on a line of its own: extracted wins
+            if m[2]:
+                kinds[CELL_WORDS.get(block, block)] = "extracted"
+            else:
+                kinds.setdefault(CELL_WORDS.get(block, block), "schematic")
+    extracted = [cell for cell, kind in kinds.items() if kind == "extracted"]
+    schematic = [cell for cell, kind in kinds.items() if kind == "schematic"]
     if not extracted + schematic:
         raise PlotError(f"{path}: names no cell ('* CELL' or '* CELL, extracted by Magic' lines)")
     parts = [f"{words(cells)} {kind}" for cells, kind in ((extracted, "extracted"), (schematic, "schematic")) if cells]
@@ -377,6 +383,16 @@ def model_of(spec, corner):
         raise PlotError(f"{folder}: no model ({error})") from None
 
 
+def model_rail(m, code, line_v):
+    """The model's rail for a line voltage, or nan where the rail lies outside its block runs (the curve
+    is drawn only where the model has runs)."""
+    from nildar import model
+    try:
+        return m.rail_tlp(code, line_v=line_v)[0]
+    except model.ModelError:
+        return float("nan")
+
+
 def plot_tlp_iv(spec, run_name, out_dir, more=(), macro="nildar"):
     """Rail against the line's current: extracted points of `spec` (and of the `more` spec folders) and the
     model's curve of each corner, both against the line's set current (the deck's itlp)."""
@@ -394,7 +410,9 @@ def plot_tlp_iv(spec, run_name, out_dir, more=(), macro="nildar"):
     for corner, pts in sorted(points.items()):
         colour = CORNER_COLOURS.get(corner, "0.3")
         m, code = model_of(spec, corner)
-        rails = [m.rail_tlp(code, line_v=50 * i + hold)[0] for i in currents]
+        rails = np.array([model_rail(m, code, 50 * i + hold) for i in currents])
+        if np.all(np.isnan(rails)):
+            raise PlotError(f"{spec}: the model of {corner} has block runs for none of the currents")
         ax.plot(currents, rails, color=colour, lw=1.1, ls=STYLE.get(corner, "-"), label=f"{corner}, model (code {code})")
         x, y = zip(*sorted(pts))
         ax.plot(x, y, "o", color=colour, ms=4)
@@ -405,8 +423,7 @@ def plot_tlp_iv(spec, run_name, out_dir, more=(), macro="nildar"):
     ax.set_ylim(1.5, limit + 0.3)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="upper left", ncol=2)
-    ax.set_title(f"{macro}: TLP rail against current, extracted (dots), model (lines) at the worse of the picked "
-                 "code and 4", fontsize=9)
+    ax.set_title(f"{macro}: TLP rail, extracted (dots) and model (lines), worse of picked code and 4", fontsize=9)
     return save(fig, out_dir, "tlp_iv" + suffix)
 
 

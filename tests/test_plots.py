@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nildar import plots
@@ -173,3 +174,24 @@ def test_model_plots_need_the_model_run(tmp_path):
         plots.plot_tlp_iv(CASES / "tlp_spec", "a test run", tmp_path)
     with pytest.raises(plots.PlotError, match="model.json: cannot read"):
         plots.plot_leakage(CASES / "tlp_spec", "a test run", tmp_path)
+
+
+def test_the_model_curve_has_a_gap_outside_its_runs():
+    from nildar import model
+
+    class Outside:
+        def rail_tlp(self, code, line_v):
+            if line_v < 30:
+                raise model.ModelError("drain outside the follower's runs")
+            return (line_v / 10, None)
+
+    assert np.isnan(plots.model_rail(Outside(), 4, 20.0))
+    assert plots.model_rail(Outside(), 4, 40.0) == pytest.approx(4.0)
+
+
+def test_a_project_extraction_counts_as_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench hbm\n* nildar_3v3_rc_detector, extracted by Magic\n.subckt a\n.ends\n"
+        "* nildar_3v3_clamp, extracted by the project\n* nildar_3v3_clamp\n.subckt b\n.ends\n"
+        "* nildar_3v3_rdiode, extracted by the project\n* nildar_3v3_rdiode\n.subckt c\n.ends\n* nildar_3v3_driver\n")
+    assert plots.netlists_of(tmp_path) == "detector, clamp and reverse diode extracted, driver schematic"

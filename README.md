@@ -49,53 +49,52 @@ chip GDS without a clash. The integrator's reference is the datasheet, doc/datas
 ## Results
 
 Every row of the specification and of the project's own configurations, at each corner, from
-`.ci/run` on a clean clone of commit 1396eb1 with an empty HOME. The whole CI took 12 min 55 s on
+`.ci/run` on a clean clone of commit 3b55c9d with an empty HOME. The whole CI took 20 min 43 s on
 8 cores. `signoff run` ended SIGNOFF PASS on all six configurations: signoff/nildar.toml (21 of 21
-rows, 3 of 3 faults), signoff/nildar_3v3.toml (15 of 15 rows, 1 of 1 fault),
+rows, 3 of 3 faults), signoff/nildar_3v3.toml (17 of 17 rows, 1 of 1 fault),
 signoff/nildar_core.toml, signoff/nildar_macro.toml, signoff/nildar_3v3_core.toml and
-signoff/nildar_3v3_macro.toml (each with its planted layout fault caught), and `make test` gave 171
+signoff/nildar_3v3_macro.toml (each with its planted layout fault caught), and `make test` gave 210
 passed and 1 xfailed (the listed miss). Every transistor figure of both macros below simulates all
-three cells extracted (Magic, capacitance only). Each of the 17 chain units is its own device, and
-the clamp's fingers, which all sit on the same three nets, are merged into one instance for each
-set of equal sizes (nildar.merge, `make merged`). That merge is exact in a capacitance-only
-extraction, and the 1.8 V macro's figures are the same to the last printed digit as those of CI's
-run of 901b740, which simulated each finger as its own device. Rows whose name starts with model
-are the Python model's. A range is the least and greatest of a row's variants or mismatch samples.
-
-After review mends (commit 0f191aa, no circuit, bench or limit changed), `.ci/run` on a clean clone
-was green again in 13 min 17 s. Every configuration's values.csv was identical to the run of
-1396eb1, and `make test` gave 175 passed and 1 xfailed.
+four cells extracted (Magic, capacitance only): the detector, the driver, the clamp and the reverse
+diode. Each of the 17 chain units is its own device, and the clamp's fingers, which all sit on the
+same three nets, are merged into one instance for each set of equal sizes (nildar.merge,
+`make merged`), which is exact in a capacitance-only extraction. Each diode stripe carries the
+kit's series resistance in the unit of its extracted area (Reverse stress). Rows whose name starts
+with model are the Python model's. A range is the least and greatest of a row's variants or
+mismatch samples. The rows hbm_residue_4us and hbm_gate_over_trig are printed and gate nothing.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (TLP 1.33 A, peak rail) | <= 4.0 | V | 2.462 | - | - | - | - | met |
-| tlp_peak (TLP 1.33 A) | <= 4.0 | V | 2.462 | 2.540 | 2.382 | 2.252 | 2.689 | met |
-| hbm_rail (2 kV HBM, 1 us, after trim) | <= 4.0 | V | 2.648 | 2.704 | 2.586 | 2.580 | 2.846 | met |
-| hbm_rail_4us (the discharge drained) | <= 4.0 | V | 2.648 | 2.704 | 2.586 | 2.580 | 3.282 | met |
-| ramp_false_trigger (0 to 1.98 V in 2 us, after trim) | <= 2.0 | mA | 0.0106 | 0.011 | 0.0178 | 0.0315 | 0.0108 | met |
-| spike_recovery (1.98 V, 130 V spike) | <= 3.0 | us | 0.9168 | 0.5692 | 1.627 | 2.079 | 0.5115 | met |
-| standby (1.8 V, 27 C) | <= 1.0 | uA | 0.00244 | - | - | - | - | met |
-| loop_stability (1.33 A, 100 pF) | >= 45 | deg | 98.82 | 102.0 | 97.42 | 96.92 | 102.6 | met |
-| tau_trim (8 mismatch samples) | <= 15 | % | 1.404-1.933 | 0.3349-0.8076 | 0.9429-6.006 | - | - | met |
-| tau_pretrim (stretch, code 4) | printed | % | 6.370 | 29.07 | 14.05 | 42.67 | 22.29 | printed |
-| model_agreement (model's rail at 1.33 A against extracted) | <= 10 | % | 3.473 | 4.642 | 4.089 | 4.087 | 4.900 | met |
-| tlp_2a (stretch, 2.0 A) | <= 4.0 | V | 2.758 | 2.792 | 2.718 | 2.570 | 2.944 | met |
-| leak_hot (stretch, ff, 105 C) | <= 5.0 | uA | - | - | 0.2264 | - | - | met |
-| trim_fit (fit against tau(4) on TRIG, 8 samples) | <= 2.0 | % | 0.0878-1.071 | 0.029-0.8349 | 0.036-1.612 | - | - | met |
+| function_tt (TLP 1.33 A, peak rail) | <= 4.0 | V | 2.461 | - | - | - | - | met |
+| tlp_peak (TLP 1.33 A) | <= 4.0 | V | 2.461 | 2.539 | 2.382 | 2.252 | 2.689 | met |
+| hbm_rail (2 kV HBM, 1 us, after trim) | <= 4.0 | V | 2.651 | 2.707 | 2.589 | 2.585 | 2.842 | met |
+| hbm_rail_4us (the discharge drained) | <= 4.0 | V | 2.651 | 2.707 | 2.589 | 2.585 | 3.274 | met |
+| hbm_residue_4us (printed, the rail 4 us after the discharge's start) | printed | V | 1.991 | 2.235 | 1.658 | 1.23 | 3.271 | printed |
+| hbm_gate_over_trig (printed, GATE above TRIG in the tail) | printed | V | 0.4853 | 0.5861 | 0.3621 | 0.3824 | 0.4086 | printed |
+| ramp_false_trigger (0 to 1.98 V in 2 us, after trim) | <= 2.0 | mA | 0.02802 | 0.02928 | 0.0269 | 0.03895 | 0.02912 | met |
+| spike_recovery (1.98 V, 130 V spike) | <= 3.0 | us | 0.9175 | 0.5718 | 1.628 | 2.08 | 0.5142 | met |
+| standby (1.8 V, 27 C) | <= 1.0 | uA | 0.002812 | - | - | - | - | met |
+| loop_stability (1.33 A, 100 pF) | >= 45 | deg | 98.82 | 102 | 97.42 | 96.92 | 102.6 | met |
+| tau_trim (8 mismatch samples) | <= 15 | % | 1.403-1.935 | 0.3361-0.8115 | 0.9402-6.005 | - | - | met |
+| tau_pretrim (stretch, code 4) | printed | % | 6.37 | 29.08 | 14.05 | 42.67 | 22.29 | printed |
+| model_agreement (model's rail at 1.33 A against extracted) | <= 10 | % | 5.87 | 6.851 | 6.569 | 6.12 | 7.538 | met |
+| tlp_2a (stretch, 2.0 A) | <= 4.0 | V | 2.758 | 2.791 | 2.718 | 2.57 | 2.943 | met |
+| leak_hot (stretch, ff, 105 C) | <= 5.0 | uA | - | - | 0.2679 | - | - | met |
+| trim_fit (fit against tau(4) on TRIG, 8 samples) | <= 2.0 | % | 0.07658-1.117 | 0.03062-0.8451 | 0.02665-1.624 | - | - | met |
 | trim_same_draw (second pass against first, 8 samples) | <= 0.01 | % | 0 | 0 | 0 | - | - | met |
-| tester_step (printed) | >= 0 | uA | 21.25 | 21.35 | 21.67 | 21.87 | 21.15 | met |
-| rc_tau_code4 (printed, detector alone, corner's temperature) | printed | ns | 311.7 | 379.0 | 251.4 | 419.6 | 227.1 | printed |
-| hbm_rail_decoupling (20 pF, 10 nF) | <= 4.0 | V | 2.114-2.676 | 2.199-2.740 | 2.025-2.613 | 1.994-2.597 | 2.291-2.866 | met |
-| tlp_peak_decoupling (20 pF, 10 nF) | <= 4.0 | V | 2.346-2.466 | 2.439-2.544 | 2.265-2.386 | 2.154-2.255 | 2.574-2.694 | met |
-| loop_stability_decoupling (20 pF, 1 nF, 10 nF) | >= 45 | deg | 68.81-98.81 | 77.07-102.0 | 64.38-97.42 | 63.76-96.92 | 77.95-102.5 | met |
-| ramp_false_trigger_decoupling (20 pF, 10 nF) | <= 2.0 | mA | 0.00941-0.0108 | 0.0106-0.0113 | 0.0177-0.0178 | 0.0311-0.0315 | 0.00879-0.0113 | met |
-| spike_recovery_decoupling (20 pF) | <= 3.0 | us | 0.9015 | 0.5255 | 1.613 | 2.058 | 0.4652 | met |
-| spike_recovery_10nf (10 nF, 350 V spike) | <= 3.0 | us | 1.048 | 0.5430 | 1.868 | 2.170 | 0.6692 | met |
-| standby_decoupling (20 pF, 10 nF) | <= 1.0 | uA | 0.00244 | - | - | - | - | met |
+| tester_step (printed) | >= 0 | uA | 21.3 | 21.4 | 21.71 | 21.92 | 21.2 | met |
+| rc_tau_code4 (printed, detector alone, corner's temperature) | printed | ns | 311.7 | 379 | 251.4 | 419.6 | 227.1 | printed |
+| hbm_rail_decoupling (20 pF, 10 nF) | <= 4.0 | V | 2.114-2.673 | 2.199-2.737 | 2.025-2.61 | 1.994-2.599 | 2.291-2.863 | met |
+| tlp_peak_decoupling (20 pF, 10 nF) | <= 4.0 | V | 2.346-2.465 | 2.439-2.543 | 2.265-2.385 | 2.154-2.255 | 2.574-2.693 | met |
+| loop_stability_decoupling (20 pF, 1 nF, 10 nF) | >= 45 | deg | 68.81-98.81 | 77.07-102 | 64.38-97.42 | 63.76-96.92 | 77.95-102.5 | met |
+| ramp_false_trigger_decoupling (20 pF, 10 nF) | <= 2.0 | mA | 0.01812-0.02985 | 0.01971-0.03117 | 0.02517-0.02864 | 0.03857-0.03895 | 0.01801-0.03097 | met |
+| spike_recovery_decoupling (20 pF) | <= 3.0 | us | 0.9035 | 0.5297 | 1.614 | 2.06 | 0.4741 | met |
+| spike_recovery_10nf (10 nF, 350 V spike) | <= 3.0 | us | 1.046 | 0.5415 | 1.867 | 2.168 | 0.668 | met |
+| standby_decoupling (20 pF, 10 nF) | <= 1.0 | uA | 0.002812 | - | - | - | - | met |
 | model_trim (model: worst trimmed die over res x cap, -40 to 105 C) | <= 15 | % | 11.14 | 11.18 | 11.17 | 11.17 | 11.18 | met |
 | model_trim_3sigma (model: mean + 3 sigma of 20000 dies, printed) | <= 15 | % | 10.06 | 10.02 | 10.18 | 10.18 | 10.02 | met |
-| reverse_rail (VSS above VDD, 1.33 A, code 4) | <= 1.5 | V | 1.064 | 1.135 | 0.9738 | 0.9737 | 1.135 | met |
-| core_tlp_peak (nildar_core: three cells extracted alone, code 4) | <= 4.0 | V | 2.446 | 2.493 | 2.382 | - | - | met |
+| reverse_rail (VSS above VDD, 1.33 A, code 4) | <= 1.5 | V | 0.9782 | 1.053 | 0.8722 | 0.8721 | 1.053 | met |
+| core_tlp_peak (nildar_core: three cells extracted alone, code 4) | <= 4.0 | V | 2.445 | 2.493 | 2.382 | - | - | met |
 | core_rc_tau_code4 (nildar_core: detector alone, code 4, 27 C) | 220 to 403 | ns | 311.7 | 389.4 | 240.8 | - | - | met |
 | macro_tlp_peak (nildar_macro: top cell extracted whole, code 4) | <= 4.0 | V | 2.445 | 2.493 | 2.382 | - | - | met |
 
@@ -125,82 +124,89 @@ is 5, not 4. The trim absorbs it (pending row detector_mim_coupling, notes/detec
 ### nildar_3v3 beside nildar
 
 The variant's rows are the project's own (signoff/nildar_3v3.toml, the 6.0 V rail limit and the
-1.8 V macro's others), and they run on its three drawn and extracted cells. Each figure is the
-worst over the five corners of each configuration, from the same CI run of 1396eb1. The margin is
+1.8 V macro's others), and they run on its four drawn and extracted cells. Each figure is the
+worst over the five corners of each configuration, from the same CI run of 3b55c9d. The margin is
 the distance to the limit and its share of the limit.
 
 | row | unit | nildar limit | nildar worst (corner) | margin | nildar_3v3 limit | nildar_3v3 worst (corner) | margin |
 |---|---|---|---|---|---|---|---|
-| tlp_peak | V | <= 4 | 2.689 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.314 (ss_cold_rlow) | 1.69 (28 %) |
-| hbm_rail | V | <= 4 | 2.846 (ss_cold_rlow) | 1.15 (29 %) | <= 6 | 4.943 (ss_cold_rlow) | 1.06 (18 %) |
-| ramp_false_trigger | mA | <= 2 | 0.03149 (ff_hot_rhigh) | 1.97 (98 %) | <= 2 | 0.2374 (ff_hot_rhigh) | 1.76 (88 %) |
-| spike_recovery | us | <= 3 | 2.079 (ff_hot_rhigh) | 0.921 (31 %) | <= 3 | 2.827 (ff_hot_rhigh) | 0.173 (6 %) |
-| standby | uA | <= 1 | 0.002442 (tt) | 0.998 (100 %) | <= 1 | 0.008774 (tt) | 0.991 (99 %) |
+| tlp_peak | V | <= 4 | 2.689 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.313 (ss_cold_rlow) | 1.69 (28 %) |
+| hbm_rail | V | <= 4 | 2.842 (ss_cold_rlow) | 1.16 (29 %) | <= 6 | 4.886 (ss_cold_rlow) | 1.11 (19 %) |
+| ramp_false_trigger | mA | <= 2 | 0.03895 (ff_hot_rhigh) | 1.96 (98 %) | <= 2 | 0.2501 (ff_hot_rhigh) | 1.75 (87 %) |
+| spike_recovery | us | <= 3 | 2.08 (ff_hot_rhigh) | 0.92 (31 %) | <= 3 | 2.829 (ff_hot_rhigh) | 0.171 (6 %) |
+| standby | uA | <= 1 | 0.002812 (tt) | 0.997 (100 %) | <= 1 | 0.009188 (tt) | 0.991 (99 %) |
 | loop_stability | deg | >= 45 | 96.92 (ff_hot_rhigh) | 51.9 (115 %) | >= 45 | 107.4 (ss_cold) | 62.4 (139 %) |
-| tau_trim | % | <= 15 | 6.006 (ff_hot) | 8.99 (60 %) | <= 15 | 3.671 (ss_cold) | 11.3 (76 %) |
-| tau_pretrim | % | printed | 6.37 to 42.67 | - | printed | 4.611 to 26.79 | - |
-| model_agreement | % | <= 10 | 4.9 (ss_cold_rlow) | 5.1 (51 %) | - | not built for the variant (J1) | - |
-| tlp_2a | V | <= 4 | 2.944 (ss_cold_rlow) | 1.06 (26 %) | <= 6 | 4.789 (ss_cold_rlow) | 1.21 (20 %) |
-| leak_hot | uA | <= 5 | 0.2264 (ff_hot) | 4.77 (95 %) | <= 5 | 1.536 (ff_hot) | 3.46 (69 %) |
-| tester_step | uA | >= 0 | 21.15 (ss_cold_rlow) | - | - | - | - |
-| hbm_rail_4us | V | <= 4 | 3.282 (ss_cold_rlow) | 0.718 (18 %) | <= 6 | 5.477 (ss_cold_rlow) | 0.523 (9 %) |
-| trim_fit | % | <= 2 | 1.612 (ff_hot) | 0.388 (19 %) | <= 2 | 1.533 (ff_hot) | 0.467 (23 %) |
+| tau_trim | % | <= 15 | 6.005 (ff_hot) | 9 (60 %) | <= 15 | 3.674 (ss_cold) | 11.3 (76 %) |
+| tau_pretrim | % | printed | 6.37 to 42.67 | - | printed | 4.612 to 26.78 | - |
+| model_agreement | % | <= 10 | 7.538 (ss_cold_rlow) | 2.46 (25 %) | <= 10 | 5.657 (ss_cold) | 4.34 (43 %) |
+| tlp_2a | V | <= 4 | 2.943 (ss_cold_rlow) | 1.06 (26 %) | <= 6 | 4.789 (ss_cold_rlow) | 1.21 (20 %) |
+| leak_hot | uA | <= 5 | 0.2679 (ff_hot) | 4.73 (95 %) | <= 5 | 1.577 (ff_hot) | 3.42 (68 %) |
+| tester_step | uA | >= 0 | 21.2 (ss_cold_rlow) | - | - | - | - |
+| hbm_rail_4us | V | <= 4 | 3.274 (ss_cold_rlow) | 0.726 (18 %) | <= 6 | 5.413 (ss_cold_rlow) | 0.587 (10 %) |
+| trim_fit | % | <= 2 | 1.624 (ff_hot) | 0.376 (19 %) | <= 2 | 1.532 (ff_hot) | 0.468 (23 %) |
 | rc_tau_code4 | ns | printed | 227.1 to 419.6 | - | printed | 244.9 to 357.2 | - |
-| hbm_rail_decoupling | V | <= 4 | 2.866 (ss_cold_rlow) | 1.13 (28 %) | <= 6 | 5.411 (ss_cold_rlow) | 0.589 (10 %) |
-| tlp_peak_decoupling | V | <= 4 | 2.694 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.321 (ss_cold_rlow) | 1.68 (28 %) |
+| hbm_rail_decoupling | V | <= 4 | 2.863 (ss_cold_rlow) | 1.14 (28 %) | <= 6 | 5.403 (ss_cold_rlow) | 0.597 (10 %) |
+| tlp_peak_decoupling | V | <= 4 | 2.693 (ss_cold_rlow) | 1.31 (33 %) | <= 6 | 4.32 (ss_cold_rlow) | 1.68 (28 %) |
 | loop_stability_decoupling | deg | >= 45 | 63.76 (ff_hot_rhigh) | 18.8 (42 %) | >= 45 | 85.77 (ss_cold) | 40.8 (91 %) |
-| ramp_false_trigger_decoupling | mA | <= 2 | 0.03149 (ff_hot_rhigh) | 1.97 (98 %) | <= 2 | 0.2374 (ff_hot_rhigh) | 1.76 (88 %) |
-| spike_recovery_decoupling | us | <= 3 | 2.058 (ff_hot_rhigh) | 0.942 (31 %) | - | pending (spike_decoupling_3v3) | - |
-| spike_recovery_10nf | us | <= 3 | 2.17 (ff_hot_rhigh) | 0.83 (28 %) | - | pending (spike_decoupling_3v3) | - |
-| standby_decoupling | uA | <= 1 | 0.002442 (tt) | 0.998 (100 %) | <= 1 | 0.008774 (tt) | 0.991 (99 %) |
+| ramp_false_trigger_decoupling | mA | <= 2 | 0.03895 (ff_hot_rhigh) | 1.96 (98 %) | <= 2 | 0.2501 (ff_hot_rhigh) | 1.75 (87 %) |
+| spike_recovery_decoupling | us | <= 3 | 2.06 (ff_hot_rhigh) | 0.94 (31 %) | - | pending (spike_decoupling_3v3) | - |
+| spike_recovery_10nf | us | <= 3 | 2.168 (ff_hot_rhigh) | 0.832 (28 %) | - | pending (spike_decoupling_3v3) | - |
+| standby_decoupling | uA | <= 1 | 0.002812 (tt) | 0.997 (100 %) | <= 1 | 0.009188 (tt) | 0.991 (99 %) |
 | model_trim | % | <= 15 | 11.18 (ss_cold_rlow) | 3.82 (25 %) | <= 15 | 10.16 (ss_cold_rlow) | 4.84 (32 %) |
 | model_trim_3sigma | % | <= 15 | 10.18 (ff_hot_rhigh) | 4.82 (32 %) | <= 15 | 9.651 (ff_hot_rhigh) | 5.35 (36 %) |
-| reverse_rail | V | <= 1.5 | 1.135 (ss_cold_rlow) | 0.365 (24 %) | - | not run for the variant (J2) | - |
-| md_peak_spike (M_d's peak current, 3.63 V spike) | uA | - | not a row | - | printed | 488.6 to 523.1 | - |
+| reverse_rail | V | <= 1.5 | 1.053 (ss_cold_rlow) | 0.447 (30 %) | <= 1.5 | 0.9978 (ss_cold_rlow) | 0.502 (33 %) |
+| md_peak_spike (M_d's peak current, 3.63 V spike) | uA | - | not a row | - | printed | 503.3 to 532.7 | - |
 | md_peak_ramp (M_d's peak current, 3.63 V ramp) | uA | - | not a row | - | printed | 0.0005317 to 0.00148 | - |
+| hbm_residue_4us | V | printed | 1.23 to 3.271 | - | printed | 0.7548 to 5.402 | - |
+| hbm_gate_over_trig | V | printed | 0.3621 to 0.5861 | - | printed | 0.5371 to 0.9083 | - |
 
 The variant's thinnest margins are the powered recovery (0.17 us at ff_hot_rhigh) and the HBM rail
-over 4 us (0.52 V at ss_cold_rlow). Both hang on R_pd, which sets tau_g between them. Drawing put
+over 4 us (0.59 V at ss_cold_rlow). Both hang on R_pd, which sets tau_g between them. Drawing put
 255 fF of wiring on GATE in the driver alone, and with R_pd first drawn at 43 um the extracted
 recovery read 3.06 us and missed. Swept on the extracted cells (notes/driver-3v3.md), the HBM row
 reaches 6.0 V at about 36.8 um and the recovery 3 us at about 42.1 um, so R_pd is drawn at
 39.5 um, 7 % from either end of its window. The corners already hold R_pd's sheet and temperature
 spread, so the window is what remains for its mismatch and the layout's contacts. The ramp's
-false trigger rose from 0.184 mA on the schematics to 0.237 mA at ff_hot_rhigh, inside the 2 mA
-limit but over the 0.2 mA that the plan budgets (notes/ramp-gate-coupling-3v3.md). M_d's peak
+false trigger rose from 0.184 mA on the schematics to 0.237 mA at ff_hot_rhigh, and to 0.250 mA
+with the reverse diode's junction on the rail, inside the 2 mA limit but over the 0.2 mA that the
+plan budgets (notes/ramp-gate-coupling-3v3.md). M_d's peak
 current in the spike, 489 to 523 uA, flows from GATE to TRIG just after the spike's falling edge,
 when the clamp is already nearly off: it is M_d taking GATE down after TRIG (notes/driver-3v3.md,
 design review H3).
 
-nildar_3v3 at each corner (its three cells extracted, from the same run):
+nildar_3v3 at each corner (its four cells extracted, from the same run):
 
 | row | limit | unit | tt | ss_cold | ff_hot | ff_hot_rhigh | ss_cold_rlow | status |
 |---|---|---|---|---|---|---|---|---|
-| tlp_peak (TLP 1.33 A) | <= 6.0 | V | 3.976 | 4.105 | 3.887 | 3.720 | 4.314 | met |
-| hbm_rail (2 kV HBM, 1 us, after trim) | <= 6.0 | V | 4.494 | 4.511 | 4.512 | 4.500 | 4.943 | met |
-| hbm_rail_4us (the discharge drained) | <= 6.0 | V | 4.494 | 4.511 | 4.512 | 4.500 | 5.477 | met |
-| ramp_false_trigger (0 to 3.63 V in 2 us, after trim) | <= 2.0 | mA | 0.0327 | 0.0327 | 0.1136 | 0.2374 | 0.0329 | met |
-| spike_recovery (3.63 V, 130 V spike, 100 pF) | <= 3.0 | us | 1.218 | 1.148 | 2.146 | 2.827 | 1.051 | met |
-| standby (3.3 V, 27 C) | <= 1.0 | uA | 0.00877 | - | - | - | - | met |
-| md_peak_spike (printed) | - | uA | - | - | 488.6 | 523.1 | - | printed |
-| md_peak_ramp (printed) | - | uA | - | - | 0.000532 | 0.00148 | - | printed |
+| tlp_peak (TLP 1.33 A) | <= 6.0 | V | 3.976 | 4.105 | 3.887 | 3.72 | 4.313 | met |
+| hbm_rail (2 kV HBM, 1 us, after trim) | <= 6.0 | V | 4.495 | 4.502 | 4.521 | 4.489 | 4.886 | met |
+| hbm_rail_4us (the discharge drained) | <= 6.0 | V | 4.495 | 4.502 | 4.521 | 4.489 | 5.413 | met |
+| hbm_residue_4us (printed, the rail 4 us after the discharge's start) | printed | V | 2.562 | 3.427 | 1.65 | 0.7548 | 5.402 | printed |
+| hbm_gate_over_trig (printed, GATE above TRIG in the tail) | printed | V | 0.8065 | 0.9083 | 0.6891 | 0.7117 | 0.5371 | printed |
+| ramp_false_trigger (0 to 3.63 V in 2 us, after trim) | <= 2.0 | mA | 0.06475 | 0.06597 | 0.1262 | 0.2501 | 0.06683 | met |
+| spike_recovery (3.63 V, 130 V spike, 100 pF) | <= 3.0 | us | 1.223 | 1.147 | 2.148 | 2.829 | 1.05 | met |
+| standby (3.3 V, 27 C) | <= 1.0 | uA | 0.009188 | - | - | - | - | met |
+| md_peak_spike (printed) | - | uA | - | - | 503.3 | 532.7 | - | printed |
+| md_peak_ramp (printed) | - | uA | - | - | 0.0005317 | 0.00148 | - | printed |
 | loop_stability (1.33 A, 100 pF) | >= 45 | deg | 109.2 | 107.4 | 111.7 | 111.2 | 107.6 | met |
-| tau_trim (8 mismatch samples) | <= 15 | % | 2.089-3.503 | 2.199-3.671 | 2.204-3.390 | - | - | met |
-| trim_fit (fit against tau(4) on TRIG, 8 samples) | <= 2.0 | % | 0.0694-1.298 | 0.0988-1.099 | 0.0576-1.533 | - | - | met |
-| tau_pretrim (stretch, code 4) | printed | % | 5.121 | 14.48 | 4.611 | 26.79 | 13.85 | printed |
+| tau_trim (8 mismatch samples) | <= 15 | % | 2.088-3.501 | 2.198-3.674 | 2.203-3.39 | - | - | met |
+| trim_fit (fit against tau(4) on TRIG, 8 samples) | <= 2.0 | % | 0.06968-1.32 | 0.1462-1.124 | 0.05796-1.532 | - | - | met |
+| tau_pretrim (stretch, code 4) | printed | % | 5.122 | 14.48 | 4.612 | 26.78 | 13.85 | printed |
 | rc_tau_code4 (printed, detector alone) | printed | ns | 297.7 | 325.3 | 268.9 | 357.2 | 244.9 | printed |
-| hbm_rail_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.232-4.363 | 3.357-4.509 | 3.145-4.214 | 3.098-4.246 | 4.001-5.411 | met |
-| tlp_peak_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.793-3.984 | 3.933-4.114 | 3.706-3.893 | 3.611-3.728 | 4.083-4.321 | met |
+| hbm_rail_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.231-4.395 | 3.357-4.518 | 3.145-4.276 | 3.097-4.301 | 4.001-5.403 | met |
+| tlp_peak_decoupling (20 pF, 10 nF) | <= 6.0 | V | 3.792-3.983 | 3.933-4.113 | 3.706-3.893 | 3.611-3.727 | 4.083-4.32 | met |
 | loop_stability_decoupling (20 pF, 1 nF, 10 nF) | >= 45 | deg | 90.14-109.3 | 85.77-107.4 | 95.13-111.8 | 94.55-111.3 | 85.88-107.5 | met |
-| ramp_false_trigger_decoupling (20 pF, 10 nF) | <= 2.0 | mA | 0.0305-0.0347 | 0.0295-0.0348 | 0.1128-0.1135 | 0.2344-0.2374 | 0.0291-0.0345 | met |
-| standby_decoupling (20 pF, 10 nF) | <= 1.0 | uA | 0.00877 | - | - | - | - | met |
+| ramp_false_trigger_decoupling (20 pF, 10 nF) | <= 2.0 | mA | 0.04399-0.06824 | 0.04567-0.06941 | 0.1255-0.1262 | 0.247-0.2501 | 0.04429-0.07009 | met |
+| standby_decoupling (20 pF, 10 nF) | <= 1.0 | uA | 0.009188 | - | - | - | - | met |
 | model_trim (model) | <= 15 | % | 10.15 | 10.16 | 10.15 | 10.15 | 10.16 | met |
 | model_trim_3sigma (model, printed) | <= 15 | % | 9.314 | 9.504 | 9.626 | 9.651 | 9.505 | met |
-| tlp_2a (stretch, 2.0 A) | <= 6.0 | V | 4.521 | 4.582 | 4.517 | 4.332 | 4.789 | met |
-| leak_hot (stretch, 3.63 V, 105 C) | <= 5.0 | uA | - | - | 1.536 | - | - | met |
-| core_tlp_peak (nildar_3v3_core: three cells extracted alone, code 4) | <= 6 | V | 3.943 | 4.046 | 3.887 | - | - | met |
+| tlp_2a (stretch, 2.0 A) | <= 6.0 | V | 4.52 | 4.582 | 4.516 | 4.331 | 4.789 | met |
+| model_agreement (model's rail at 1.33 A against extracted) | <= 10 | % | 3.258 | 5.657 | 0.6204 | 1.925 | 3.659 | met |
+| reverse_rail (VSS above VDD, 1.33 A, code 4) | <= 1.5 | V | 0.9106 | 0.9972 | 0.7923 | 0.7922 | 0.9978 | met |
+| leak_hot (stretch, 3.63 V, 105 C) | <= 5.0 | uA | - | - | 1.577 | - | - | met |
+| core_tlp_peak (nildar_3v3_core: three cells extracted alone, code 4) | <= 6 | V | 3.942 | 4.046 | 3.887 | - | - | met |
 | core_rc_tau_code4 (nildar_3v3_core: detector alone, code 4, 27 C) | 220 to 403 | ns | 297.7 | 333.1 | 258.8 | - | - | met |
-| macro_tlp_peak (nildar_3v3_macro: top cell extracted whole, code 4) | <= 6 | V | 3.943 | 4.047 | 3.888 | - | - | met |
+| macro_tlp_peak (nildar_3v3_macro: top cell extracted whole, code 4) | <= 6 | V | 3.943 | 4.046 | 3.888 | - | - | met |
 
 | corner | process | supply | temperature | res and cap | code picked at nominal |
 |---|---|---|---|---|---|
@@ -211,9 +217,12 @@ nildar_3v3 at each corner (its three cells extracted, from the same run):
 | ss_cold_rlow (the project's) | ss | 3.0 V | -40 C | low | 2 |
 
 The variant's capacitors are MOS gates, so the kit's cap corner moves only the fixture's
-decoupling. Its powered rows run at 3.63 V at every corner. On the schematics the model's rail at
-1.33 A reads 6 to 11 % below the transistors' (3.72 against 4.06 V at tt), and the variant has no
-model agreement row yet (design review J1).
+decoupling. Its powered rows run at 3.63 V at every corner. Its model once read the rail at 1.33 A
+6 to 11 % below the transistors', because TRIG holds only about 0.90 of the rail's step on the
+variant (C_rc's n-well and the thick-oxide follower's gate put a tenth of TRIG's capacitance off
+VDD). The model now divides by that coupling, measured by a block run, and its agreement row is
+met at every corner. The same term moved the 1.8 V macro's agreement from 3.5 to 4.9 % to 5.9 to
+7.5 %, within its 10 % (notes/model.md, design review J1).
 
 ## Design
 
@@ -308,9 +317,12 @@ VSS bar and the n+ stripes up through a met3 plate into the VDD bar. nildar's ta
 notes/reverse-diode-layout.md (the farthest point 2.8 and 6.1 mohm from the pins in nildar, 2.0 K at
 2.0 A for 100 ns at the hottest cut).
 
-Areas from signoff (CELL.area_um2 in CI's run of 1396eb1): nildar_rc_detector 3430 um2, nildar_driver 1772 um2,
-nildar_clamp 5474 um2, nildar 16046 um2; nildar_3v3_rc_detector 4905 um2, nildar_3v3_driver 4447 um2,
-nildar_3v3_clamp 14784 um2, nildar_3v3 30967 um2.
+Areas from signoff (CELL.area_um2 in CI's run of 3b55c9d): nildar_rc_detector 3430 um2,
+nildar_driver 1772 um2, nildar_clamp 5474 um2, nildar_rdiode 16317 um2, nildar 32726 um2 (16046 um2
+before the reverse diode); nildar_3v3_rc_detector 4905 um2, nildar_3v3_driver 4447 um2,
+nildar_3v3_clamp 14784 um2, nildar_3v3_rdiode 14451 um2, nildar_3v3 46343 um2 (30967 um2 before).
+The reverse diode is half of each macro's area, because the kit's series resistance of
+981 ohm um2 and the well's spreading need 6200 um of stripe to hold the estimate under 1.5 V.
 
 ## Metal under ESD current
 
@@ -352,16 +364,11 @@ parameters from block runs that the model bench makes at each corner with every 
 (nildar/blocks.py). These give the detector's R(code) and C on TRIG at -40, 27 and 105 C and at
 the kit's res/cap sections, the follower's curve and R_pd, GATE's capacitance, the clamp's
 I(V_GATE, V_D), the macro's leakage and the kit's mismatch spreads. The same command runs the
-extracted tlp at 1.33 A. The table gives each model figure beside its transistor figure from CI's
-run of 1396eb1.
-
-| corner | code | rail at 1.33 A: model / extracted (V) | tau(4) at 27 C: model / tester on TRIG (ns) | ramp 0 to 1.98 V: model / transistors (mA) | idle current: model / transistors (uA) |
-|---|---|---|---|---|---|
-| tt | 5 | 2.547 / 2.462 (3.5 %) | 319.5 / 321.4 | 0.0091 / 0.0106 | 0.00244 / 0.00244 (standby, 27 C) |
-| ss_cold | 7 | 2.658 / 2.540 (4.6 %) | 398.3 / 400.0 | 0.0095 / 0.0110 | - |
-| ff_hot | 1 | 2.480 / 2.382 (4.1 %) | 247.0 / 249.3 | 0.0164 / 0.0178 | 0.2264 / 0.2264 (leak_hot, 105 C) |
-| ff_hot_rhigh | 7 | 2.344 / 2.252 (4.1 %) | 410.5 / 412.6 | 0.0256 / 0.0315 | - |
-| ss_cold_rlow | 1 | 2.821 / 2.689 (4.9 %) | 239.9 / 241.7 | 0.0087 / 0.0108 | - |
+extracted tlp at 1.33 A. The datasheet's model table (doc/datasheet.md, The model) gives each
+model figure beside its transistor figure from CI's run of 3b55c9d. The rail's equation divides by
+TRIG's coupling from VDD, k = C_VT / C_TRIG at the pulse's plateau, from an AC block run (0.97 on
+this macro, 0.90 on the variant). The model's rail at 1.33 A is 2.606 V at tt against 2.461 V
+extracted, and 7.5 % high at worst (ss_cold_rlow).
 
 The model's rail is at the macro's ports, as the capacitance-only extraction is. With the drawn
 bus (19.3 mohm by hand, the mean over the fingers with the pins strapped) the die's rail reads
@@ -392,11 +399,13 @@ measured). That die is 11.14 % off at tt, against the transistors' tau_trim of 6
 | nildar_3v3_core | M_d's middle strip left off the TRIG lead in nildar_3v3_driver | tests/faults/md_trig_open.patch | lvs |
 | nildar_3v3_macro | the GATE riser between driver and clamp in nildar_3v3 left out | tests/faults/gate_3v3_riser_open.patch | lvs |
 
-Each was caught in CI's run of 1396eb1.
+Each was caught in CI's run of 3b55c9d. The R_pd faults still fail spike_recovery, whose figure R_pd
+sets.
 
 ### Release bars
 
-`signoff run --release` on each configuration, in the same clone after CI's run of 1396eb1, ended:
+`signoff run --release` was last run on each configuration after CI's run of 1396eb1, before the
+reverse diode, and was not run again for 3b55c9d. It ended:
 
     SIGNOFF PASS nildar: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS nildar_3v3: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -418,7 +427,7 @@ signoff/pending holds what is not met or built, and CI prints it:
 | spike_level | powered recovery grows with the spike's size; it holds 3 us up to 3.71 A (425 V behind 50 ohm) at ff_hot_rhigh, three recorded attempts (notes/spike-level.md) |
 | crossings | tool: signoff's corners pair res and cap; `make crossings` stands in |
 | detector_mim_coupling | tool: the extraction counts about 164 fF of TRIG to VDD twice (above) |
-| reverse_silicon | the estimated silicon figure of the reversed rail is over 1.5 V (Reverse stress) |
+| reverse_silicon | with the reverse diode the estimated silicon figure is 1.407 V at worst, under 1.5 V, but the kit's diode knee read in the unit of its saturation current gives 1.668 V (Reverse stress) |
 | spike_level_3v3 | the variant's powered recovery also grows with the spike: on the schematics it held 3 us up to about 190 V (0.9 A) at ff_hot_rhigh; no attempt on the variant yet |
 | spike_decoupling_3v3 | the variant's powered spike is judged at 100 pF only: at 20 pF a 130 V spike does not fire its clamp at ss_cold, and 200 V takes 3.15 us at ff_hot_rhigh |
 
@@ -430,6 +439,13 @@ trim-decoupling-3v3` held the variant's trim within 0.44 % up to 300 pF and refu
 at five corners, on the leaves of commit e87f993 (notes/trim-3v3.md). The variant needs no
 crossings run, because its capacitors are gates, which the kit's cap corner does not move, and its
 corners already cross res against the process.
+
+`make second-discharge` put a second 2 kV discharge on each macro 20 us after the first, at every
+corner, on the extracted cells of commit 4a7eead before the reverse diode: the second peak reached
+3.60 to 6.44 V on nildar and 4.94 to 11.84 V on nildar_3v3, over the single discharge's limit at
+three corners of each (notes/second-discharge.md). It is not a row; the datasheet tells the test
+flow to discharge the part between stresses. The crossings and the trim sweeps were not rerun with
+the reverse diode in.
 
 ## Commands
 
@@ -458,16 +474,22 @@ schematic.
 
 ## CI time
 
-| configuration | what it runs | time in CI's run of 1396eb1 |
+| configuration | what it runs | time in CI's run of 3b55c9d |
 |---|---|---|
-| install, build and `make test` | apt and pip, netlists, layout, the merged clamps, 172 tests | about 2 min (the rest of the whole run) |
-| signoff/nildar.toml | every bench at five corners with the cells extracted, mismatch, 3 faults | spec 77 s, faults 146 s |
-| signoff/nildar_3v3.toml | every bench at five corners with the cells extracted, mismatch, 1 fault | spec 210 s, faults 75 s |
-| signoff/nildar_core.toml | DRC, LVS, extraction of three cells, two rows, 1 fault | checks of 9 to 14 s each |
-| signoff/nildar_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | checks of 2 to 17 s each |
-| signoff/nildar_3v3_core.toml | DRC, LVS, extraction of three cells, two rows, 1 fault | checks of 23 to 36 s each |
-| signoff/nildar_3v3_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | checks of 3 to 37 s each |
-| the whole of `.ci/run` | both macros drawn and extracted | 12 min 55 s on 8 cores |
+| install, build and `make test` | apt and pip, netlists, layout, the merged clamps and diodes, the whole top cells, 210 tests | about 4 min |
+| signoff/nildar.toml | every bench at five corners with the cells extracted, mismatch, 3 faults | spec 294 s, faults 371 s |
+| signoff/nildar_3v3.toml | every bench at five corners with the cells extracted, mismatch, 1 fault | spec 339 s, faults 97 s |
+| signoff/nildar_core.toml | DRC, LVS, extraction of four cells, two rows, 1 fault | about 6 min, beside the two above |
+| signoff/nildar_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | about 8 min, beside the two above |
+| signoff/nildar_3v3_core.toml | DRC, LVS, extraction of four cells, two rows, 1 fault | about 5 min, beside the two above |
+| signoff/nildar_3v3_macro.toml | DRC, LVS, LEF, extraction of the top cell, one row, 1 fault | about 7 min, beside the two above |
+| the whole of `.ci/run` | both macros drawn and extracted | 20 min 43 s on 8 cores |
+
+The four drawn configurations run side by side with the two models configurations (.ci/run), so
+their time is hidden behind the models configurations' 18 min. The reverse diodes' 324 stripes
+(each its own device for LVS and extraction) cost most of the drawn configurations' growth, and the
+spec time of both models configurations grew with the diode's junction on the rail and with the
+model's new block run.
 
 Each bench's time, measured at tt with one core and every row variant that the bench serves at
 tt, mismatch samples left out (`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`), two to

@@ -254,7 +254,7 @@ corner.
 
 ![HBM rail and gate over 4 us](hbm.png)
 
-The 2 kV HBM discharge at the hardest corner for its tail (ss_cold_rlow, code 0), observed for
+The 2 kV HBM discharge at the hardest corner for its tail (ss_cold_rlow, code 1), observed for
 4 us, shows the rail and the clamp's gate, both against the die's VSS.
 
 ![Ramp current](ramp.png)
